@@ -1,0 +1,343 @@
+namespace eval sizer {
+    variable boltzmann 1.380649e-23
+    variable required {
+        kit corners noise_corner amplify_window sample_window reset_window turn_on_slew
+        settling_error_share beta noise_uv noise_split vcm_fraction input_swing
+        output_swing vcmx_range vcmx_margin cin_placeholder cp_placeholder
+        hold_load_placeholder switch_tau_share switch_fingers_max switch_l switches
+        unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring
+        area_max other_area
+    }
+}
+
+# A stop names the specification row that cannot be met.
+proc sizer::stop {row message} {
+    return -code error -errorcode [list SIZER $row] "sizer: row $row: $message"
+}
+
+proc sizer::check_spec {spec} {
+    variable required
+    foreach key $required {
+        if {![dict exists $spec $key]} {
+            return -code error -errorcode {SIZER spec} "sizer: specification lacks '$key'"
+        }
+    }
+    foreach corner {tt ss_hot ff_cold} {
+        if {![dict exists $spec corners $corner]} {
+            return -code error -errorcode {SIZER spec} "sizer: specification lacks corner $corner"
+        }
+    }
+    set split [dict get $spec noise_split]
+    set sum [expr {[dict get $split charge] + [dict get $split opamp_sample] + [dict get $split opamp_amplify]}]
+    if {abs($sum - 1.0) > 1e-9} {
+        return -code error -errorcode {SIZER spec} "sizer: noise split adds up to $sum, not 1"
+    }
+}
+
+proc sizer::kelvin {celsius} {
+    return [expr {$celsius + 273.15}]
+}
+
+# CHARGE NOISE
+# Input-referred variances in V2 of the sampling and the reset charge terms.
+proc sizer::charge_terms {c cf celsius} {
+    variable boltzmann
+    set kt [expr {$boltzmann * [kelvin $celsius]}]
+    set sampling [expr {2.0 * $kt / $c}]
+    set reset [expr {$kt * (2.0 * $c + $cf) / (2.0 * $c * $c)}]
+    return [dict create sampling $sampling reset $reset total [expr {$sampling + $reset}]]
+}
+
+proc sizer::cf_for {spec c} {
+    set beta [dict get $spec beta]
+    set parasitic [expr {[dict get $spec cin_placeholder] + [dict get $spec cp_placeholder]}]
+    set cf [expr {$c * (1.0 / $beta - 2.0) - $parasitic}]
+    return [expr {max($cf, $c / 2.0)}]
+}
+
+proc sizer::budget_v2 {spec} {
+    return [expr {pow([dict get $spec noise_uv] * 1e-6, 2)}]
+}
+
+# Least C whose charge terms fit the charge share of the budget, at the noise
+# temperature with the capacitance taken at the low MiM corner.
+proc sizer::size_c {spec} {
+    set celsius [dict get $spec noise_corner temp]
+    set allowed [expr {[dict get $spec noise_split charge] * [budget_v2 $spec]}]
+    set lo 1e-15
+    set hi 1e-8
+    set at_hi [dict get [charge_terms $hi [cf_for $spec $hi] $celsius] total]
+    if {$at_hi > $allowed} {
+        stop noise "no capacitor up to 10 nF meets [dict get $spec noise_uv] uV rms"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[dict get [charge_terms $mid [cf_for $spec $mid] $celsius] total] > $allowed} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return $hi
+}
+
+# MIM UNIT
+proc sizer::unit_c {mim corner side} {
+    set ca [dict get $mim $corner ca]
+    set dw [dict get $mim $corner dw_um]
+    return [expr {$ca * pow($side + $dw, 2)}]
+}
+
+# Fewest units per C (an even count, for the common centroid) whose square
+# plate fits the side limit; the side is rounded up to 10 nm.
+proc sizer::size_unit {spec mim c_required} {
+    set corner [dict get $spec noise_corner cap]
+    set ca [dict get $mim $corner ca]
+    set dw [dict get $mim $corner dw_um]
+    set max [dict get $spec unit_side_max]
+    set units [dict get $spec units_per_c_min]
+    if {$units % 2} {
+        incr units
+    }
+    while 1 {
+        set side [expr {sqrt($c_required / ($units * $ca)) - $dw}]
+        set side [expr {ceil($side * 100.0 - 1e-6) / 100.0}]
+        if {$side <= $max} {
+            break
+        }
+        incr units 2
+    }
+    if {$side < [dict get $spec unit_side_min]} {
+        stop noise "unit side $side um is under the [dict get $spec unit_side_min] um minimum"
+    }
+    return [dict create units $units side $side]
+}
+
+# Relative sigma of C1 against C4, each of independent units drawn at the
+# nominal edge growth.
+proc sizer::mismatch_sigma {mim units side} {
+    set plate [expr {pow($side + [dict get $mim nom dw_um], 2)}]
+    return [expr {sqrt(2.0) * [dict get $mim mm] / sqrt($units * $plate)}]
+}
+
+# C and CF in whole units. Rounding CF can raise the reset term, so C grows in
+# small steps until the charge terms of the drawn network fit their share.
+proc sizer::size_capacitors {spec mim} {
+    set celsius [dict get $spec noise_corner temp]
+    set corner [dict get $spec noise_corner cap]
+    set allowed [expr {[dict get $spec noise_split charge] * [budget_v2 $spec]}]
+    set c_required [size_c $spec]
+    for {set step 0} {$step < 100} {incr step} {
+        set unit [size_unit $spec $mim [expr {$c_required * pow(1.002, $step)}]]
+        set units [dict get $unit units]
+        set side [dict get $unit side]
+        set cu [unit_c $mim nom $side]
+        set cf_units [expr {max(int(round([cf_for $spec [expr {$units * $cu}]] / $cu)), $units / 2)}]
+        set cu [unit_c $mim $corner $side]
+        set terms [charge_terms [expr {$units * $cu}] [expr {$cf_units * $cu}] $celsius]
+        if {[dict get $terms total] <= $allowed} {
+            return [dict create c_required $c_required units $units side $side cf_units $cf_units]
+        }
+    }
+    stop noise "rounding to whole units keeps the charge noise over its share"
+}
+
+# FEEDBACK FACTOR
+# Beta of the amplify phase, from the sized network.
+proc sizer::beta {c4 c2 cf cin cp} {
+    return [expr {$c4 / ($c4 + $c2 + $cf + $cin + $cp)}]
+}
+
+# CLOSED-LOOP TIME CONSTANT
+proc sizer::tau_closed {spec} {
+    set linear [expr {[dict get $spec amplify_window] - [dict get $spec turn_on_slew]}]
+    return [expr {$linear / log(1.0 / [dict get $spec settling_error_share])}]
+}
+
+proc sizer::tau_budget {spec phase} {
+    set share [dict get $spec switch_tau_share $phase]
+    set log [expr {log(1.0 / [dict get $spec settling_error_share])}]
+    switch -- $phase {
+        amplify {return [expr {$share * [tau_closed $spec]}]}
+        sample {return [expr {$share * [dict get $spec sample_window] / $log}]}
+        reset {return [expr {$share * [dict get $spec reset_window] / $log}]}
+    }
+    error "sizer: unknown phase '$phase'"
+}
+
+# SIGNAL LEVELS
+proc sizer::levels {spec corner vcmx} {
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    set in [dict get $spec input_swing]
+    set out [dict get $spec output_swing]
+    return [dict create \
+        vcmx [list $vcmx $vcmx] \
+        vcm [list $vcm $vcm] \
+        input [list [expr {$vcm - $in}] [expr {$vcm + $in}]] \
+        output [list [expr {$vcm - $out}] [expr {$vcm + $out}]]]
+}
+
+proc sizer::pick_vcmx {spec} {
+    lassign [dict get $spec vcmx_range] lo hi
+    set vcmx [expr {$lo + [dict get $spec vcmx_margin]}]
+    if {$vcmx > $hi} {
+        stop settling "vcmx $vcmx V lies above its range $lo to $hi V"
+    }
+    return $vcmx
+}
+
+# WORST ON-RESISTANCE
+# Over a list of {corner range} cases, the largest on-resistance of one kind.
+proc sizer::worst_case {tables kind cases} {
+    set worst {}
+    foreach case $cases {
+        lassign $case corner lo hi
+        lassign [ron::worst [dict get $tables $corner] $kind $lo $hi] volts ohms
+        if {$ohms eq "inf"} {
+            stop settling "the $kind switch does not conduct between $lo and $hi V at $corner"
+        }
+        if {![llength $worst] || $ohms > [lindex $worst 2]} {
+            set worst [list $corner $volts $ohms]
+        }
+    }
+    return $worst
+}
+
+# SWITCHES
+# Each position needs R C within its share of its phase's time constant at every
+# corner. A kind is drawn once, with the fingers of its most demanding position.
+proc sizer::size_switches {spec tables cap vcmx} {
+    set result [dict create]
+    foreach kind {n tg} {
+        dict set result $kind fingers 0
+        dict set result $kind positions {}
+    }
+    dict for {name position} [dict get $spec switches] {
+        set kind [dict get $position kind]
+        set budget [tau_budget $spec [dict get $position phase]]
+        set need 0
+        foreach corner [dict keys [dict get $spec corners]] {
+            lassign [dict get [levels $spec $corner $vcmx] [dict get $position signal]] lo hi
+            lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
+            switch -- [dict get $position load] {
+                c {set load [dict get $cap $corner c]}
+                hold {set load [dict get $spec hold_load_placeholder]}
+                default {error "sizer: unknown switch load '[dict get $position load]'"}
+            }
+            set fingers [expr {int(ceil($ohms * $load / $budget - 1e-9))}]
+            if {$fingers > $need} {
+                set need $fingers
+                set binding [dict create corner $corner volts $volts ohms $ohms load $load]
+            }
+        }
+        set need [expr {max($need, 1)}]
+        dict set result $kind positions $name [dict merge $binding [dict create fingers $need tau_budget $budget]]
+        if {$need > [dict get $result $kind fingers]} {
+            dict set result $kind fingers $need
+            dict set result $kind binding $name
+        }
+    }
+    foreach kind {n tg} {
+        if {[dict get $result $kind fingers] > [dict get $spec switch_fingers_max]} {
+            stop settling "the $kind switch needs [dict get $result $kind fingers] fingers, over the [dict get $spec switch_fingers_max] allowed"
+        }
+    }
+    return $result
+}
+
+# AREA
+# Capacitor array with its dummy ring, plus the stated allowance for the
+# opamp and switches.
+proc sizer::area {spec units_c units_cf side} {
+    set units [expr {2 * (4 * $units_c + 2 * $units_cf)}]
+    set columns [expr {int(ceil(sqrt($units)))}]
+    set rows [expr {int(ceil(double($units) / $columns))}]
+    set ring [expr {2 * [dict get $spec dummy_ring]}]
+    set pitch [expr {$side + [dict get $spec unit_spacing]}]
+    set array [expr {($columns + $ring) * ($rows + $ring) * $pitch * $pitch}]
+    return [dict create units $units columns $columns rows $rows \
+        array $array total [expr {$array + [dict get $spec other_area]}]]
+}
+
+# WHOLE SIZING
+proc sizer::size {spec mim tables} {
+    check_spec $spec
+    set result [dict create]
+    set vcmx [pick_vcmx $spec]
+    dict set result vcmx $vcmx
+
+    # capacitors
+    set capacitors [size_capacitors $spec $mim]
+    set units [dict get $capacitors units]
+    set side [dict get $capacitors side]
+    set cf_units [dict get $capacitors cf_units]
+    set cin [dict get $spec cin_placeholder]
+    set cp [dict get $spec cp_placeholder]
+    dict set result c_required [dict get $capacitors c_required]
+    dict set result unit [dict create units $units side $side]
+    dict set result cf_units $cf_units
+
+    set cap [dict create]
+    dict for {corner data} [dict get $spec corners] {
+        set cu [unit_c $mim [dict get $data cap] $side]
+        dict set cap $corner [dict create unit $cu c [expr {$units * $cu}] cf [expr {$cf_units * $cu}]]
+    }
+    dict set result cap $cap
+    set c [dict get $cap tt c]
+    set cf [dict get $cap tt cf]
+    dict set result beta [beta $c $c $cf $cin $cp]
+
+    # noise at the noise corner
+    set cu_noise [unit_c $mim [dict get $spec noise_corner cap] $side]
+    set terms [charge_terms [expr {$units * $cu_noise}] [expr {$cf_units * $cu_noise}] [dict get $spec noise_corner temp]]
+    set budget [budget_v2 $spec]
+    dict set terms opamp_sample [expr {[dict get $spec noise_split opamp_sample] * $budget}]
+    dict set terms opamp_amplify [expr {[dict get $spec noise_split opamp_amplify] * $budget}]
+    dict set terms vn [expr {sqrt([dict get $terms total] + [dict get $terms opamp_sample] + [dict get $terms opamp_amplify])}]
+    dict set result noise $terms
+
+    dict set result mismatch_sigma [mismatch_sigma $mim $units $side]
+
+    # area
+    set area [area $spec $units $cf_units $side]
+    if {[dict get $area total] > [dict get $spec area_max]} {
+        stop area "the noise budget needs [format %.0f [dict get $area total]] um2, over the [dict get $spec area_max] um2 allowed"
+    }
+    dict set result area $area
+
+    # switches
+    dict set result tau_closed [tau_closed $spec]
+    dict set result switches [size_switches $spec $tables $cap $vcmx]
+
+    # cell predictions
+    dict set result predict [predict $spec $result $tables]
+    return $result
+}
+
+# Figures of the drawn cells that the benches measure at each corner.
+proc sizer::predict {spec result tables} {
+    set predict [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        set levels [levels $spec $corner [dict get $result vcmx]]
+        set entry [dict create unit_f [dict get $result cap $corner unit]]
+        foreach kind {n tg} {
+            set lo Inf
+            set hi -Inf
+            dict for {name position} [dict get $spec switches] {
+                if {[dict get $position kind] ne $kind} {
+                    continue
+                }
+                lassign [dict get $levels [dict get $position signal]] a b
+                set lo [expr {min($lo, $a)}]
+                set hi [expr {max($hi, $b)}]
+            }
+            lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
+            set fingers [dict get $result switches $kind fingers]
+            dict set entry $kind [dict create lo_v $lo hi_v $hi worst_v $volts \
+                ohm [expr {$ohms / $fingers}]]
+        }
+        dict set predict $corner $entry
+    }
+    return $predict
+}

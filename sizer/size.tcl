@@ -1,0 +1,77 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here kit.tcl]
+source [file join $here ron.tcl]
+source [file join $here core.tcl]
+source [file join $here write.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh sizer/size.tcl SPEC.tcl \[-out BUILD_FOLDER\] \[-tables TABLE_FOLDER\]"
+    exit 2
+}
+
+proc load_spec {path} {
+    if {![file readable $path]} {
+        error "sizer: specification $path is missing or unreadable"
+    }
+    set interp [interp create -safe]
+    try {
+        $interp invokehidden source $path
+        if {![$interp eval {info exists spec}]} {
+            error "sizer: $path does not set the variable spec"
+        }
+        return [$interp eval {set spec}]
+    } on error message {
+        error "sizer: cannot read $path: $message"
+    } finally {
+        interp delete $interp
+    }
+}
+
+proc load_tables {folder spec} {
+    set tables [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        set table [ron::load $folder $corner]
+        foreach key {vdd temp} {
+            set want [dict get $spec corners $corner $key]
+            if {abs([ron::meta $table $key] - $want) > 1e-6} {
+                error "sizer: table of $corner has $key = [ron::meta $table $key], the specification $want"
+            }
+        }
+        dict set tables $corner $table
+    }
+    return $tables
+}
+
+proc main {argv} {
+    global here
+    if {![llength $argv]} {
+        usage
+    }
+    set spec_path [lindex $argv 0]
+    set out build
+    set table_folder [file join $here tables]
+    foreach {flag value} [lrange $argv 1 end] {
+        switch -- $flag {
+            -out {set out $value}
+            -tables {set table_folder $value}
+            default {usage}
+        }
+    }
+    set spec [load_spec $spec_path]
+    set mim [kit::mim [dict get $spec kit]]
+    set tables [load_tables $table_folder $spec]
+    set result [sizer::size $spec $mim $tables]
+    dict set result source $spec_path
+
+    write::sizes [file join $out sizes ag2.tcl] $spec $result $tables
+    write::prediction [file join $out sizes prediction.tcl] $result
+    write::netlists [file join $out netlist] $spec $result $tables
+    set report [write::report $spec $result]
+    write::file [file join $out sizes report.txt] $report\n
+    puts $report
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,66 @@
+# Accurate gain-of-two stage, fully differential, SKY130 at 1.8 V
+set spec [dict create]
+
+# KIT AND CORNERS
+dict set spec kit sky130
+dict set spec corners {
+    tt      {process tt vdd 1.8  temp 27  cap nom}
+    ss_hot  {process ss vdd 1.62 temp 125 cap high}
+    ff_cold {process ff vdd 1.98 temp -40 cap low}
+}
+dict set spec noise_corner {temp 125 cap low}
+
+# TIMING
+dict set spec fs 10e6
+dict set spec amplify_window 48e-9
+dict set spec sample_window 47e-9
+dict set spec reset_window 98e-9
+dict set spec turn_on_slew 12e-9
+
+# ACCURACY
+dict set spec settling_accuracy 1e-3
+dict set spec settling_error_share 2e-4
+dict set spec gain 2
+dict set spec beta 0.25
+
+# NOISE
+dict set spec noise_uv 120
+dict set spec noise_split {charge 0.45 opamp_sample 0.10 opamp_amplify 0.45}
+
+# LEVELS
+dict set spec vcm_fraction 0.5
+dict set spec input_swing 0.25
+dict set spec output_swing 0.5
+dict set spec vcmx_range {0.25 0.45}
+dict set spec vcmx_margin 0.05
+dict set spec load 2e-12
+dict set spec ibias 20e-6
+
+# OPAMP PLACEHOLDERS
+dict set spec cin_placeholder 0.8e-12
+dict set spec cp_placeholder 0.4e-12
+dict set spec hold_load_placeholder 1.0e-12
+
+# SWITCHES
+dict set spec switch_tau_share {amplify 0.1 sample 0.5 reset 0.5}
+dict set spec switch_fingers_max 64
+dict set spec switch_l 0.15
+dict set spec switches {
+    sum       {kind n  signal vcmx      phase amplify load c}
+    reset     {kind n  signal vcmx      phase reset   load c}
+    input     {kind tg signal input     phase sample  load c}
+    feedback  {kind tg signal output    phase amplify load c}
+    reference {kind tg signal vcm       phase amplify load c}
+    hold      {kind tg signal vcm       phase sample  load hold}
+}
+
+# CAPACITOR ARRAY
+dict set spec unit_side_max 30.0
+dict set spec units_per_c_min 4
+dict set spec unit_side_min 5.0
+dict set spec unit_spacing 2.0
+dict set spec dummy_ring 1
+
+# AREA
+dict set spec area_max 100000
+dict set spec other_area 10000

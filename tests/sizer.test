@@ -1,0 +1,238 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set spec [load_spec spec/ag2.tcl]
+set mim [kit::mim sky130]
+set tables [dict create]
+foreach corner {tt ss_hot ff_cold} {
+    dict set tables $corner [ron::load sizer/tables $corner]
+}
+
+# Writes a small on-resistance table whose columns are given as lists over
+# 0, 0.5, 1.0, 1.5 and 2.0 V.
+proc flat_table {name corner n p tg} {
+    set folder [scratch $name]
+    set text "# corner $corner\n# vdd 2.0\n# step_v 0.5\n# temp 27\n# nfet_w_um 4\n# pfet_w_um 8\n# l_um 0.15\n"
+    append text "# columns v_v nfet_ohm pfet_ohm tg_ohm\n"
+    foreach v {0.00 0.50 1.00 1.50 2.00} a $n b $p c $tg {
+        append text "$v $a $b $c\n"
+    }
+    spit [file join $folder ron_$corner.txt] $text
+    return [ron::load $folder $corner]
+}
+
+# NOISE
+test sizer-c-1 {C from the noise budget matches a calculation of the three charge terms at 398 K} -body {
+    set kt [expr {1.380649e-23 * 398.15}]
+    set budget [expr {0.45 * pow(120e-6, 2)}]
+    set parasitic [expr {0.8e-12 + 0.4e-12}]
+    # 2kT/C + kT (2C + CF) / 2C^2 with CF = 2C - Cin - Cp, solved for C
+    set a $budget
+    set b [expr {-4.0 * $kt}]
+    set c [expr {$kt * $parasitic / 2.0}]
+    set hand [expr {(-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a)}]
+    set sized [sizer::size_c $spec]
+    list [format %.2f [expr {$hand * 1e12}]] [expr {abs($sized / $hand - 1.0) < 0.001}]
+} -result {3.24 1}
+
+test sizer-c-2 {the reset term keeps CF at C/2 when the placeholders would take it lower} -body {
+    set wide [dict replace $spec cin_placeholder 3e-12 cp_placeholder 3e-12]
+    set c 3e-12
+    expr {[sizer::cf_for $wide $c] == $c / 2.0}
+} -result 1
+
+test sizer-c-3 {the drawn capacitors meet the charge share at 125 C with low MiM} -body {
+    set result [sizer::size $spec $mim $tables]
+    set noise [dict get $result noise]
+    list [expr {[dict get $noise total] <= 0.45 * pow(120e-6, 2)}] \
+        [expr {[dict get $noise vn] <= 120e-6 * (1 + 1e-9)}] \
+        [expr {[dict get $result cap ff_cold c] >= [dict get $result c_required]}]
+} -result {1 1 1}
+
+test sizer-c-4 {halving the noise budget needs four times the capacitance} -body {
+    set tight [dict replace $spec noise_uv 60]
+    set ratio [expr {[sizer::size_c $tight] / [sizer::size_c $spec]}]
+    expr {$ratio > 3.8 && $ratio < 4.2}
+} -result 1
+
+# UNIT CAPACITOR
+test sizer-unit-1 {the unit stays within 30 um and C holds whole, even units} -body {
+    set unit [sizer::size_unit $spec $mim 12e-12]
+    list [expr {[dict get $unit side] <= 30.0}] [expr {[dict get $unit units] % 2}] \
+        [expr {[dict get $unit units] * [sizer::unit_c $mim low [dict get $unit side]] >= 12e-12}]
+} -result {1 0 1}
+
+test sizer-unit-2 {a unit under the minimum side stops the sizer naming the noise row} -body {
+    error_of {sizer::size_unit $spec $mim 0.05e-12}
+} -match glob -result {*row noise*}
+
+# FEEDBACK FACTOR
+test sizer-beta-1 {beta from unequal capacitors, in both orders} -body {
+    list [sizer::beta 4.0 2.0 1.0 0.5 0.5] [sizer::beta 2.0 4.0 1.0 0.5 0.5]
+} -result {0.5 0.25}
+
+test sizer-beta-2 {beta from the sized network lies near the specified quarter} -body {
+    set result [sizer::size $spec $mim $tables]
+    expr {abs([dict get $result beta] - 0.25) < 0.01}
+} -result 1
+
+# LEVELS
+test sizer-levels-1 {vcm is half the supply at every corner} -body {
+    set out {}
+    foreach corner {tt ss_hot ff_cold} {
+        lappend out [format %.3f [lindex [dict get [sizer::levels $spec $corner 0.3] vcm] 0]]
+    }
+    set out
+} -result {0.900 0.810 0.990}
+
+test sizer-levels-2 {the output range is vcm plus and minus half a volt} -body {
+    lassign [dict get [sizer::levels $spec ss_hot 0.3] output] lo hi
+    format "%.3f %.3f" $lo $hi
+} -result {0.310 1.310}
+
+# WORST ON-RESISTANCE
+test sizer-worst-1 {the worst corner is taken when it comes first} -body {
+    set pick [dict create \
+        a [flat_table worst_a a {100 100 100 100 100} {inf inf inf inf inf} {90 300 90 90 90}] \
+        b [flat_table worst_b b {100 100 100 100 100} {inf inf inf inf inf} {90 200 90 90 90}]]
+    lassign [sizer::worst_case $pick tg {{a 0.0 2.0} {b 0.0 2.0}}] corner volts ohms
+    list $corner [format %.2f $volts] [format %.1f $ohms]
+} -result {a 0.50 300.0}
+
+test sizer-worst-2 {the worst corner is taken when it comes last} -body {
+    set pick [dict create \
+        a [flat_table worst_c a {100 100 100 100 100} {inf inf inf inf inf} {90 90 90 200 90}] \
+        b [flat_table worst_d b {100 100 100 100 100} {inf inf inf inf inf} {90 90 90 300 90}]]
+    lassign [sizer::worst_case $pick tg {{a 0.0 2.0} {b 0.0 2.0}}] corner volts ohms
+    list $corner [format %.2f $volts] [format %.1f $ohms]
+} -result {b 1.50 300.0}
+
+test sizer-worst-3 {a switch that does not conduct in its range stops the sizer} -body {
+    set pick [dict create a [flat_table worst_e a {100 100 inf inf inf} {inf inf inf inf inf} {90 90 90 90 90}]]
+    error_of {sizer::worst_case $pick n {{a 0.0 1.5}}}
+} -match glob -result {*row settling*does not conduct*}
+
+test sizer-switch-1 {a kind takes the fingers of its most demanding position, in either order} -body {
+    set first [dict replace $spec switches {
+        heavy {kind tg signal output phase amplify load c}
+        light {kind tg signal output phase sample load c}
+        node {kind n signal vcmx phase amplify load c}
+    }]
+    set last [dict replace $spec switches {
+        light {kind tg signal output phase sample load c}
+        heavy {kind tg signal output phase amplify load c}
+        node {kind n signal vcmx phase amplify load c}
+    }]
+    set cap [dict create tt {c 3e-12} ss_hot {c 4e-12} ff_cold {c 3e-12}]
+    set one [sizer::size_switches $first $tables $cap 0.3]
+    set two [sizer::size_switches $last $tables $cap 0.3]
+    list [dict get $one tg binding] [dict get $two tg binding] \
+        [expr {[dict get $one tg fingers] == [dict get $two tg fingers]}] \
+        [expr {[dict get $one tg positions heavy fingers] > [dict get $one tg positions light fingers]}]
+} -result {heavy heavy 1 1}
+
+test sizer-switch-2 {the binding corner of the feedback switch is ss_hot, where R and C are highest} -body {
+    set result [sizer::size $spec $mim $tables]
+    dict get $result switches tg positions feedback corner
+} -result ss_hot
+
+test sizer-switch-3 {switch R C meets its share of the closed-loop time constant at every corner} -body {
+    set result [sizer::size $spec $mim $tables]
+    set budget [sizer::tau_budget $spec amplify]
+    set worst 0
+    foreach corner {tt ss_hot ff_cold} {
+        set tau [expr {[dict get $result predict $corner tg ohm] * [dict get $result cap $corner c]}]
+        set worst [expr {max($worst, $tau / $budget)}]
+    }
+    expr {$worst <= 1.0 && $worst > 0.9}
+} -result 1
+
+test sizer-switch-4 {a switch over the finger limit stops the sizer naming the settling row} -body {
+    error_of {sizer::size [dict replace $spec switch_fingers_max 10] $mim $tables}
+} -match glob -result {*row settling*fingers*}
+
+# CLOSED-LOOP TIME CONSTANT
+test sizer-tau-1 {36 ns of linear settling to 0.02% gives a time constant of 4.23 ns} -body {
+    format %.2f [expr {[sizer::tau_closed $spec] * 1e9}]
+} -result 4.23
+
+# AREA LIMIT
+# The least noise budget that the area row allows is found by bisection, then
+# specifications 1% either side of it are sized.
+proc fits {spec noise} {
+    global mim tables
+    expr {![catch {sizer::size [dict replace $spec noise_uv $noise] $mim $tables}]}
+}
+
+test sizer-area-1 {a noise budget 1% under what the area allows fails naming the row, 1% over passes} -body {
+    set lo 20.0
+    set hi 120.0
+    for {set step 0} {$step < 40} {incr step} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {[fits $spec $mid]} {
+            set hi $mid
+        } else {
+            set lo $mid
+        }
+    }
+    set under [error_of {sizer::size [dict replace $spec noise_uv [expr {$hi * 0.99}]] $mim $tables}]
+    list [expr {$hi > 60 && $hi < 110}] [string match {*row area*} $under] [fits $spec [expr {$hi * 1.01}]]
+} -result {1 1 1}
+
+test sizer-area-2 {the area estimate of the array counts the units and the dummy ring} -body {
+    set area [sizer::area $spec 4 7 20.0]
+    # 60 units in 8 x 8, with a ring: 10 x 10 pitches of 22 um
+    list [dict get $area units] [dict get $area columns] [dict get $area rows] \
+        [format %.0f [dict get $area array]]
+} -result {60 8 8 48400}
+
+# WHOLE SIZER
+test sizer-run-1 {the sizer writes sizes, prediction and schematics for the default specification} -body {
+    set folder [scratch run]
+    exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder
+    set present {}
+    foreach file {sizes/ag2.tcl sizes/prediction.tcl sizes/report.txt netlist/ag2_mim_unit.spice
+                  netlist/ag2_switch_n.spice netlist/ag2_switch_tg.spice} {
+        lappend present [file exists [file join $folder $file]]
+    }
+    set present
+} -result {1 1 1 1 1 1}
+
+test sizer-run-2 {every number in the report names its unit} -body {
+    set folder [scratch units]
+    set report [exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder]
+    set units {pF fF uV um2 um V V/V ns Ohm % units C columns rows}
+    set bare {}
+    foreach line [split $report \n] {
+        set words [regexp -all -inline {[^\s,()]+} $line]
+        foreach word $words next [concat [lrange $words 1 end] {{}}] previous [concat {{}} $words] {
+            if {![string is double -strict $word]} {
+                continue
+            }
+            if {$next ni $units && $previous ne "fingers"} {
+                lappend bare "$word in '$line'"
+            }
+        }
+    }
+    set bare
+} -result {}
+
+test sizer-run-3 {a missing specification fails with a non-zero exit} -body {
+    list [catch {exec [info nameofexecutable] sizer/size.tcl spec/none.tcl -out [scratch none]} message] \
+        [string match {*missing*} $message]
+} -result {1 1}
+
+test sizer-run-4 {a missing table fails with a non-zero exit} -body {
+    set folder [scratch notable]
+    list [catch {exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder -tables $folder} message] \
+        [string match {*ron_tt.txt*} $message]
+} -result {1 1}
+
+test sizer-run-5 {an impossible noise budget exits non-zero naming the area row} -body {
+    set folder [scratch impossible]
+    set path [file join $folder tight.tcl]
+    spit $path "[slurp spec/ag2.tcl]\ndict set spec noise_uv 40\n"
+    list [catch {exec [info nameofexecutable] sizer/size.tcl $path -out $folder} message] \
+        [string match {*row area*} $message]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,36 @@
+# saarn-sizer
+
+saarn-sizer is an equations-based sizer for pipeline ADC stages on SKY130, written in Tcl. It reads a stage specification and writes device sizes, layout parameters, schematics and its own predictions of the stage's figures. We prove it on the accurate gain-of-two amplifier of "A Capacitor Mismatch Error Cancelation Technique for High-Speed High-Resolution Pipeline ADC" (section 2.1), built fully differential at 1.8 V and clocked at 10 MS/s. The sized cells are drawn by Magic Tcl and measured in ngspice after extraction.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the sizer and its tests |
+| ngspice | characterisation decks, benches and tests |
+| Magic with the SKY130 tech files | drawing the cells |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
+| the SKY130 kit under `$PDK_ROOT` | models, MiM parameters and rules |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list in signoff/pending, which CI prints.
+
+## Use
+
+    make         # size the default specification, draw the cells and run the sign-off
+    make test    # unit tests of the sizer, the tables and the bench methods
+
+`make tables` re-runs the switch characterisation that makes sizer/tables/.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| spec/ | stage specifications (Tcl dictionaries) |
+| sizer/ | the sizer, its kit reader, the characterisation decks in char/ and their tables in tables/ |
+| layout/ | Magic Tcl for the cells |
+| benches/ | ngspice benches run by the sign-off on extracted netlists |
+| signoff/ | the sign-off configuration, the locked limits and the open list |
+| tests/ | tcltest suites, own inputs in cases/, outside files in fixtures/, planted faults in faults/ |
+| doc/ | design notes and the design review table |
+
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/.
