@@ -88,6 +88,11 @@ proc sizer::unit_c {mim corner side} {
     return [expr {$ca * pow($side + $dw, 2)}]
 }
 
+# The unit as extracted, with the extractor's top-metal coupling over the plate.
+proc sizer::unit_extracted {mim corner side} {
+    return [expr {[unit_c $mim $corner $side] + [dict get $mim m4_over_m3] * $side * $side}]
+}
+
 # Fewest units per C (an even count, for the common centroid) whose square
 # plate fits the side limit; the side is rounded up to 10 nm.
 proc sizer::size_unit {spec mim c_required} {
@@ -311,16 +316,17 @@ proc sizer::size {spec mim tables} {
     dict set result switches [size_switches $spec $tables $cap $vcmx]
 
     # cell predictions
-    dict set result predict [predict $spec $result $tables]
+    dict set result predict [predict $spec $mim $result $tables]
     return $result
 }
 
 # Figures of the drawn cells that the benches measure at each corner.
-proc sizer::predict {spec result tables} {
+proc sizer::predict {spec mim result tables} {
     set predict [dict create]
     foreach corner [dict keys [dict get $spec corners]] {
         set levels [levels $spec $corner [dict get $result vcmx]]
-        set entry [dict create unit_f [dict get $result cap $corner unit]]
+        set side [dict get $result unit side]
+        set entry [dict create unit_f [unit_extracted $mim [dict get $spec corners $corner cap] $side]]
         foreach kind {n tg} {
             set lo Inf
             set hi -Inf

@@ -57,10 +57,67 @@ proc kit::parameter {path name} {
     return $found
 }
 
+# EXTRACTION COUPLING
+# Magic counts the top-plate metal (metal4) over the bottom plate (metal3) as
+# wiring capacitance on top of the MiM model, so a unit extracts about 4% above
+# the model. The sizer adds the same area term to predict the extracted unit.
+proc kit::tech {kit} {
+    global env
+    if {$kit ne "sky130"} {
+        error "kit: unknown kit '$kit'; only sky130 is supported"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "kit: PDK_ROOT is not set"
+    }
+    return [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+}
+
+# The plain ngspice extraction style is the one the sign-off uses, so only
+# lines under a variants list that holds () or * count.
+proc kit::overlap {kit upper lower {path ""}} {
+    variable number
+    if {$path eq ""} {
+        set path [tech $kit]
+    }
+    set found {}
+    set section ""
+    set plain 1
+    set wanted [list all$upper metal[string index $upper end] all$lower metal[string index $lower end]]
+    foreach line [split [slurp $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            extract - drc - cifoutput - cifinput - styles - plot - mzrouter - wiring - router {
+                set section [lindex $words 0]
+                set plain 1
+            }
+            variants {
+                set plain [regexp {(^|,)(\(\)|\*)(,|$)} [lindex $words 1]]
+            }
+        }
+        if {$section ne "extract" || !$plain} {
+            continue
+        }
+        if {[lindex $words 0] ne "defaultoverlap" || [lrange $words 1 4] ne $wanted} {
+            continue
+        }
+        if {[llength $found]} {
+            error "kit: the $upper over $lower overlap is given twice in $path"
+        }
+        if {[llength $words] != 6 || ![regexp "^$number$" [lindex $words 5]]} {
+            error "kit: cannot read '$line' in $path"
+        }
+        set found [expr {[lindex $words 5] * 1e-18}]
+    }
+    if {![llength $found]} {
+        error "kit: the $upper over $lower overlap is missing from $path"
+    }
+    return $found
+}
+
 # MIM DATA
 # Returns the matching coefficient and, for each capacitor corner, the area
 # capacitance in F/um2 and the edge growth in um.
-proc kit::mim {kit {folder ""}} {
+proc kit::mim {kit {folder ""} {tech ""}} {
     if {$folder eq ""} {
         set folder [models $kit]
     } elseif {$kit ne "sky130"} {
@@ -84,5 +141,6 @@ proc kit::mim {kit {folder ""}} {
         }
         dict set data $corner [dict create ca $ca dw_um [expr {$dw * 1e6}]]
     }
+    dict set data m4_over_m3 [overlap $kit m4 m3 $tech]
     return $data
 }

@@ -81,4 +81,30 @@ test kit-name-2 {the sizer stops with a non-zero exit on the kit nokit} -body {
         [string match "*unknown kit 'nokit'*" $message]
 } -result {1 1}
 
+# EXTRACTION COUPLING
+test kit-overlap-1 {the plain extraction style's metal4 over metal3 coupling is taken} -body {
+    format %.1f [expr {[kit::overlap sky130 m4 m3 tests/cases/tech_overlap.tech] * 1e18}]
+} -result 80.0
+
+test kit-overlap-2 {another pair of layers in the same block is told apart} -body {
+    format %.1f [expr {[kit::overlap sky130 m4 m2 tests/cases/tech_overlap.tech] * 1e18}]
+} -result 20.0
+
+test kit-overlap-3 {a missing coupling stops the reader} -body {
+    error_of {kit::overlap sky130 m5 m3 tests/cases/tech_overlap.tech}
+} -match glob -result {*m5 over m3 overlap is missing*}
+
+test kit-overlap-4 {a garbled coupling stops the reader} -body {
+    set folder [scratch garbled_tech]
+    set path [file join $folder garbled.tech]
+    spit $path [string map {"metal3 80.0" "metal3 8O.0"} [slurp tests/cases/tech_overlap.tech]]
+    error_of {kit::overlap sky130 m4 m3 $path}
+} -match glob -result {*cannot read*}
+
+test kit-overlap-5 {the kit's own tech file gives one plain coupling, a small fraction of the MiM area capacitance} -body {
+    set mim [kit::mim sky130]
+    set ratio [expr {[dict get $mim m4_over_m3] / [dict get $mim nom ca]}]
+    expr {$ratio > 0.01 && $ratio < 0.1}
+} -result 1
+
 cleanupTests

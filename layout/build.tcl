@@ -1,0 +1,64 @@
+set here [file dirname [info script]]
+set sizes_file build/sizes/ag2.tcl
+
+proc fail {message} {
+    puts stderr "layout: $message"
+    exit 1
+}
+
+# SIZES
+
+# Old layouts go first, so a failed run cannot leave them to be judged.
+set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg}
+foreach cell $cells {
+    file delete build/gds/$cell.gds build/mag/$cell.mag
+}
+
+if {![file readable $sizes_file]} {
+    fail "$sizes_file is missing; run the sizer first"
+}
+if {[catch {source $sizes_file} message]} {
+    fail "$sizes_file: $message"
+}
+if {![info exists ag2]} {
+    fail "$sizes_file sets no ag2 dict"
+}
+
+set wanted {
+    unit {w_um l_um}
+    switch_n {l_um fingers finger_w_um}
+    switch_tg {l_um fingers n_finger_w_um p_finger_w_um}
+}
+dict for {group keys} $wanted {
+    if {[catch {dict exists $ag2 $group} present] || !$present} {
+        fail "$sizes_file: ag2 has no $group"
+    }
+    foreach key $keys {
+        if {[catch {dict get $ag2 $group $key} value]} {
+            fail "$sizes_file: ag2 $group has no $key"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$sizes_file: ag2 $group $key is $value, not a positive number"
+        }
+    }
+}
+foreach group {switch_n switch_tg} {
+    if {![string is integer -strict [dict get $ag2 $group fingers]]} {
+        fail "$sizes_file: ag2 $group fingers is not a whole number"
+    }
+}
+
+# CELLS
+
+source $here/ag2_draw.tcl
+source $here/ag2_mim_unit.tcl
+source $here/ag2_switch.tcl
+
+if {[catch {
+    ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]
+    ag2::switch_n ag2_switch_n [dict get $ag2 switch_n]
+    ag2::switch_tg ag2_switch_tg [dict get $ag2 switch_tg]
+} message]} {
+    fail $message
+}
+exit 0
