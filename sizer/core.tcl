@@ -265,6 +265,70 @@ proc sizer::area {spec units_c units_cf side} {
         array $array total [expr {$array + [dict get $spec other_area]}]]
 }
 
+# ARRAY ORDER
+# Units are placed in pairs that mirror through the array centre, so every
+# capacitor of even unit count has its centroid on the centre. Pairs are handed
+# out from the centre outward: C1 and C4 of both sets first, alternating sets,
+# then C2 and C3, then CF1 and CF2, whose odd units pair across the two of
+# them. Positions left over are dummies, and a ring of dummies surrounds all.
+proc sizer::array_map {units_c units_cf columns rows} {
+    set positions {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set mirror [list [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
+            if {[list $row $column] ne $mirror && [lsort [list [list $row $column] $mirror]] ne [list [list $row $column] $mirror]} {
+                continue
+            }
+            set distance [expr {pow($row - ($rows - 1) / 2.0, 2) + pow($column - ($columns - 1) / 2.0, 2)}]
+            lappend positions [list $distance $row $column {*}$mirror]
+        }
+    }
+    set positions [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $positions]]]
+
+    # pairs wanted, in order of placement
+    set wanted {}
+    foreach group {{c1 c4} {c2 c3}} {
+        for {set pair 0} {$pair < $units_c / 2} {incr pair} {
+            foreach capacitor $group {
+                foreach set {s1 s2} {
+                    lappend wanted [list ${set}_$capacitor ${set}_$capacitor]
+                }
+            }
+        }
+    }
+    for {set pair 0} {$pair < $units_cf / 2} {incr pair} {
+        foreach capacitor {cf1 cf2} {
+            foreach set {s1 s2} {
+                lappend wanted [list ${set}_$capacitor ${set}_$capacitor]
+            }
+        }
+    }
+    if {$units_cf % 2} {
+        foreach set {s1 s2} {
+            lappend wanted [list ${set}_cf1 ${set}_cf2]
+        }
+    }
+
+    set grid [lrepeat $rows [lrepeat $columns dummy]]
+    set centre_cell [expr {$rows % 2 && $columns % 2}]
+    foreach position $positions {
+        lassign $position - row column mirror_row mirror_column
+        if {$row == $mirror_row && $column == $mirror_column} {
+            continue
+        }
+        if {![llength $wanted]} {
+            break
+        }
+        set wanted [lassign $wanted pair]
+        lset grid $row $column [lindex $pair 0]
+        lset grid $mirror_row $mirror_column [lindex $pair 1]
+    }
+    if {[llength $wanted]} {
+        error "sizer: the array of $columns by $rows has no room for [llength $wanted] more unit pairs"
+    }
+    return $grid
+}
+
 # WHOLE SIZING
 proc sizer::size {spec mim tables} {
     check_spec $spec
@@ -310,6 +374,7 @@ proc sizer::size {spec mim tables} {
         stop area "the noise budget needs [format %.0f [dict get $area total]] um2, over the [dict get $spec area_max] um2 allowed"
     }
     dict set result area $area
+    dict set result array_map [array_map $units $cf_units [dict get $area columns] [dict get $area rows]]
 
     # switches
     dict set result tau_closed [tau_closed $spec]

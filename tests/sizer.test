@@ -185,6 +185,64 @@ test sizer-area-2 {the area estimate of the array counts the units and the dummy
         [format %.0f [dict get $area array]]
 } -result {60 8 8 48400}
 
+# ARRAY ORDER
+proc census {map} {
+    set count [dict create]
+    set sums [dict create]
+    set row 0
+    foreach line $map {
+        set column 0
+        foreach net $line {
+            dict incr count $net
+            dict lappend sums $net [list $row $column]
+            incr column
+        }
+        incr row
+    }
+    return [list $count $sums]
+}
+
+test sizer-array-1 {each capacitor gets its units and the rest are dummies} -body {
+    lassign [census [sizer::array_map 4 7 8 8]] count
+    list [dict get $count s1_c1] [dict get $count s2_c4] [dict get $count s1_c2] \
+        [dict get $count s2_cf1] [dict get $count s1_cf2] [dict get $count dummy]
+} -result {4 4 4 7 7 4}
+
+test sizer-array-2 {C1 to C4 of both sets have their centroid on the array centre} -body {
+    lassign [census [sizer::array_map 4 7 8 8]] count sums
+    set off {}
+    foreach net {s1_c1 s1_c2 s1_c3 s1_c4 s2_c1 s2_c2 s2_c3 s2_c4} {
+        set row 0.0
+        set column 0.0
+        foreach place [dict get $sums $net] {
+            set row [expr {$row + [lindex $place 0]}]
+            set column [expr {$column + [lindex $place 1]}]
+        }
+        set n [llength [dict get $sums $net]]
+        if {abs($row / $n - 3.5) > 1e-9 || abs($column / $n - 3.5) > 1e-9} {
+            lappend off $net
+        }
+    }
+    set off
+} -result {}
+
+test sizer-array-3 {C1 and C4 sit nearest the centre, with the sets interleaved} -body {
+    set map [sizer::array_map 4 7 8 8]
+    lsort [list [lindex $map 3 3] [lindex $map 3 4] [lindex $map 4 3] [lindex $map 4 4]]
+} -result {s1_c1 s1_c1 s2_c1 s2_c1}
+
+test sizer-array-4 {a grid too small for the units stops the sizer} -body {
+    error_of {sizer::array_map 4 7 7 8}
+} -match glob -result {*no room*}
+
+test sizer-array-5 {the array schematic holds every unit and a full dummy ring} -body {
+    set folder [scratch array]
+    exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder
+    set text [slurp [file join $folder netlist ag2_cap_array.spice]]
+    list [regexp -all {\nXU_} $text] [regexp -all {\nXD_} $text] [regexp -all {\nXD_0_} $text] \
+        [regexp -all {\nXU_0_} $text]
+} -result {60 40 10 0}
+
 # WHOLE SIZER
 test sizer-run-1 {the sizer writes sizes, prediction and schematics for the default specification} -body {
     set folder [scratch run]
