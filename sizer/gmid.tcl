@@ -230,9 +230,12 @@ proc gmid::Locate {table axis value} {
 
 # Multilinear interpolation over Vgs, Vds, Vsb and log L. id_w is interpolated on its
 # logarithm and the result turned back, since it changes by decades in weak inversion.
-proc gmid::at {table vgs vds vsb l} {
+proc gmid::at {table vgs vds vsb l {wanted ""}} {
     variable axes
     variable outputs
+    if {$wanted eq ""} {
+        set wanted $outputs
+    }
     set corners {{0 1.0}}
     foreach axis $axes value [list $vgs $vds $vsb $l] {
         lassign [Locate $table $axis $value] index fraction
@@ -248,7 +251,7 @@ proc gmid::at {table vgs vds vsb l} {
     }
 
     set result [dict create]
-    foreach output $outputs {
+    foreach output $wanted {
         set values [dict get $table $output]
         set sum 0.0
         foreach corner $corners {
@@ -293,4 +296,40 @@ proc gmid::vgs_for {table gm_id vds vsb l} {
     }
     set range [format "%.4g to %.4g" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     error "gmid: gm/Id $gm_id 1/V is not reached at Vds $vds V, Vsb $vsb V, L $l um in [dict get $table file], which spans $range 1/V"
+}
+
+# One output along the Vgs axis at fixed Vds, Vsb and L, interpolated as in at;
+# far cheaper than calling at for every Vgs point.
+proc gmid::curve {table output vds vsb l} {
+    variable axes
+    set corners {{0 1 1.0}}
+    foreach axis [lrange $axes 1 end] value [list $vds $vsb $l] {
+        lassign [Locate $table $axis $value] index fraction
+        set count [llength [dict get $table axis $axis]]
+        set next {}
+        foreach corner $corners {
+            lassign $corner flat scale weight
+            lappend next [list [expr {$flat * $count + $index}] [expr {$scale * $count}] [expr {$weight * (1.0 - $fraction)}]]
+            lappend next [list [expr {$flat * $count + $index + 1}] [expr {$scale * $count}] [expr {$weight * $fraction}]]
+        }
+        set corners $next
+    }
+    set stride [lindex $corners 0 1]
+    set values [dict get $table $output]
+    set curve {}
+    set count [llength [dict get $table axis vgs]]
+    for {set row 0} {$row < $count} {incr row} {
+        set sum 0.0
+        foreach corner $corners {
+            lassign $corner flat - weight
+            if {$weight != 0.0} {
+                set sum [expr {$sum + $weight * [lindex $values [expr {$row * $stride + $flat}]]}]
+            }
+        }
+        if {$output eq "id_w"} {
+            set sum [expr {exp($sum)}]
+        }
+        lappend curve $sum
+    }
+    return $curve
 }

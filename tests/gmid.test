@@ -301,12 +301,12 @@ test gmid-3.1 {committed tables carry the corner settings of the spec and a full
     }
     join $found \n
 } -result [join {
-    {nfet tt 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
-    {nfet ss_hot 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
-    {nfet ff_cold 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
-    {pfet tt 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
-    {pfet ss_hot 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
-    {pfet ff_cold 1 1 1 1 1 5 {0.0 0.2 0.4 0.6} {0.15 0.25 0.5 1.0 2.0}}
+    {nfet tt 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
+    {nfet ss_hot 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
+    {nfet ff_cold 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
+    {pfet tt 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
+    {pfet ss_hot 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
+    {pfet ff_cold 1 1 1 1 1 5 {0.0 0.2 0.4 0.6 0.8} {0.15 0.25 0.5 1.0 2.0}}
 } \n]
 
 test gmid-3.2 {committed tables stay under 4 MB together} -body {

@@ -53,10 +53,10 @@ set columns = ( $columns @m.xp.msky130_fd_pr__pfet_01v8[cgbo] @m.xp.msky130_fd_p
 let top = floor(vdd / 0.05 + 1e-6) * 0.05
 foreach vds 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.7 0.9 1.2 1.5 $&vdd
   alter vn_drain dc = $vds
-  dc vn_gate 0.3 $&top 0.05 vn_body 0 -0.6 -0.2
+  dc vn_gate 0.3 $&top 0.05 vn_body 0 -0.8 -0.2
   wrdata gmid.dat $columns
   if vdd > top + 1e-6
-    dc vn_gate $&vdd $&vdd 0.05 vn_body 0 -0.6 -0.2
+    dc vn_gate $&vdd $&vdd 0.05 vn_body 0 -0.8 -0.2
     wrdata gmid.dat $columns
   end
 end

@@ -12,7 +12,7 @@ source [file join $root spec ag2.tcl]
 set vgs_start 0.3
 set vgs_step 0.05
 set vds_list {0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.7 0.9 1.2 1.5}
-set vsb_list {0 0.2 0.4 0.6}
+set vsb_list {0 0.2 0.4 0.6 0.8}
 set lengths {0.15 0.25 0.5 1 2}
 
 # REFERENCE DEVICE
