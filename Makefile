@@ -3,10 +3,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TCLSH = tclsh
 
 SIZER = $(wildcard sizer/*.tcl) $(wildcard sizer/tables/*.txt)
-CELLS = ag2_mim_unit ag2_switch_n ag2_switch_tg
+CELLS = ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all sizes layout signoff test tables clean
+.PHONY: all sizes layout signoff test check-layout tables clean
 
 all: signoff
 
@@ -27,12 +27,17 @@ signoff: layout
 	signoff run signoff/ag2.toml
 
 # TESTS
-test:
+test: layout
 	$(TCLSH) tests/all.tcl
+	$(MAKE) check-layout
+
+check-layout: build/gds/ag2_cap_array.gds
+	$(PYTHON_EXE) checks/layout_check.py build/gds/ag2_cap_array.gds build/sizes/ag2.tcl
 
 # CHARACTERISATION
 tables:
 	$(TCLSH) sizer/char/switch_ron.tcl
+	$(TCLSH) sizer/char/gmid.tcl
 
 clean:
 	rm -rf build

@@ -42,12 +42,14 @@ proc ag2::new_cell {name} {
     box values 0 0 0 0
 }
 
-# Saving under a path renames the cell in memory, so the GDS goes first.
+# Saving under a path would rename the cell in memory to that path, and a
+# later cell could not place it by name, so the file path is set instead.
 proc ag2::write_cell {name outline} {
     property FIXED_BBOX [join $outline]
     file mkdir build/mag build/gds
     gds write build/gds/$name.gds
-    save build/mag/$name.mag
+    cellname filepath $name build/mag
+    save
     puts "wrote $name: [ag2::microns [expr {[lindex $outline 2] - [lindex $outline 0]}]] x\
         [ag2::microns [expr {[lindex $outline 3] - [lindex $outline 1]}]] um"
 }

@@ -9,7 +9,7 @@ proc fail {message} {
 # SIZES
 
 # Old layouts go first, so a failed run cannot leave them to be judged.
-set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg}
+set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array}
 foreach cell $cells {
     file delete build/gds/$cell.gds build/mag/$cell.mag
 }
@@ -28,6 +28,7 @@ set wanted {
     unit {w_um l_um}
     switch_n {l_um fingers finger_w_um}
     switch_tg {l_um fingers n_finger_w_um p_finger_w_um}
+    array {columns rows spacing_um dummy_ring}
 }
 dict for {group keys} $wanted {
     if {[catch {dict exists $ag2 $group} present] || !$present} {
@@ -47,17 +48,27 @@ foreach group {switch_n switch_tg} {
         fail "$sizes_file: ag2 $group fingers is not a whole number"
     }
 }
+foreach key {columns rows dummy_ring} {
+    if {![string is integer -strict [dict get $ag2 array $key]]} {
+        fail "$sizes_file: ag2 array $key is not a whole number"
+    }
+}
+if {[catch {dict get $ag2 array map} map]} {
+    fail "$sizes_file: ag2 array has no map"
+}
 
 # CELLS
 
 source $here/ag2_draw.tcl
 source $here/ag2_mim_unit.tcl
 source $here/ag2_switch.tcl
+source $here/ag2_cap_array.tcl
 
 if {[catch {
-    ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]
+    set unit [ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]]
     ag2::switch_n ag2_switch_n [dict get $ag2 switch_n]
     ag2::switch_tg ag2_switch_tg [dict get $ag2 switch_tg]
+    ag2::cap_array ag2_cap_array [dict get $ag2 array] $unit
 } message]} {
     fail $message
 }

@@ -16,10 +16,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Use
 
-    make         # size the default specification, draw the cells and run the sign-off
-    make test    # unit tests of the sizer, the tables and the bench methods
+    make                # size the default specification, draw the cells and run the sign-off
+    make test           # unit tests of the sizer, the tables and the bench methods, then the layout check
+    make check-layout   # the capacitor array's dummy ring and guard ring, in KLayout under $PYTHON_EXE
 
-`make tables` re-runs the switch characterisation that makes sizer/tables/.
+`make tables` re-runs the switch on-resistance and gm/Id characterisations that make sizer/tables/.
 
 ## Layout of the repository
 
@@ -28,6 +29,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | spec/ | stage specifications (Tcl dictionaries) |
 | sizer/ | the sizer, its kit reader, the characterisation decks in char/ and their tables in tables/ |
 | layout/ | Magic Tcl for the cells |
+| checks/ | the project's own layout check, in KLayout Python |
 | benches/ | ngspice benches run by the sign-off on extracted netlists |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tcltest suites, own inputs in cases/, outside files in fixtures/, planted faults in faults/ |
