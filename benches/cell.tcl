@@ -1,83 +1,4 @@
-set root [pwd]
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "bench: $name is not set"
-    }
-    return $env($name)
-}
-
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "bench: $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# PREDICTION
-proc predicted {corner} {
-    global env
-    set path build/sizes/prediction.tcl
-    if {[info exists env(AG2_PREDICTION)]} {
-        set path $env(AG2_PREDICTION)
-    }
-    eval [slurp $path]
-    if {![info exists prediction] || ![dict exists $prediction $corner]} {
-        error "bench: $path holds no prediction for corner $corner"
-    }
-    return [dict get $prediction $corner]
-}
-
-# NGSPICE
-proc simulate {folder deck} {
-    spit [file join $folder .spiceinit] "set num_threads=1\n"
-    spit [file join $folder bench.sp] $deck
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b bench.sp > bench.out 2>@1} message]
-    cd $here
-    set log [slurp [file join $folder bench.out]]
-    if {$status || [regexp -nocase {\n\s*error|fatal|could not find|simulation\(s\) aborted} $log]} {
-        error "bench: ngspice failed in $folder:\n$log"
-    }
-}
-
-# Rows of numbers written by wrdata with a single scale.
-proc read_columns {path count} {
-    set rows {}
-    foreach line [split [slurp $path] \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[llength $line] != $count || ![string is double -strict [lindex $line 0]]} {
-            if {![llength $rows]} {
-                continue
-            }
-            error "bench: cannot read line '$line' of $path"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "bench: cannot read line '$line' of $path"
-            }
-        }
-        lappend rows $line
-    }
-    if {![llength $rows]} {
-        error "bench: $path holds no data"
-    }
-    return $rows
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # SWITCH
 # On-resistance across the cell's signal range with 1 mV between its ends, the
@@ -150,7 +71,8 @@ proc mim_bench {folder header netlist expect} {
     puts [format "unit_ratio = %.4f" [expr {$farad / $want}]]
 }
 
-proc main {argv} {
+proc main {} {
+    global argv
     if {[llength $argv] != 1} {
         error "usage: tclsh benches/cell.tcl switch_n|switch_tg|mim_unit"
     }
@@ -173,7 +95,4 @@ proc main {argv} {
     }
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
-}
+run main

@@ -24,12 +24,12 @@ First review
      - gm/Id tables taken at one VDS overstate gds-limited gain by 10 to 17 dB for cascode devices that sit at 0.25 to 0.5 V.
      - blocks opamp_dc_gain
      - Tables with Vgs, Vds, Vsb and L; every device evaluated at its own bias; gain predicted at the output extremes.
-     - Not built yet (opamp part): a table look-up against an ngspice operating point at two VDS values, and the predict_dc_gain row.
+     - sizer/char/gmid.sp makes the tables with Vgs, Vds, Vsb and L as axes; tests/gmid.test compares gm/gds and Id/W at two VDS values with an ngspice operating point for one nfet and one pfet. The sizer solves the node voltages at each corner, takes mirrored currents at each device's own Vds and predicts the gain at the common mode and at both output extremes. The predict_dc_gain row is judged by the opamp bench.
    * - R3
      - With CF sized from beta, a sizer patched to beta = 1/3 builds a circuit whose beta really is 1/3, so the planted fault is never caught.
      - blocks a fault entry
      - CF is sized from the specified beta. Every later step uses beta computed back from the sized network.
-     - The sizer computes beta back from the network in one procedure (sizer/core.tcl), reported beside the specified value. The beta-third fault needs the time-constant prediction (opamp and settling parts).
+     - One procedure (sizer::beta) computes beta from the sized network with the opamp's own Cin, and the opamp sizing and its predictions use it (tests/opamp.test). The beta-third fault needs the time-constant prediction of the settling bench and is not planted yet.
    * - R4
      - The sizer's gm1/Cc is not the open-loop crossover a bench measures. The ratio lands at 0.65 to 0.81, under the 0.85 floor.
      - blocks predict_gbw
@@ -49,12 +49,12 @@ First review
      - Folding branches of 0.05 to 0.07 mA slew the Miller capacitor for 17 to 25 ns after the input step.
      - blocks settling
      - Each folding branch carries at least half the tail current; the supply budget was re-split.
-     - Not built yet (opamp and settling parts).
+     - The folding branches carry 0.55 of the tail, and stage 2 is sized to slew the output across its swing in 8 ns at every corner. The slew figures of the settle bench are not built yet.
    * - R8
      - Pulling the stage-2 load gates to VDD with the common-mode loop attached needs 0.6 pC back at p2, and the outputs stay at ground.
      - blocks settling
      - Only the gates are pulled up; the loop output is held on a MiM capacitor and reconnected at p2.
-     - Not built yet (opamp part): cm_recovery_ns at three corners.
+     - Built as planned, with a 5 pF hold capacitor. The turn-on bench (row own_cm_recovery) does not meet 12 ns yet: in sample the stage-1 common-mode loop rings, because its diode node drives the gates of both folding sinks, and the output common mode drifts after p2. The miss is on the open list.
    * - R9
      - Switch resistance without body effect reads 3.2 times low at ss_hot, and the summing-node nfet at 0.45 V has only 0.43 V of overdrive.
      - risks settling

@@ -6,7 +6,7 @@ namespace eval sizer {
         output_swing vcmx_range vcmx_margin cin_placeholder cp_placeholder
         hold_load_placeholder switch_tau_share switch_fingers_max switch_l switches
         unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring
-        area_max other_area
+        area_max other_area supply_max
     }
 }
 
@@ -48,9 +48,17 @@ proc sizer::charge_terms {c cf celsius} {
     return [dict create sampling $sampling reset $reset total [expr {$sampling + $reset}]]
 }
 
+# Cin is the sized opamp's once it exists, the stated placeholder before.
+proc sizer::cin {spec} {
+    if {[dict exists $spec cin]} {
+        return [dict get $spec cin]
+    }
+    return [dict get $spec cin_placeholder]
+}
+
 proc sizer::cf_for {spec c} {
     set beta [dict get $spec beta]
-    set parasitic [expr {[dict get $spec cin_placeholder] + [dict get $spec cp_placeholder]}]
+    set parasitic [expr {[cin $spec] + [dict get $spec cp_placeholder]}]
     set cf [expr {$c * (1.0 / $beta - 2.0) - $parasitic}]
     return [expr {max($cf, $c / 2.0)}]
 }
@@ -330,8 +338,64 @@ proc sizer::array_map {units_c units_cf columns rows} {
 }
 
 # WHOLE SIZING
-proc sizer::size {spec mim tables} {
+# Without device tables only the capacitors and switches are sized. With them
+# the opamp is sized too, its Cin is fed back into CF until the two agree, and
+# the noise split that needs the least supply current is kept.
+proc sizer::size {spec mim tables {devices {}}} {
     check_spec $spec
+    if {![llength $devices]} {
+        return [size_stage $spec $mim $tables]
+    }
+    set sample [dict get $spec noise_split opamp_sample]
+    set best {}
+    set tried {}
+    set failure {}
+    foreach charge [dict get $spec noise_split_charge] {
+        set trial [dict replace $spec noise_split [dict create charge $charge \
+            opamp_sample $sample opamp_amplify [expr {1.0 - $charge - $sample}]]]
+        if {[catch {size_with_opamp $trial $mim $tables $devices} result options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "SIZER"} {
+                return -options $options $result
+            }
+            lappend tried [list $charge {} $result]
+            if {$failure eq ""} {
+                set failure [list $result $options]
+            }
+            continue
+        }
+        set current [dict get $result opamp supply average]
+        lappend tried [list $charge $current {}]
+        if {![llength $best] || $current < [dict get $best opamp supply average]} {
+            set best $result
+        }
+    }
+    if {![llength $best]} {
+        lassign $failure message options
+        return -options $options $message
+    }
+    dict set best split_trials $tried
+    return $best
+}
+
+proc sizer::size_with_opamp {spec mim tables devices} {
+    set cin [dict get $spec cin_placeholder]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set trial [dict replace $spec cin $cin]
+        set result [size_stage $trial $mim $tables]
+        set design [opamp::size $trial $result $devices [dict get $result vcmx] $cin]
+        set design [opamp::switches $trial $design $tables]
+        set next [dict get $design cin]
+        if {abs($next - $cin) <= 0.02 * $cin} {
+            dict set result opamp $design
+            dict set result spec $trial
+            return $result
+        }
+        set cin $next
+    }
+    stop opamp_dc_gain "the opamp's input capacitance does not settle with CF"
+}
+
+proc sizer::size_stage {spec mim tables} {
     set result [dict create]
     set vcmx [pick_vcmx $spec]
     dict set result vcmx $vcmx
@@ -341,8 +405,9 @@ proc sizer::size {spec mim tables} {
     set units [dict get $capacitors units]
     set side [dict get $capacitors side]
     set cf_units [dict get $capacitors cf_units]
-    set cin [dict get $spec cin_placeholder]
+    set cin [cin $spec]
     set cp [dict get $spec cp_placeholder]
+    dict set result cin $cin
     dict set result c_required [dict get $capacitors c_required]
     dict set result unit [dict create units $units side $side]
     dict set result cf_units $cf_units

@@ -1,6 +1,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here kit.tcl]
 source [file join $here ron.tcl]
+source [file join $here gmid.tcl]
+source [file join $here opamp.tcl]
 source [file join $here core.tcl]
 source [file join $here write.tcl]
 
@@ -42,6 +44,16 @@ proc load_tables {folder spec} {
     return $tables
 }
 
+proc load_devices {folder spec} {
+    set devices [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        foreach device {nfet pfet} {
+            dict set devices $corner $device [gmid::load $folder $device $corner]
+        }
+    }
+    return $devices
+}
+
 proc main {argv} {
     global here
     if {![llength $argv]} {
@@ -60,12 +72,17 @@ proc main {argv} {
     set spec [load_spec $spec_path]
     set mim [kit::mim [dict get $spec kit]]
     set tables [load_tables $table_folder $spec]
-    set result [sizer::size $spec $mim $tables]
+    set devices [load_devices $table_folder $spec]
+    set result [sizer::size $spec $mim $tables $devices]
     dict set result source $spec_path
+    dict set result mim $mim
 
     write::sizes [file join $out sizes ag2.tcl] $spec $result $tables
     write::prediction [file join $out sizes prediction.tcl] $result
     write::netlists [file join $out netlist] $spec $result $tables
+    if {[dict exists $result opamp]} {
+        write::opamp_netlist [file join $out netlist] [dict get $result spec] $result $tables
+    }
     set report [write::report $spec $result]
     write::file [file join $out sizes report.txt] $report\n
     puts $report

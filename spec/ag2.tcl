@@ -26,6 +26,7 @@ dict set spec beta 0.25
 # NOISE
 dict set spec noise_uv 120
 dict set spec noise_split {charge 0.45 opamp_sample 0.10 opamp_amplify 0.45}
+dict set spec noise_split_charge {0.35 0.40 0.45 0.50 0.55}
 
 # LEVELS
 dict set spec vcm_fraction 0.5
@@ -61,6 +62,37 @@ dict set spec unit_side_min 5.0
 dict set spec unit_spacing 2.0
 dict set spec dummy_ring 1
 
+# SUPPLY
+dict set spec supply_max 1.5e-3
+
 # AREA
 dict set spec area_max 100000
 dict set spec other_area 10000
+
+# OPAMP
+dict set spec opamp {
+    sizing_corner tt
+    gm_id {input 13 tail 8 sink 12 ncasc 12 pcasc 10 load 8 stage2 16 stage2_load 8 cmfb 20 cmfb1 12 cmfb_tail 16}
+    l {input 0.25 tail 0.5 sink 1.0 ncasc 1.0 pcasc 0.5 load 1.0 stage2 0.5 stage2_load 0.5 cmfb 0.5 cmfb1 0.15}
+    branch_ratio 0.55
+    fold_v 0.3
+    load_vds 0.3
+    gbw_margin 1.15
+    tau_margin 1.1
+    slew_time 8e-9
+    phase_margin 65
+    gain_db 80
+    bias_branch 10e-6
+    cmfb1_tail 10e-6
+    cmfb2_tail 20e-6
+    sense_c 0.2e-12
+    sense_l 2.0
+    sense_ratio 20
+    hold_c 5e-12
+    output_wiring 0.1e-12
+    rz_factor 2
+    rz_l 0.15
+    foot_drop 0.02
+    finger_max 5.0
+    stage2_max 1e-3
+}

@@ -46,8 +46,13 @@ foreach file $files {
         lappend broken "$name: $skip tests skipped; a test that cannot run must fail"
     }
     incr passed $pass
-    set failures [regexp -all -inline {==== (\S+) [^\n]*FAILED} $output]
-    foreach {- test} $failures {
+    set failures {}
+    foreach {- test} [regexp -all -inline {==== (\S+) [^\n]*FAILED} $output] {
+        if {$test ni $failures} {
+            lappend failures $test
+        }
+    }
+    foreach test $failures {
         if {[dict exists $misses $test]} {
             lappend missed "$test: [dict get $misses $test]"
             dict unset misses $test
@@ -55,8 +60,8 @@ foreach file $files {
             incr failed
         }
     }
-    if {[llength $failures] / 2 != $fail} {
-        lappend broken "$name: $fail failures counted but [expr {[llength $failures] / 2}] named"
+    if {[llength $failures] != $fail} {
+        lappend broken "$name: $fail failures counted but [llength $failures] named"
     }
 }
 

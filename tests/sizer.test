@@ -258,7 +258,7 @@ test sizer-run-1 {the sizer writes sizes, prediction and schematics for the defa
 test sizer-run-2 {every number in the report names its unit} -body {
     set folder [scratch units]
     set report [exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder]
-    set units {pF fF uV um2 um V V/V ns Ohm % units C columns rows}
+    set units {pF fF uV um2 um V V/V ns Ohm % units C columns rows MHz dB deg mA uA}
     set bare {}
     foreach line [split $report \n] {
         set words [regexp -all -inline {[^\s,()]+} $line]

@@ -1,0 +1,815 @@
+namespace eval opamp {
+    variable boltzmann 1.380649e-23
+    variable pi 3.141592653589793
+}
+
+# DEVICE LOOK-UPS
+# Vgs at which a device of the table carries the given current density.
+# Vsb beyond the table's last point is held there, which understates the body
+# effect of the few devices that sit higher (the nulling resistor and its bias).
+proc opamp::vgs_for {table id_w vds vsb l} {
+    set axis [gmid::axis $table vgs]
+    set vds [expr {min(max($vds, [lindex [gmid::axis $table vds] 0]), [lindex [gmid::axis $table vds] end])}]
+    set vsb [expr {min(max($vsb, 0.0), [lindex [gmid::axis $table vsb] end])}]
+    set curve [gmid::curve $table id_w $vds $vsb $l]
+    if {[lindex $curve end] < $id_w} {
+        error "opamp: [format %.3g $id_w] A/um is beyond the strongest bias of [dict get $table file] at L $l um"
+    }
+    if {[lindex $curve 0] > $id_w} {
+        return [lindex $axis 0]
+    }
+    set index [lsearch -bisect -real $curve $id_w]
+    set low [expr {log([lindex $curve $index])}]
+    set high [expr {log([lindex $curve $index+1])}]
+    set fraction [expr {$high == $low ? 0.0 : (log($id_w) - $low) / ($high - $low)}]
+    set v0 [lindex $axis $index]
+    return [expr {$v0 + $fraction * ([lindex $axis $index+1] - $v0)}]
+}
+
+# A diode-connected device, whose Vds equals its Vgs.
+proc opamp::diode_vgs {table id_w vsb l} {
+    set vgs 0.8
+    for {set step 0} {$step < 8} {incr step} {
+        set vgs [vgs_for $table $id_w [expr {min($vgs, [lindex [gmid::axis $table vds] end])}] $vsb $l]
+    }
+    return $vgs
+}
+
+# Current of a mirror output at the given Vgs and its own Vds.
+proc opamp::mirror {table w vgs vds l} {
+    set vds [expr {min(max($vds, [lindex [gmid::axis $table vds] 0]), [lindex [gmid::axis $table vds] end])}]
+    return [expr {$w * [dict get [gmid::at $table $vgs $vds 0 $l id_w] id_w]}]
+}
+
+# Small-signal figures of one device at its own bias.
+proc opamp::bias {table w l current vds vsb} {
+    set planned $vds
+    set floor [lindex [gmid::axis $table vds] 0]
+    set ceiling [lindex [gmid::axis $table vds] end]
+    set vds [expr {min(max($vds, $floor), $ceiling)}]
+    set vsb [expr {min(max($vsb, 0.0), [lindex [gmid::axis $table vsb] end])}]
+    set vgs [vgs_for $table [expr {$current / $w}] $vds $vsb $l]
+    set point [gmid::at $table $vgs $vds $vsb $l]
+    set gm [expr {[dict get $point gm_id] * $current}]
+    return [dict create vgs $vgs vds $vds vds_planned $planned gm $gm gds [expr {$gm / [dict get $point gm_gds]}] \
+        gm_id [dict get $point gm_id] cgg [expr {[dict get $point cgg_w] * $w}] \
+        cdd [expr {[dict get $point cdd_w] * $w}]]
+}
+
+# Width that carries the current at the gm/Id target, taken at the sizing corner.
+proc opamp::width_for {table gm_id current vds vsb l} {
+    set vsb [expr {min(max($vsb, 0.0), [lindex [gmid::axis $table vsb] end])}]
+    set vgs [gmid::vgs_for $table $gm_id $vds $vsb $l]
+    return [expr {$current / [dict get [gmid::at $table $vgs $vds $vsb $l] id_w]}]
+}
+
+# Fingers of at most the given width, an even count where there is more than one.
+proc opamp::fingers {width widest} {
+    set count [expr {int(ceil($width / $widest - 1e-9))}]
+    if {$count > 1 && $count % 2} {
+        incr count
+    }
+    set finger [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
+    return [list [expr {max($count, 1)}] [expr {max($finger, 0.42)}]]
+}
+
+# FEEDBACK NETWORK
+# Beta is computed back from the sized network; every later step uses it.
+proc opamp::network {spec result cin corner} {
+    set cap [dict get $result cap $corner]
+    set c [dict get $cap c]
+    set cf [dict get $cap cf]
+    set cp [dict get $spec cp_placeholder]
+    set beta [sizer::beta $c $c $cf $cin $cp]
+
+    # C4 in series with the rest of the summing node loads each output.
+    set series [expr {$c * ($c + $cf + $cin + $cp) / (2.0 * $c + $cf + $cin + $cp)}]
+    return [dict create beta $beta series $series]
+}
+
+# SMALL-SIGNAL MODEL
+# Nodal solution of the two-stage amplifier with its nulling resistor, at one
+# frequency: node 1 is the stage-1 output, node 2 the output, node 3 the tap
+# between the nulling resistor and Cc.
+proc opamp::gain_at {model frequency} {
+    variable pi
+    set w [expr {2.0 * $pi * $frequency}]
+    dict with model {}
+    set g1 [expr {1.0 / $r1}]
+    set g2 [expr {1.0 / $r2}]
+    set gz [expr {1.0 / $rz}]
+    set bc [expr {$w * $cc}]
+
+    # complex 3x3 system, solved by elimination of node 3
+    # node 3: gz (v3 - v1) + j bc (v3 - v2) = 0
+    # v3 = (gz v1 + j bc v2) / (gz + j bc)
+    set dr $gz
+    set di $bc
+    set den [expr {$dr * $dr + $di * $di}]
+    # admittance seen from node 1 to node 2 through the series branch
+    # y = gz j bc / (gz + j bc)
+    set nr [expr {0.0}]
+    set ni [expr {$gz * $bc}]
+    set yr [expr {($nr * $dr + $ni * $di) / $den}]
+    set yi [expr {($ni * $dr - $nr * $di) / $den}]
+
+    # node 1: (g1 + j w c1 + y) v1 - y v2 = -gm1 vin
+    # node 2: (gm2 - y) v1 + (g2 + j w c2 + y) v2 = 0
+    set a11r [expr {$g1 + $yr}]
+    set a11i [expr {$w * $c1 + $yi}]
+    set a12r [expr {-$yr}]
+    set a12i [expr {-$yi}]
+    set a21r [expr {$gm2 - $yr}]
+    set a21i [expr {-$yi}]
+    set a22r [expr {$g2 + $yr}]
+    set a22i [expr {$w * $c2 + $yi}]
+
+    # determinant
+    set detr [expr {$a11r * $a22r - $a11i * $a22i - ($a12r * $a21r - $a12i * $a21i)}]
+    set deti [expr {$a11r * $a22i + $a11i * $a22r - ($a12r * $a21i + $a12i * $a21r)}]
+
+    # v2 = (a11 * 0 - a21 * (-gm1)) / det = gm1 a21 / det
+    set numr [expr {$gm1 * $a21r}]
+    set numi [expr {$gm1 * $a21i}]
+    set dd [expr {$detr * $detr + $deti * $deti}]
+    set hr [expr {($numr * $detr + $numi * $deti) / $dd}]
+    set hi [expr {($numi * $detr - $numr * $deti) / $dd}]
+    return [list $hr $hi]
+}
+
+proc opamp::magnitude {h} {
+    return [expr {hypot([lindex $h 0], [lindex $h 1])}]
+}
+
+proc opamp::phase_deg {h} {
+    variable pi
+    return [expr {atan2([lindex $h 1], [lindex $h 0]) * 180.0 / $pi}]
+}
+
+# Frequency where the magnitude of scale times A falls to one, and the phase
+# margin there; the phase is unwrapped from low frequency.
+proc opamp::crossing {model scale} {
+    set previous {}
+    set unwrap 0.0
+    set last_phase {}
+    for {set decade 0.0} {$decade <= 10.5} {set decade [expr {$decade + 0.02}]} {
+        set frequency [expr {pow(10.0, $decade)}]
+        set h [gain_at $model $frequency]
+        set phase [phase_deg $h]
+        if {[llength $last_phase]} {
+            while {$phase + $unwrap - $last_phase > 180} {
+                set unwrap [expr {$unwrap - 360}]
+            }
+            while {$phase + $unwrap - $last_phase < -180} {
+                set unwrap [expr {$unwrap + 360}]
+            }
+        }
+        set phase [expr {$phase + $unwrap}]
+        set last_phase $phase
+        set magnitude [expr {$scale * [magnitude $h]}]
+        if {[llength $previous] && $magnitude <= 1.0} {
+            lassign $previous f0 m0 p0
+            set t [expr {log($m0) / (log($m0) - log($magnitude))}]
+            set f [expr {$f0 * pow($frequency / $f0, $t)}]
+            set p [expr {$p0 + $t * ($phase - $p0)}]
+            return [list $f [expr {180.0 + $p}]]
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    error "opamp: the loop gain never falls to one below 30 GHz"
+}
+
+# OPERATING POINT
+# Node voltages and small-signal figures of every device at one corner, with the
+# outputs at vout (the output common mode unless given). Currents follow the
+# mirrors from ibias, which the bench holds at its nominal value.
+proc opamp::operate {spec design tables corner vcmx {vout ""}} {
+    set n [dict get $tables $corner nfet]
+    set p [dict get $tables $corner pfet]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    if {$vout eq ""} {
+        set vout $vcm
+    }
+    set d [dict get $design devices]
+
+    # bias voltages from the diodes
+    set vbn1 [diode_vgs $n [expr {[dict get $d mb3 id] / [dict get $d mb3 w]}] 0 [dict get $d mb3 l]]
+    set vbn2 [diode_vgs $n [expr {[dict get $d mb5 id] / [dict get $d mb5 w]}] 0 [dict get $d mb5 l]]
+    set vref1 [diode_vgs $n [expr {[dict get $d mb9 id] / [dict get $d mb9 w]}] 0 [dict get $d mb9 l]]
+    set vbp2 [expr {$vdd - [diode_vgs $p [expr {[dict get $d mb7 id] / [dict get $d mb7 w]}] 0 [dict get $d mb7 l]]}]
+    set vzb [expr {$vref1 + [diode_vgs $n [expr {[dict get $d mbr id] / [dict get $d mbr w]}] $vref1 [dict get $d mbr l]]}]
+
+    # Mirrored currents at each device's own Vds: the tail and the PMOS loads
+    # from their diodes, stage 2 from the stage-1 output level, which the
+    # common-mode loop holds at vref1.
+    set vsg0 [diode_vgs $p [expr {[dict get $d mb1 id] / [dict get $d mb1 w]}] 0 [dict get $d mb1 l]]
+    set vsg5 [diode_vgs $p [expr {[dict get $d mb10 id] / [dict get $d mb10 w]}] 0 [dict get $d mb10 l]]
+    set fold 0.3
+    set top [expr {$vdd - 0.3}]
+    set tail [expr {$vcmx + 1.0}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set i0 [mirror $p [dict get $d m0 w] $vsg0 [expr {$vdd - $tail}] [dict get $d m0 l]]
+        set i5 [mirror $p [dict get $d m5 w] $vsg5 [expr {$vdd - $top}] [dict get $d m5 l]]
+        set i1 [expr {$i0 / 2.0}]
+
+        # folding node, below the NMOS cascode
+        for {set step 0} {$step < 8} {incr step} {
+            set vgs3 [vgs_for $n [expr {$i5 / [dict get $d m3 w]}] [expr {max($vref1 - $fold, 0.05)}] $fold [dict get $d m3 l]]
+            set fold [expr {0.5 * $fold + 0.5 * max($vbn2 - $vgs3, 0.05)}]
+        }
+
+        # PMOS cascode source
+        for {set step 0} {$step < 8} {incr step} {
+            set vsg4 [vgs_for $p [expr {$i5 / [dict get $d m4 w]}] [expr {max($top - $vref1, 0.05)}] [expr {$vdd - $top}] [dict get $d m4 l]]
+            set top [expr {0.5 * $top + 0.5 * min($vbp2 + $vsg4, $vdd - 0.05)}]
+        }
+
+        # tail above the input pair
+        for {set step 0} {$step < 8} {incr step} {
+            set vsg1 [vgs_for $p [expr {$i1 / [dict get $d m1 w]}] [expr {max($tail - $fold, 0.05)}] 0 [dict get $d m1 l]]
+            set tail [expr {0.5 * $tail + 0.5 * min($vcmx + $vsg1, $vdd - 0.05)}]
+        }
+    }
+    set i6 [mirror $n [dict get $d m6 w] $vref1 $vout [dict get $d m6 l]]
+
+    # stage-1 common-mode pair sources, above vref1
+    set source [expr {$vref1 + 0.9}]
+    for {set step 0} {$step < 10} {incr step} {
+        set vsg [vgs_for $p [expr {[dict get $d mc2 id] / [dict get $d mc2 w]}] [expr {max($source - $vbn1, 0.05)}] \
+            [expr {$vdd - $source}] [dict get $d mc2 l]]
+        set source [expr {0.5 * $source + 0.5 * min($vref1 + $vsg, $vdd - 0.02)}]
+    }
+
+    # stage-2 common-mode pair sources, below vcm
+    set sink 0.3
+    for {set step 0} {$step < 10} {incr step} {
+        set vgs [vgs_for $n [expr {[dict get $d me2 id] / [dict get $d me2 w]}] [expr {max($vdd - 0.8 - $sink, 0.05)}] \
+            $sink [dict get $d me2 l]]
+        set sink [expr {0.5 * $sink + 0.5 * max($vcm - $vgs, 0.0)}]
+    }
+
+    set nodes [dict create vdd $vdd vcm $vcm vout $vout vbn1 $vbn1 vbn2 $vbn2 vref1 $vref1 \
+        vbp2 $vbp2 vzb $vzb fold $fold top $top tail $tail cmfb1_source $source cmfb2_source $sink]
+
+    # devices at their own bias
+    set op [dict create]
+    dict set op m0 [bias $p [dict get $d m0 w] [dict get $d m0 l] $i0 [expr {$vdd - $tail}] 0]
+    dict set op m1 [bias $p [dict get $d m1 w] [dict get $d m1 l] $i1 [expr {$tail - $fold}] 0]
+    dict set op m2 [bias $n [dict get $d m2 w] [dict get $d m2 l] [expr {$i1 + $i5}] $fold 0]
+    dict set op m3 [bias $n [dict get $d m3 w] [dict get $d m3 l] $i5 [expr {$vref1 - $fold}] $fold]
+    dict set op m4 [bias $p [dict get $d m4 w] [dict get $d m4 l] $i5 [expr {$top - $vref1}] [expr {$vdd - $top}]]
+    dict set op m5 [bias $p [dict get $d m5 w] [dict get $d m5 l] $i5 [expr {$vdd - $top}] 0]
+    dict set op m6 [bias $n [dict get $d m6 w] [dict get $d m6 l] $i6 $vout 0]
+    dict set op m7 [bias $p [dict get $d m7 w] [dict get $d m7 l] $i6 [expr {$vdd - $vout}] 0]
+    set sense Inf
+    if {[dict exists $design sense_w]} {
+        set sense [sense_ohm $n $p $vdd $vout [dict get $design sense_w] [dict get $design sense_l] [dict get $design sense_ratio]]
+    }
+    return [dict create nodes $nodes devices $op sense_ohm $sense]
+}
+
+# Open-loop figures at one corner from its operating point.
+proc opamp::figures {spec design op load} {
+    variable pi
+    set d [dict get $op devices]
+    foreach name {m1 m2 m3 m4 m5 m6 m7} {
+        set $name [dict get $d $name]
+    }
+    set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
+    set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
+    set r1 [expr {$down * $up / ($down + $up)}]
+    set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m7 gds] + 1.0 / [dict get $op sense_ohm])}]
+    set gm1 [dict get $m1 gm]
+    set gm2 [dict get $m6 gm]
+    set c1 [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $design c1_extra]}]
+    set c2 [expr {$load + [dict get $m6 cdd] + [dict get $m7 cdd] + [dict get $design c2_extra]}]
+    set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 \
+        cc [dict get $design cc] rz [dict get $design rz]]
+    set gain [expr {$gm1 * $r1 * $gm2 * $r2}]
+    return [dict create model $model dc_gain_db [expr {20.0 * log10($gain)}] \
+        stage1_db [expr {20.0 * log10($gm1 * $r1)}] stage2_db [expr {20.0 * log10($gm2 * $r2)}] \
+        gbw [expr {[magnitude [gain_at $model 10e6]] * 10e6}] \
+        gbw_ideal [expr {$gm1 / (2.0 * $pi * [dict get $design cc])}]]
+}
+
+# SIZING
+proc opamp::add {design name type l id w} {
+    dict set design devices $name [dict create type $type l $l id $id w $w]
+    return $design
+}
+
+# Sizes the whole opamp for the stage in result, with the input capacitance
+# cin taken in the feedback network; returns the design and its own Cin.
+proc opamp::size {spec result tables vcmx cin} {
+    variable boltzmann
+    set o [dict get $spec opamp]
+    set sizing [dict get $o sizing_corner]
+    set corners [dict keys [dict get $spec corners]]
+    set fold_target [dict get $o fold_v]
+    set tau [sizer::tau_closed $spec]
+    set celsius [dict get $spec noise_corner temp]
+    set gain [dict get $spec gain]
+    set v2 [expr {[dict get $spec noise_split opamp_amplify] * [sizer::budget_v2 $spec]}]
+
+    # feedback factor and compensation
+    set beta Inf
+    foreach corner $corners {
+        set beta [expr {min($beta, [dict get [network $spec $result $cin $corner] beta])}]
+    }
+    set kt [expr {$boltzmann * [sizer::kelvin $celsius]}]
+    set cc [expr {8.0 / 3.0 * $kt / ($beta * $gain * $gain * $v2)}]
+    set gm1 [expr {[dict get $o gbw_margin] * $cc / ($beta * $tau)}]
+
+    # gm1 is scaled until the slowest corner's predicted time constant meets the target
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set design [stage1 $spec $tables $cc $gm1]
+        dict set design beta_min $beta
+        dict set design gm1_required $gm1
+        set design [dict merge $design [stage2 $spec $result $tables $design $cin $vcmx]]
+        set slowest 0.0
+        dict for {corner figures} [dict get $design corners] {
+            set slowest [expr {max($slowest, [dict get $figures tau])}]
+        }
+        set ratio [expr {$slowest / ($tau / [dict get $o tau_margin])}]
+        if {abs($ratio - 1.0) < 0.01} {
+            break
+        }
+        set gm1 [expr {$gm1 * $ratio}]
+    }
+    set design [quantize $spec $design]
+    set corners {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        dict set corners $corner [evaluate $spec $result $tables $design $cin $vcmx $corner]
+    }
+    dict set design corners $corners
+    dict set design cin [dict get [bias [dict get $tables $sizing pfet] [dict get $design devices m1 w] \
+        [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
+    dict set design supply [supply $spec $design]
+    headroom $spec $design
+    gain_check $spec $design
+    set average [dict get $design supply average]
+    if {$average > [dict get $spec supply_max]} {
+        sizer::stop supply_current "the opamp needs [format %.3f [expr {$average * 1e3}]] mA on average, over the [format %.3f [expr {[dict get $spec supply_max] * 1e3}]] mA allowed"
+    }
+    return $design
+}
+
+# Folded-cascode first stage for the given Cc and gm1.
+proc opamp::stage1 {spec tables cc gm1} {
+    set o [dict get $spec opamp]
+    set target [dict get $o gm_id]
+    set length [dict get $o l]
+    set sizing [dict get $o sizing_corner]
+    set n [dict get $tables $sizing nfet]
+    set p [dict get $tables $sizing pfet]
+    set fold_target [dict get $o fold_v]
+    set load_drop [dict get $o load_vds]
+    set design [dict create devices {} cc $cc]
+
+    # input pair: density from the sizing corner, current from the weakest corner
+    set l1 [dict get $length input]
+    set vsd1 [expr {0.9 - $fold_target}]
+    set vgs [gmid::vgs_for $p [dict get $target input] $vsd1 0 $l1]
+    set density [dict get [gmid::at $p $vgs $vsd1 0 $l1] id_w]
+    set weakest Inf
+    foreach corner [dict keys [dict get $spec corners]] {
+        set table [dict get $tables $corner pfet]
+        set v [vgs_for $table $density $vsd1 0 $l1]
+        set weakest [expr {min($weakest, [dict get [gmid::at $table $v $vsd1 0 $l1] gm_id])}]
+    }
+    set tail_current [expr {2.0 * $gm1 / $weakest}]
+    set branch_current [expr {[dict get $o branch_ratio] * $tail_current}]
+    set sink_current [expr {$tail_current / 2.0 + $branch_current}]
+    set design [add $design m1 p $l1 [expr {$tail_current / 2.0}] [expr {$tail_current / 2.0 / $density}]]
+    set design [add $design m0 p [dict get $length tail] $tail_current \
+        [width_for $p [dict get $target tail] $tail_current 0.5 0 [dict get $length tail]]]
+    set design [add $design m2 n [dict get $length sink] $sink_current \
+        [width_for $n [dict get $target sink] $sink_current $fold_target 0 [dict get $length sink]]]
+    set design [add $design m3 n [dict get $length ncasc] $branch_current \
+        [width_for $n [dict get $target ncasc] $branch_current 0.45 $fold_target [dict get $length ncasc]]]
+    set design [add $design m4 p [dict get $length pcasc] $branch_current \
+        [width_for $p [dict get $target pcasc] $branch_current 0.6 $load_drop [dict get $length pcasc]]]
+    set design [add $design m5 p [dict get $length load] $branch_current \
+        [width_for $p [dict get $target load] $branch_current $load_drop 0 [dict get $length load]]]
+    dict set design tail_current $tail_current
+    dict set design branch_current $branch_current
+
+    return $design
+}
+
+# Every device of the signal path must stay in saturation with the outputs at
+# their common mode, taking Vdsat as 2 Id/gm; the stacked replica under the
+# nulling resistor's gate needs the same from its PMOS feed.
+proc opamp::headroom {spec design} {
+    dict for {corner figures} [dict get $design corners] {
+        set op [dict get $figures operating]
+        dict for {name device} [dict get $op devices] {
+            set vdsat [expr {2.0 / [dict get $device gm_id]}]
+            if {[dict get $device vds_planned] < $vdsat} {
+                sizer::stop opamp_dc_gain "$name leaves saturation at $corner: Vds [format %.2f [dict get $device vds_planned]] V under [format %.2f $vdsat] V"
+            }
+        }
+        set feed [expr {[dict get $op nodes vdd] - [dict get $op nodes vzb]}]
+        if {$feed < 0.15} {
+            sizer::stop opamp_dc_gain "the nulling resistor's gate bias leaves [format %.2f $feed] V for its feed at $corner"
+        }
+        set feed [expr {[dict get $op nodes vdd] - [dict get $op nodes cmfb1_source]}]
+        if {$feed < 0.2} {
+            sizer::stop opamp_dc_gain "the stage-1 common-mode pairs leave [format %.2f $feed] V for their tails at $corner"
+        }
+        set floor [dict get $op nodes cmfb2_source]
+        if {$floor < 2.0 / [dict get $spec opamp gm_id cmfb_tail] + 0.05} {
+            sizer::stop opamp_dc_gain "the stage-2 common-mode pair leaves [format %.2f $floor] V for its tail at $corner"
+        }
+    }
+}
+
+# MIRROR FAMILIES
+# Devices that share a gate are drawn from one finger, so each carries a whole
+# number of bias_branch currents and the mirror ratios are exact. The unit
+# finger is the width that carries bias_branch at the family's main device.
+namespace eval opamp {
+    variable families {
+        m0 p {mb1 2 mb2 1 mb4 id mb8 1 mb13 1 mc5 cmfb1 mc6 cmfb1}
+        m2 n {mb3 1 mb6 id mb11 1 mc7 cmfb1 mc8 cmfb1}
+        me3 n {mb12 1}
+        m5 p {mb10 1}
+        m7 p {me4 half_cmfb2}
+        m6 n {mb9 1 mbr 1}
+    }
+}
+
+proc opamp::quantize {spec design} {
+    variable families
+    set o [dict get $spec opamp]
+    set unit [dict get $o bias_branch]
+    set counts [dict create 1 1 2 2 cmfb1 [expr {round([dict get $o cmfb1_tail] / $unit)}] \
+        cmfb2 [expr {round([dict get $o cmfb2_tail] / $unit)}] \
+        half_cmfb2 [expr {round([dict get $o cmfb2_tail] / 2.0 / $unit)}]]
+    set d [dict get $design devices]
+
+    # whole numbers of units, with the tail even so that it splits between the pair
+    set n0 [expr {2 * max(1, round([dict get $d m0 id] / $unit / 2.0))}]
+    set n5 [expr {max(1, round([dict get $d m5 id] / $unit))}]
+    set n2 [expr {$n0 / 2 + $n5}]
+    set n6 [expr {max(1, round([dict get $d m6 id] / $unit))}]
+    set main [dict create m0 $n0 m2 $n2 m5 $n5 m7 $n6 m6 $n6 me3 [dict get $counts cmfb2]]
+
+    foreach {leader - members} $families {
+        set finger [expr {[dict get $d $leader w] * $unit / [dict get $d $leader id]}]
+        set finger [expr {ceil($finger * 100.0 - 1e-6) / 100.0}]
+        foreach {name count} [concat [list $leader [dict get $main $leader]] $members] {
+            if {[string is integer -strict $count]} {
+                set n $count
+            } elseif {$count eq "id"} {
+                set n [expr {max(1, round([dict get $d $name id] / $unit))}]
+            } else {
+                set n [dict get $counts $count]
+            }
+            dict set d $name fingers $n
+            dict set d $name finger $finger
+            dict set d $name w [expr {$n * $finger}]
+            dict set d $name id [expr {$n * $unit}]
+        }
+    }
+    dict set d mb5 id [dict get $d mb4 id]
+    dict set d mb7 id [dict get $d mb6 id]
+    dict set d m1 id [expr {$n0 * $unit / 2.0}]
+    dict set d m3 id [expr {$n5 * $unit}]
+    dict set d m4 id [expr {$n5 * $unit}]
+    dict set design devices $d
+    dict set design tail_current [expr {$n0 * $unit}]
+    dict set design branch_current [expr {$n5 * $unit}]
+    return $design
+}
+
+# Gain at the output extremes against the design target, at every corner.
+proc opamp::gain_check {spec design} {
+    set want [dict get $spec opamp gain_db]
+    dict for {corner figures} [dict get $design corners] {
+        foreach key {dc_gain_low_db dc_gain_high_db} {
+            if {[dict get $figures $key] < $want} {
+                sizer::stop opamp_dc_gain "the gain at the output extremes is [format %.1f [dict get $figures $key]] dB at $corner, under the $want dB designed for"
+            }
+        }
+    }
+}
+
+# Average supply current: stage 2 and its load run in amplify only.
+proc opamp::supply {spec design} {
+    set o [dict get $spec opamp]
+    set d [dict get $design devices]
+    set always [expr {[dict get $d m0 id] + 2.0 * [dict get $d m5 id] + [dict get $spec ibias] \
+        + [dict get $d mb2 id] + [dict get $d mb4 id] + [dict get $d mb7 id] + [dict get $d mb8 id] \
+        + [dict get $d mb10 id] + [dict get $d mb13 id] + 2.0 * [dict get $o cmfb1_tail] + [dict get $o cmfb2_tail]}]
+    set amplify [expr {2.0 * [dict get $d m6 id]}]
+    set duty [expr {[dict get $spec amplify_window] * [dict get $spec fs]}]
+    return [dict create always $always amplify $amplify average [expr {$always + $duty * $amplify}]]
+}
+
+# Bias branches mirror the devices they bias at equal current density, so each
+# bias voltage follows its device over the corners.
+proc opamp::bias_network {spec tables design} {
+    set o [dict get $spec opamp]
+    set target [dict get $o gm_id]
+    set length [dict get $o l]
+    set sizing [dict get $o sizing_corner]
+    set n [dict get $tables $sizing nfet]
+    set p [dict get $tables $sizing pfet]
+    set ib [dict get $spec ibias]
+    set branch [dict get $o bias_branch]
+    set d [dict get $design devices]
+    foreach name {m0 m2 m3 m4 m5 m6 m7} {
+        set w($name) [dict get $d $name w]
+        set l($name) [dict get $d $name l]
+        set i($name) [dict get $d $name id]
+    }
+
+    # reference and mirrors
+    set design [add $design mb1 p $l(m0) $ib [expr {$w(m0) * $ib / $i(m0)}]]
+    foreach name {mb2 mb4 mb8} {
+        set design [add $design $name p $l(m0) $branch [expr {$w(m0) * $branch / $i(m0)}]]
+    }
+    foreach name {mb3 mb6} {
+        set design [add $design $name n $l(m2) $branch [expr {$w(m2) * $branch / $i(m2)}]]
+    }
+
+    # cascode gates: a diode as tall as the cascode's Vgs plus the headroom below it
+    set fold [dict get $o fold_v]
+    set drop [dict get $o load_vds]
+    set vgs3 [vgs_for $n [expr {$i(m3) / $w(m3)}] 0.45 $fold $l(m3)]
+    lassign [diode_for $n $branch [expr {$fold + $vgs3}] $l(m3)] current width
+    set design [add $design mb5 n $l(m3) $current $width]
+    set design [add $design mb4 p $l(m0) $current [expr {$w(m0) * $current / $i(m0)}]]
+    set vsg4 [vgs_for $p [expr {$i(m4) / $w(m4)}] 0.6 $drop $l(m4)]
+    lassign [diode_for $p $branch [expr {$drop + $vsg4}] $l(m4)] current width
+    set design [add $design mb7 p $l(m4) $current $width]
+    set design [add $design mb6 n $l(m2) $current [expr {$w(m2) * $current / $i(m2)}]]
+
+    # stage-1 output level from a replica of the stage-2 device, and above it a
+    # second replica whose Vgs drives the nulling resistor's gate
+    set design [add $design mb9 n $l(m6) $branch [expr {$w(m6) * $branch / $i(m6)}]]
+    set design [add $design mbr n $l(m6) $branch [expr {$w(m6) * $branch / $i(m6)}]]
+
+    # PMOS load gate from its own diode, fed by an nfet of the vbn1 family
+    set design [add $design mb10 p $l(m5) $branch [expr {$w(m5) * $branch / $i(m5)}]]
+    set design [add $design mb11 n $l(m2) $branch [expr {$w(m2) * $branch / $i(m2)}]]
+
+    # Stage-1 common-mode loop: PMOS pairs compare x1p and x1n with vref1, whose
+    # level leaves no room under an NMOS pair; their vref1 halves feed the nfet
+    # diode that sets the folding sinks. The other halves go to a matching diode,
+    # so both sides of each short-channel pair see the same drain voltage.
+    set cm1 [dict get $o cmfb1_tail]
+    foreach name {mc5 mc6} {
+        set design [add $design $name p $l(m0) $cm1 [expr {$w(m0) * $cm1 / $i(m0)}]]
+    }
+    set pair [width_for $p [dict get $target cmfb1] [expr {$cm1 / 2.0}] 0.6 0.3 [dict get $length cmfb1]]
+    foreach name {mc1 mc2 mc3 mc4} {
+        set design [add $design $name p [dict get $length cmfb1] [expr {$cm1 / 2.0}] $pair]
+    }
+    foreach name {mc7 mc8} {
+        set design [add $design $name n $l(m2) $cm1 [expr {$w(m2) * $cm1 / $i(m2)}]]
+    }
+
+    # Stage-2 common-mode loop. Its pair sits under vcm with little room, so the
+    # tail runs at a low Vdsat from a diode of its own.
+    set cm2 [dict get $o cmfb2_tail]
+    set design [add $design me3 n $l(m2) $cm2 \
+        [width_for $n [dict get $target cmfb_tail] $cm2 0.2 0 $l(m2)]]
+    set design [add $design mb12 n $l(m2) $branch [expr {[dict get $design devices me3 w] * $branch / $cm2}]]
+    set design [add $design mb13 p $l(m0) $branch [expr {$w(m0) * $branch / $i(m0)}]]
+    set pair [width_for $n [dict get $target cmfb] [expr {$cm2 / 2.0}] 0.5 0.3 [dict get $length cmfb]]
+    foreach name {me1 me2} {
+        set design [add $design $name n [dict get $length cmfb] [expr {$cm2 / 2.0}] $pair]
+    }
+    set design [add $design me4 p $l(m7) [expr {$cm2 / 2.0}] [expr {$w(m7) * $cm2 / 2.0 / $i(m7)}]]
+    return $design
+}
+
+# A cascode-bias diode keeps the length of the device it biases, so the two
+# track over the corners; where one branch current would make it narrower than
+# the minimum, its branch carries whole multiples of that current instead.
+proc opamp::diode_for {table current vgs length} {
+    set density [dict get [gmid::at $table $vgs $vgs 0 $length id_w] id_w]
+    set count [expr {max(1, int(ceil(0.42 * $density / $current - 1e-9)))}]
+    return [list [expr {$count * $current}] [expr {$count * $current / $density}]]
+}
+
+# Nulling resistor: an nfet in triode whose Vgs is that of a saturated replica
+# of the stage-2 device, so Rz follows 1/gm6 over the corners. Taken from the
+# table's lowest Vds point.
+proc opamp::rz_ohm {spec design tables corner op} {
+    set n [dict get $tables $corner nfet]
+    set vref1 [dict get $op nodes vref1]
+    set vgs [expr {[dict get $op nodes vzb] - $vref1}]
+    return [triode_ohm $n [dict get $design rz_w] [dict get $design rz_l] $vgs $vref1]
+}
+
+proc opamp::triode_ohm {table w l vgs vsb} {
+    set vsb [expr {min(max($vsb, 0.0), [lindex [gmid::axis $table vsb] end])}]
+    set vds [lindex [gmid::axis $table vds] 0]
+    return [expr {$vds / ([dict get [gmid::at $table $vgs $vds $vsb $l] id_w] * $w)}]
+}
+
+# Common-mode sense: each output reaches the sense node through an always-on
+# transmission gate of long channel, whose resistance is taken in triode from
+# the tables at the output level. The pfet is ratio times the nfet's width.
+proc opamp::sense_ohm {n p vdd v width length {ratio 2.0}} {
+    set nfet [triode_ohm $n $width $length [expr {$vdd - $v}] $v]
+    set pfet [triode_ohm $p [expr {$ratio * $width}] $length $v [expr {$vdd - $v}]]
+    return [expr {1.0 / (1.0 / $nfet + 1.0 / $pfet)}]
+}
+
+# The pfet to nfet ratio that gives the gate equal resistance at both ends of
+# the output swing, so that a full-scale output does not move the sensed
+# common mode.
+proc opamp::sense_ratio {n p vdd vcm swing length} {
+    set lo 0.5
+    set hi 20.0
+    for {set step 0} {$step < 40} {incr step} {
+        set ratio [expr {sqrt($lo * $hi)}]
+        set high [sense_ohm $n $p $vdd [expr {$vcm + $swing}] 1.0 $length $ratio]
+        set low [sense_ohm $n $p $vdd [expr {$vcm - $swing}] 1.0 $length $ratio]
+        if {$high > $low} {
+            set lo $ratio
+        } else {
+            set hi $ratio
+        }
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+# Capacitance on each output beyond the stage-2 devices and the load: outside
+# the opamp the feedback switch's junctions and the wiring, inside it the
+# common-mode sense capacitor and the hold switch.
+proc opamp::output_extra {spec result tables corner {part both}} {
+    set o [dict get $spec opamp]
+    set n [dict get $tables $corner nfet]
+    set p [dict get $tables $corner pfet]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    set cn [dict get [gmid::at $n 0.3 $vcm 0 0.15] cdd_w]
+    set cp [dict get [gmid::at $p 0.3 [expr {$vdd - $vcm}] 0 0.15] cdd_w]
+    set tg [dict get $result switches tg fingers]
+    set hold [dict get $result switches tg positions hold fingers]
+    set outside [expr {[dict get $o output_wiring] + $tg * (4.0 * $cn + 8.0 * $cp)}]
+    set inside [expr {[dict get $o sense_c] + $hold * (4.0 * $cn + 8.0 * $cp)}]
+    switch -- $part {
+        outside {return $outside}
+        inside {return $inside}
+        both {return [expr {$outside + $inside}]}
+    }
+    error "opamp: unknown part '$part'"
+}
+
+# Stage 2 grows until the loop keeps its phase margin at every corner.
+proc opamp::stage2 {spec result tables design cin vcmx} {
+    set o [dict get $spec opamp]
+    set target [dict get $o gm_id]
+    set length [dict get $o l]
+    set sizing [dict get $o sizing_corner]
+    set n [dict get $tables $sizing nfet]
+    set p [dict get $tables $sizing pfet]
+    set vdd [dict get $spec corners $sizing vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    set l6 [dict get $length stage2]
+    set l7 [dict get $length stage2_load]
+    set vgs [gmid::vgs_for $n [dict get $target stage2] $vcm 0 $l6]
+    set density6 [dict get [gmid::at $n $vgs $vcm 0 $l6] id_w]
+    set vgs [gmid::vgs_for $p [dict get $target stage2_load] [expr {$vdd - $vcm}] 0 $l7]
+    set density7 [dict get [gmid::at $p $vgs [expr {$vdd - $vcm}] 0 $l7] id_w]
+    set margin [dict get $o phase_margin]
+    set limit [dict get $o stage2_max]
+
+    # the load side of stage 2 must slew the output across its swing in time
+    set low 0.0
+    foreach corner [dict keys [dict get $spec corners]] {
+        set load [expr {[dict get $spec load] + [dict get [network $spec $result $cin $corner] series] \
+            + [output_extra $spec $result $tables $corner]}]
+        set low [expr {max($low, $load * [dict get $spec output_swing] / [dict get $o slew_time])}]
+    }
+    set trial [stage2_trial $spec $result $tables $design $cin $vcmx $low $density6 $density7]
+    if {[dict get $trial worst_pm] >= $margin} {
+        return $trial
+    }
+    set high $limit
+    set trial [stage2_trial $spec $result $tables $design $cin $vcmx $high $density6 $density7]
+    if {[dict get $trial worst_pm] < $margin} {
+        sizer::stop settling "stage 2 needs over [format %.2f [expr {$limit * 1e3}]] mA per side for a $margin degree phase margin"
+    }
+    set best $trial
+    while {$high / $low > 1.02} {
+        set current [expr {sqrt($low * $high)}]
+        set trial [stage2_trial $spec $result $tables $design $cin $vcmx $current $density6 $density7]
+        if {[dict get $trial worst_pm] >= $margin} {
+            set high $current
+            set best $trial
+        } else {
+            set low $current
+        }
+    }
+    return $best
+}
+
+proc opamp::stage2_trial {spec result tables design cin vcmx current density6 density7} {
+    set o [dict get $spec opamp]
+    set length [dict get $o l]
+    set sizing [dict get $o sizing_corner]
+    set n [dict get $tables $sizing nfet]
+    set vdd [dict get $spec corners $sizing vdd]
+    set trial [add $design m6 n [dict get $length stage2] $current [expr {$current / $density6}]]
+    set trial [add $trial m7 p [dict get $length stage2_load] $current [expr {$current / $density7}]]
+    set trial [bias_network $spec $tables $trial]
+
+    # sense resistance sense_ratio times the stage-2 output resistance
+    set op [operate $spec $trial $tables $sizing $vcmx]
+    set r2 [expr {1.0 / ([dict get $op devices m6 gds] + [dict get $op devices m7 gds])}]
+    # the ratio sits midway between the corners' own balance points
+    set ratios {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        set supply [dict get $spec corners $corner vdd]
+        lappend ratios [sense_ratio [dict get $tables $corner nfet] [dict get $tables $corner pfet] $supply \
+            [expr {[dict get $spec vcm_fraction] * $supply}] [dict get $spec output_swing] [dict get $o sense_l]]
+    }
+    set ratio [expr {sqrt([tcl::mathfunc::min {*}$ratios] * [tcl::mathfunc::max {*}$ratios])}]
+    set unit [sense_ohm $n [dict get $tables $sizing pfet] $vdd [dict get $op nodes vcm] 1.0 [dict get $o sense_l] $ratio]
+    dict set trial sense_l [dict get $o sense_l]
+    dict set trial sense_ratio $ratio
+    dict set trial sense_w [expr {max(0.42, $unit / ([dict get $o sense_ratio] * $r2))}]
+
+    # nulling resistor at rz_factor over gm6, set at the sizing corner
+    dict set trial c1_extra 0.0
+    dict set trial c2_extra 0.0
+    dict set trial rz_w 1.0
+    dict set trial rz_l [dict get $o rz_l]
+    set op [operate $spec $trial $tables $sizing $vcmx]
+    set unit [rz_ohm $spec $trial $tables $sizing $op]
+    dict set trial rz_w [expr {max(0.42, $unit * [dict get $op devices m6 gm] / [dict get $o rz_factor])}]
+
+    set worst Inf
+    set corners {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        set evaluated [evaluate $spec $result $tables $trial $cin $vcmx $corner]
+        dict set corners $corner $evaluated
+        set worst [expr {min($worst, [dict get $evaluated loop_pm])}]
+    }
+    dict set trial corners $corners
+    dict set trial worst_pm $worst
+    return $trial
+}
+
+# Figures of one corner, with the corner's own caps, beta and nulling resistor.
+proc opamp::evaluate {spec result tables design cin vcmx corner} {
+    set n [dict get $tables $corner nfet]
+    set vdd [dict get $spec corners $corner vdd]
+    set op [operate $spec $design $tables $corner $vcmx]
+    dict set design rz [rz_ohm $spec $design $tables $corner $op]
+    set d [dict get $op devices]
+    dict set design c1_extra [expr {[dict get [bias [dict get $tables $corner pfet] [dict get $design devices mc1 w] \
+        [dict get $design devices mc1 l] [dict get $design devices mc1 id] 0.6 0.3] cgg]}]
+    set network [network $spec $result $cin $corner]
+    set extra [output_extra $spec $result $tables $corner]
+    dict set design c2_extra $extra
+    set load [expr {[dict get $spec load] + [dict get $network series]}]
+    set figures [figures $spec $design $op $load]
+    set model [dict get $figures model]
+    lassign [crossing $model 1.0] unity pm
+    lassign [crossing $model [dict get $network beta]] loop loop_pm
+    set output [dict get $spec output_swing]
+    set vcm [dict get $op nodes vcm]
+    set low_op [operate $spec $design $tables $corner $vcmx [expr {$vcm - $output}]]
+    set high_op [operate $spec $design $tables $corner $vcmx [expr {$vcm + $output}]]
+    set low [figures $spec $design $low_op $load]
+    set high [figures $spec $design $high_op $load]
+    return [dict create beta [dict get $network beta] load [expr {$load + $extra}] \
+        bench_load [expr {$load + [output_extra $spec $result $tables $corner outside]}] rz [dict get $design rz] \
+        gbw [dict get $figures gbw] gbw_ideal [dict get $figures gbw_ideal] \
+        dc_gain_db [dict get $figures dc_gain_db] \
+        dc_gain_low_db [dict get $low dc_gain_db] dc_gain_high_db [dict get $high dc_gain_db] \
+        unity $unity pm $pm loop $loop loop_pm $loop_pm \
+        tau [expr {1.0 / (2.0 * 3.141592653589793 * $loop)}] nodes [dict get $op nodes] model $model \
+        operating $op stages [list [dict get $figures stage1_db] [dict get $figures stage2_db] \
+            [dict get $low stage1_db] [dict get $low stage2_db] [dict get $high stage1_db] [dict get $high stage2_db]] \
+        extremes [list $low_op $high_op]]
+}
+
+# SWITCHES AND CAPACITORS OF THE OPAMP
+# Foot switch for a small drop at the stage-2 current; the others are light.
+proc opamp::switches {spec design ron} {
+    set o [dict get $spec opamp]
+    set current [expr {2.0 * [dict get $design devices m6 id]}]
+    set worst 0.0
+    dict for {corner table} $ron {
+        set worst [expr {max($worst, [ron::at $table n 0.0])}]
+    }
+    set width [expr {[ron::meta [dict get $ron tt] nfet_w_um] * $worst * $current / [dict get $o foot_drop]}]
+    dict set design devices mf [dict create type n l [dict get $spec switch_l] id $current w $width]
+    return $design
+}
+
+# MiM side for a capacitance at the nominal corner.
+proc opamp::mim_side {mim farad} {
+    set side [expr {sqrt($farad / [dict get $mim nom ca]) - [dict get $mim nom dw_um]}]
+    return [expr {ceil($side * 100.0) / 100.0}]
+}

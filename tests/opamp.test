@@ -1,0 +1,164 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+source [file join $root sizer gmid.tcl]
+source [file join $root sizer opamp.tcl]
+
+set spec [load_spec spec/ag2.tcl]
+set mim [kit::mim sky130]
+set tables [dict create]
+set devices [dict create]
+foreach corner {tt ss_hot ff_cold} {
+    dict set tables $corner [ron::load sizer/tables $corner]
+    foreach device {nfet pfet} {
+        dict set devices $corner $device [gmid::load sizer/tables $device $corner]
+    }
+}
+
+# One opamp sized for the stage at the placeholder Cin, shared by the tests.
+set base [dict replace $spec cin [dict get $spec cin_placeholder] supply_max 2e-3]
+set stage [sizer::size_stage $base $mim $tables]
+set design [opamp::size $base $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]]
+
+# LIMITS
+test opamp-supply-1 {a supply row 1% under the opamp's need stops the sizer naming the row} -body {
+    set need [dict get $design supply average]
+    set tight [dict replace $base supply_max [expr {0.99 * $need}]]
+    error_of {opamp::size $tight $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]}
+} -match glob -result {*row supply_current*}
+
+test opamp-supply-2 {a supply row 1% over the opamp's need passes} -body {
+    set need [dict get $design supply average]
+    set loose [dict replace $base supply_max [expr {1.01 * $need}]]
+    set again [opamp::size $loose $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]]
+    expr {abs([dict get $again supply average] - $need) < 1e-12}
+} -result 1
+
+test opamp-gain-1 {a gain target just above the worst output extreme stops the sizer naming the row} -body {
+    set worst Inf
+    dict for {corner figures} [dict get $design corners] {
+        set worst [expr {min($worst, [dict get $figures dc_gain_low_db], [dict get $figures dc_gain_high_db])}]
+    }
+    set opamp [dict replace [dict get $base opamp] gain_db [expr {$worst + 0.1}]]
+    set tight [dict replace $base opamp $opamp]
+    set under [error_of {opamp::size $tight $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]}]
+    set opamp [dict replace [dict get $base opamp] gain_db [expr {$worst - 0.1}]]
+    set loose [dict replace $base opamp $opamp]
+    list [string match {*row opamp_dc_gain*} $under] \
+        [catch {opamp::size $loose $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]}]
+} -result {1 0}
+
+# MIRRORS
+test opamp-mirror-1 {mirror families carry whole bias currents, the tail an even number} -body {
+    set d [dict get $design devices]
+    set unit [dict get $spec opamp bias_branch]
+    list [expr {[dict get $d m0 fingers] % 2}] \
+        [expr {abs([dict get $d m0 id] - [dict get $d m0 fingers] * $unit) < 1e-12}] \
+        [expr {[dict get $d m2 fingers] == [dict get $d m0 fingers] / 2 + [dict get $d m5 fingers]}] \
+        [expr {[dict get $d m0 finger] == [dict get $d mb1 finger]}]
+} -result {0 1 1 1}
+
+test opamp-beta-1 {the opamp takes beta from the sized network, not the specified quarter} -body {
+    set network [opamp::network $base $stage 0.5e-12 tt]
+    set cap [dict get $stage cap tt]
+    set hand [expr {[dict get $cap c] / (2.0 * [dict get $cap c] + [dict get $cap cf] + 0.5e-12 + [dict get $spec cp_placeholder])}]
+    expr {abs([dict get $network beta] - $hand) < 1e-12 && abs($hand - 0.25) > 1e-4}
+} -result 1
+
+# SMALL-SIGNAL MODEL
+test opamp-model-1 {the two-stage model gives gm1 over 2 pi Cc at mid frequencies} -body {
+    set model [dict create gm1 1e-3 gm2 20e-3 r1 1e6 r2 1e5 c1 0.1e-12 c2 1e-12 cc 1e-12 rz 50.0]
+    set gbw [expr {[opamp::magnitude [opamp::gain_at $model 10e6]] * 10e6}]
+    set hand [expr {1e-3 / (2.0 * 3.141592653589793 * 1e-12)}]
+    expr {abs($gbw / $hand - 1.0) < 0.01}
+} -result 1
+
+test opamp-model-2 {the model's DC gain is gm1 r1 gm2 r2} -body {
+    set model [dict create gm1 1e-3 gm2 20e-3 r1 1e6 r2 1e5 c1 0.1e-12 c2 1e-12 cc 1e-12 rz 50.0]
+    expr {abs([opamp::magnitude [opamp::gain_at $model 1e-3]] / 2e6 - 1.0) < 1e-3}
+} -result 1
+
+# BENCH ON A MACRO MODEL
+# An ideal two-stage amplifier with known gm1 and Cc, measured by the opamp
+# bench's own method; the same parameters go through the sizer's model.
+set macro {
+.subckt ag2_opamp inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss
+G1p x1p vcm inp inn 0.5m
+G1n x1n vcm inn inp 0.5m
+R1p x1p vcm 1meg
+R1n x1n vcm 1meg
+C1p x1p vcm 0.1p
+C1n x1n vcm 0.1p
+G2p op vcm x1p vcm 20m
+G2n on vcm x1n vcm 20m
+R2p op vcm 100k
+R2n on vcm 100k
+Rzp x1p zp 50
+Rzn x1n zn 50
+Ccp zp op 1p
+Ccn zn on 1p
+Rbias ibias 0 1k
+.ends
+}
+
+proc run_macro {name} {
+    global macro env
+    set folder [scratch $name]
+    spit [file join $folder header.spice] "* ideal elements only\n"
+    spit [file join $folder cell.spice] $macro
+    spit [file join $folder prediction.tcl] {set prediction {tt {opamp {gbw_mhz 159.155 dc_gain_db 126.02 network_f 0.0 beta 0.25}}}}
+    spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
+    foreach {key value} [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 1e-12 \
+        SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cell.spice] \
+        AG2_PREDICTION [file join $folder prediction.tcl] AG2_SIZES [file join $folder sizes.tcl]] {
+        set env($key) $value
+    }
+    set status [catch {exec [info nameofexecutable] benches/opamp.tcl 2>@1} output]
+    foreach key {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CLOAD SIGNOFF_HEADER SIGNOFF_NETLIST AG2_PREDICTION AG2_SIZES} {
+        unset -nocomplain env($key)
+    }
+    set figures [dict create status $status output $output]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+test opamp-bench-1 {the bench measures gm1 over 2 pi Cc on the macro model within 2%} -body {
+    set out [run_macro macro_gbw]
+    list [dict get $out status] [expr {abs([dict get $out gbw_mhz] / 159.155 - 1.0) < 0.02}] \
+        [expr {abs([dict get $out gbw_ratio] - 1.0) < 0.02}]
+} -result {0 1 1}
+
+test opamp-bench-2 {the bench's DC gain of the macro model is gm1 r1 gm2 r2 within 0.2 dB} -body {
+    set out [run_macro macro_gain]
+    expr {abs([dict get $out dc_gain_db] - 20.0 * log10(0.5e-3 * 2 * 1e6 * 20e-3 * 1e5)) < 0.2}
+} -result 1
+
+test opamp-bench-3 {the bench's unity gain and margin agree with the sizer's model of the same circuit} -body {
+    set out [run_macro macro_unity]
+    # the bench's load is cload on each output, in parallel with the model's C2
+    set model [dict create gm1 1e-3 gm2 20e-3 r1 1e6 r2 1e5 c1 0.1e-12 c2 1e-12 cc 1e-12 rz 50.0]
+    lassign [opamp::crossing $model 1.0] unity margin
+    list [expr {abs([dict get $out unity_gain_mhz] / ($unity / 1e6) - 1.0) < 0.03}] \
+        [expr {abs([dict get $out phase_margin_deg] - $margin) < 2.0}]
+} -result {1 1}
+
+test opamp-bench-4 {a prediction without the opamp figures fails the bench} -body {
+    global env
+    set folder [scratch macro_none]
+    spit [file join $folder header.spice] "*\n"
+    spit [file join $folder cell.spice] $macro
+    spit [file join $folder prediction.tcl] {set prediction {tt {unit_f 1e-12}}}
+    spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
+    foreach {key value} [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 1e-12 \
+        SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cell.spice] \
+        AG2_PREDICTION [file join $folder prediction.tcl] AG2_SIZES [file join $folder sizes.tcl]] {
+        set env($key) $value
+    }
+    set status [catch {exec [info nameofexecutable] benches/opamp.tcl 2>@1} output]
+    foreach key {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CLOAD SIGNOFF_HEADER SIGNOFF_NETLIST AG2_PREDICTION AG2_SIZES} {
+        unset -nocomplain env($key)
+    }
+    set status
+} -result 1
+
+cleanupTests
