@@ -195,7 +195,7 @@ proc opamp::operate {spec design tables corner vcmx {vout ""}} {
 
     # bias voltages from the diodes
     set vbn1 [diode_vgs $n [expr {[dict get $d mb3 id] / [dict get $d mb3 w]}] 0 [dict get $d mb3 l]]
-    set vbn2 [diode_vgs $n [expr {[dict get $d mb5 id] / [dict get $d mb5 w]}] 0 [dict get $d mb5 l]]
+    set vbn2 [stack_vbn2 $n $d]
     set vref1 [diode_vgs $n [expr {[dict get $d mb9 id] / [dict get $d mb9 w]}] 0 [dict get $d mb9 l]]
     set vbp2 [expr {$vdd - [diode_vgs $p [expr {[dict get $d mb7 id] / [dict get $d mb7 w]}] 0 [dict get $d mb7 l]]}]
     set vzb [expr {$vref1 + [diode_vgs $n [expr {[dict get $d mbr id] / [dict get $d mbr w]}] $vref1 [dict get $d mbr l]]}]
@@ -346,6 +346,7 @@ proc opamp::size {spec result tables vcmx cin} {
     dict set design cin [dict get [bias [dict get $tables $sizing pfet] [dict get $design devices m1 w] \
         [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
     dict set design supply [supply $spec $design]
+    dict set design comp_c [compensation $spec $design $tables $vcmx]
     headroom $spec $design
     gain_check $spec $design
     set average [dict get $design supply average]
@@ -538,10 +539,17 @@ proc opamp::bias_network {spec tables design} {
     # cascode gates: a diode as tall as the cascode's Vgs plus the headroom below it
     set fold [dict get $o fold_v]
     set drop [dict get $o load_vds]
+    # The NMOS cascode gate comes from a replica of the cascode at its own
+    # density, stacked on a device of the sink's length whose gate is that same
+    # node, so it sits in triode at the folding node's voltage. Both follow their
+    # originals over the corners better than one tall diode would.
     set vgs3 [vgs_for $n [expr {$i(m3) / $w(m3)}] 0.45 $fold $l(m3)]
-    lassign [diode_for $n $branch [expr {$fold + $vgs3}] $l(m3)] current width
-    set design [add $design mb5 n $l(m3) $current $width]
+    set vbn2 [expr {$fold + $vgs3}]
+    set density [dict get [gmid::at $n $vbn2 $fold 0 $l(m2) id_w] id_w]
+    set current [expr {$branch * max(1, int(ceil(0.42 * $density / $branch - 1e-9)))}]
     set design [add $design mb4 p $l(m0) $current [expr {$w(m0) * $current / $i(m0)}]]
+    set design [add $design mb5 n $l(m3) $current [expr {$w(m3) * $current / $i(m3)}]]
+    set design [add $design mb5b n $l(m2) $current [expr {$current / $density}]]
     set vsg4 [vgs_for $p [expr {$i(m4) / $w(m4)}] 0.6 $drop $l(m4)]
     lassign [diode_for $p $branch [expr {$drop + $vsg4}] $l(m4)] current width
     set design [add $design mb7 p $l(m4) $current $width]
@@ -585,6 +593,25 @@ proc opamp::bias_network {spec tables design} {
     }
     set design [add $design me4 p $l(m7) [expr {$cm2 / 2.0}] [expr {$w(m7) * $cm2 / 2.0 / $i(m7)}]]
     return $design
+}
+
+# Gate voltage of the cascode-bias stack: the top replica's Vgs over the
+# bottom device's Vds, found together.
+proc opamp::stack_vbn2 {table d} {
+    set current [dict get $d mb5 id]
+    set lo [lindex [gmid::axis $table vds] 0]
+    set hi 0.8
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        set gate [expr {$middle + [vgs_for $table [expr {$current / [dict get $d mb5 w]}] 0.3 $middle [dict get $d mb5 l]]}]
+        if {[mirror $table [dict get $d mb5b w] $gate $middle [dict get $d mb5b l]] < $current} {
+            set lo $middle
+        } else {
+            set hi $middle
+        }
+    }
+    set middle [expr {($lo + $hi) / 2.0}]
+    return [expr {$middle + [vgs_for $table [expr {$current / [dict get $d mb5 w]}] 0.3 $middle [dict get $d mb5 l]]}]
 }
 
 # A cascode-bias diode keeps the length of the device it biases, so the two
@@ -806,6 +833,36 @@ proc opamp::switches {spec design ron} {
     set width [expr {[ron::meta [dict get $ron tt] nfet_w_um] * $worst * $current / [dict get $o foot_drop]}]
     dict set design devices mf [dict create type n l [dict get $spec switch_l] id $current w $width]
     return $design
+}
+
+# At p2 the load gates come back from vdd and draw their gate charge from the
+# held loop output. A MiM held at vss through sample and joined to that node
+# at p2 returns the charge, so the loop output keeps its voltage. The gate
+# charge is integrated over Vgs from the table at the sizing corner and scaled
+# by comp_fraction, which the turn-on bench at tt sets: below threshold the
+# table's gate capacitance overstates the charge the gates take.
+proc opamp::compensation {spec design tables vcmx} {
+    set o [dict get $spec opamp]
+    set corner [dict get $o sizing_corner]
+    set p [dict get $tables $corner pfet]
+    set op [operate $spec $design $tables $corner $vcmx]
+    set vdd [dict get $op nodes vdd]
+    set vds [expr {$vdd - [dict get $op nodes vcm]}]
+    set d [dict get $design devices]
+    set vsg [dict get $op devices m7 vgs]
+    set axis [gmid::axis $p vgs]
+    set previous [lindex $axis 0]
+    set charge [expr {[dict get [gmid::at $p $previous $vds 0 [dict get $d m7 l] cgg_w] cgg_w] * $previous}]
+    foreach v [lrange $axis 1 end] {
+        if {$v > $vsg} {
+            break
+        }
+        set cgg [dict get [gmid::at $p $v $vds 0 [dict get $d m7 l] cgg_w] cgg_w]
+        set charge [expr {$charge + $cgg * ($v - $previous)}]
+        set previous $v
+    }
+    set charge [expr {2.0 * [dict get $d m7 w] * $charge * [dict get $o comp_fraction]}]
+    return [expr {$charge / ($vdd - $vsg)}]
 }
 
 # MiM side for a capacitance at the nominal corner.

@@ -117,7 +117,8 @@ namespace eval write {
         mb2 {vbn1 ibias vdd vdd}
         mb3 {vbn1 vbn1 vss vss}
         mb4 {vbn2 ibias vdd vdd}
-        mb5 {vbn2 vbn2 vss vss}
+        mb5 {vbn2 vbn2 vbs vss}
+        mb5b {vbs vbn2 vss vss}
         mb6 {vbp2 vbn1 vss vss}
         mb7 {vbp2 vbp2 vdd vdd}
         mb8 {vzb ibias vdd vdd}
@@ -130,8 +131,10 @@ namespace eval write {
         m0 {tail ibias vdd vdd}
         m1a {fa inp tail tail}
         m1b {fb inn tail tail}
-        m2a {fa vcf vss vss}
-        m2b {fb vcf vss vss}
+        m2a {fa vbn1 vss vss}
+        m2b {fb vbn1 vss vss}
+        m2ca {fa vcf vss vss}
+        m2cb {fb vcf vss vss}
         m3a {x1p vbn2 fa vss}
         m3b {x1n vbn2 fb vss}
         m4a {x1p vbp2 pa vdd}
@@ -154,6 +157,8 @@ namespace eval write {
         mpu {vg2 p2 vdd vdd}
         mgn {vg2 p2 vc2 vss}
         mgp {vg2 p2b vc2 vdd}
+        mkr {comp p2b vss vss}
+        mkj {comp p2 vc2 vss}
         mza {x1p vzb za vss}
         mzb {x1n vzb zb vss}
         msna {op vdd cms vss}
@@ -188,6 +193,15 @@ proc write::opamp_devices {spec result tables} {
         }
         dict unset sized $name
     }
+
+    # Only part of each folding sink answers the stage-1 common-mode loop,
+    # which keeps that loop's gain and the load on its diode node down.
+    set total [dict get $d m2 fingers]
+    set controlled [expr {max(1, round([dict get $o cmfb1_share] * $total))}]
+    foreach half {a b} {
+        dict set sized m2$half fingers [expr {$total - $controlled}]
+        dict set sized m2c$half [dict merge [dict get $d m2] [dict create fingers $controlled]]
+    }
     set l [dict get $spec switch_l]
     set table [dict get $tables tt]
     set wn [ron::meta $table nfet_w_um]
@@ -199,6 +213,8 @@ proc write::opamp_devices {spec result tables} {
     }
     dict set sized mgn [dict create type n l $l w $wn]
     dict set sized mgp [dict create type p l $l w $wp]
+    dict set sized mkr [dict create type n l $l w [expr {$wn / 2.0}]]
+    dict set sized mkj [dict create type n l $l w [expr {$wn / 2.0}]]
     set sense_w [dict get $design sense_w]
     set sense_l [dict get $design sense_l]
     foreach half {a b} {
@@ -283,7 +299,8 @@ proc write::opamp_capacitors {spec result} {
         ccb [dict get $design cc] {zb on} \
         csa [dict get $o sense_c] {cms op} \
         csb [dict get $o sense_c] {cms on} \
-        ch [dict get $o hold_c] {vc2 vdd}] {
+        ch [dict get $o hold_c] {vc2 vdd} \
+        ck [dict get $design comp_c] {comp vss}] {
         set pieces [expr {int(ceil($farad / $largest))}]
         dict set out $name [dict create side_um [opamp::mim_side $mim [expr {$farad / $pieces}]] \
             pieces $pieces pins $pins]

@@ -85,6 +85,8 @@ dict set spec opamp {
     bias_branch 10e-6
     cmfb1_tail 10e-6
     cmfb2_tail 20e-6
+    cmfb1_share 0.25
+    comp_fraction 0.7
     sense_c 0.2e-12
     sense_l 2.0
     sense_ratio 20
