@@ -76,17 +76,8 @@ proc main {} {
     if {[llength $argv] != 1} {
         error "usage: tclsh benches/cell.tcl switch_n|switch_tg|mim_unit"
     }
-    set corner [need SIGNOFF_CORNER]
-    set folder [need SIGNOFF_DIR]
-    set header [file normalize [need SIGNOFF_HEADER]]
-    set netlist [file normalize [need SIGNOFF_NETLIST]]
-    set vdd [need SIGNOFF_VDD]
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            error "bench: $path is missing"
-        }
-    }
-    set expect [predicted $corner]
+    set run [context]
+    dict with run {}
     switch -- [lindex $argv 0] {
         switch_n {switch_bench n $folder $header $netlist $vdd [dict get $expect n]}
         switch_tg {switch_bench tg $folder $header $netlist $vdd [dict get $expect tg]}

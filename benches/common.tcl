@@ -99,6 +99,20 @@ proc sizes {} {
     return $ag2
 }
 
+# What the sign-off hands every bench run, and the sizer's figures for it.
+proc context {} {
+    set corner [need SIGNOFF_CORNER]
+    set header [file normalize [need SIGNOFF_HEADER]]
+    set netlist [file normalize [need SIGNOFF_NETLIST]]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "bench: $path is missing"
+        }
+    }
+    return [dict create corner $corner folder [need SIGNOFF_DIR] header $header netlist $netlist \
+        vdd [need SIGNOFF_VDD] expect [predicted $corner]]
+}
+
 # Runs main and turns any error into a message and a non-zero exit.
 proc run {main} {
     if {[catch {$main} message]} {

@@ -47,13 +47,10 @@ proc unity {rows} {
 }
 
 proc main {} {
-    set corner [need SIGNOFF_CORNER]
-    set folder [need SIGNOFF_DIR]
-    set header [file normalize [need SIGNOFF_HEADER]]
-    set netlist [file normalize [need SIGNOFF_NETLIST]]
-    set vdd [need SIGNOFF_VDD]
+    set run [context]
+    dict with run {}
     set load [need SIGNOFF_CLOAD]
-    set expect [dict get [predicted $corner] opamp]
+    set expect [dict get $expect opamp]
     set sizes [sizes]
 
     # the load of the amplify phase: the bench's cload and the stage's network

@@ -2,13 +2,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The third period is measured: p2 rises at 250 ns and falls at 298 ns.
 proc main {} {
-    set corner [need SIGNOFF_CORNER]
-    set folder [need SIGNOFF_DIR]
-    set header [file normalize [need SIGNOFF_HEADER]]
-    set netlist [file normalize [need SIGNOFF_NETLIST]]
-    set vdd [need SIGNOFF_VDD]
+    set run [context]
+    dict with run {}
     set cload [need SIGNOFF_CLOAD]
-    set expect [dict get [predicted $corner] opamp]
+    set expect [dict get $expect opamp]
     set sizes [sizes]
 
     set body [slurp [file join [root] benches turnon.sp]]

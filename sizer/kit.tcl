@@ -2,8 +2,8 @@ namespace eval kit {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# MODEL FOLDER
-proc kit::models {kit} {
+# KIT FOLDERS
+proc kit::root {kit} {
     global env
     if {$kit ne "sky130"} {
         error "kit: unknown kit '$kit'; only sky130 is supported"
@@ -11,7 +11,11 @@ proc kit::models {kit} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "kit: PDK_ROOT is not set"
     }
-    return [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
+    return [file join $env(PDK_ROOT) sky130A libs.tech]
+}
+
+proc kit::models {kit} {
+    return [file join [root $kit] combined continuous]
 }
 
 proc kit::slurp {path} {
@@ -62,14 +66,7 @@ proc kit::parameter {path name} {
 # wiring capacitance on top of the MiM model, so a unit extracts about 4% above
 # the model. The sizer adds the same area term to predict the extracted unit.
 proc kit::tech {kit} {
-    global env
-    if {$kit ne "sky130"} {
-        error "kit: unknown kit '$kit'; only sky130 is supported"
-    }
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "kit: PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    return [file join [root $kit] magic sky130A.tech]
 }
 
 # The plain ngspice extraction style is the one the sign-off uses, so only

@@ -3,6 +3,14 @@ namespace eval opamp {
     variable pi 3.141592653589793
 }
 
+# The opamp's part of the specification and the tables of its sizing corner.
+proc opamp::context {spec tables} {
+    set o [dict get $spec opamp]
+    set sizing [dict get $o sizing_corner]
+    return [list $o [dict get $o gm_id] [dict get $o l] $sizing \
+        [dict get $tables $sizing nfet] [dict get $tables $sizing pfet]]
+}
+
 # DEVICE LOOK-UPS
 # Vgs at which a device of the table carries the given current density.
 # Vsb beyond the table's last point is held there, which understates the body
@@ -358,12 +366,7 @@ proc opamp::size {spec result tables vcmx cin} {
 
 # Folded-cascode first stage for the given Cc and gm1.
 proc opamp::stage1 {spec tables cc gm1} {
-    set o [dict get $spec opamp]
-    set target [dict get $o gm_id]
-    set length [dict get $o l]
-    set sizing [dict get $o sizing_corner]
-    set n [dict get $tables $sizing nfet]
-    set p [dict get $tables $sizing pfet]
+    lassign [context $spec $tables] o target length sizing n p
     set fold_target [dict get $o fold_v]
     set load_drop [dict get $o load_vds]
     set design [dict create devices {} cc $cc]
@@ -512,12 +515,7 @@ proc opamp::supply {spec design} {
 # Bias branches mirror the devices they bias at equal current density, so each
 # bias voltage follows its device over the corners.
 proc opamp::bias_network {spec tables design} {
-    set o [dict get $spec opamp]
-    set target [dict get $o gm_id]
-    set length [dict get $o l]
-    set sizing [dict get $o sizing_corner]
-    set n [dict get $tables $sizing nfet]
-    set p [dict get $tables $sizing pfet]
+    lassign [context $spec $tables] o target length sizing n p
     set ib [dict get $spec ibias]
     set branch [dict get $o bias_branch]
     set d [dict get $design devices]
@@ -692,12 +690,7 @@ proc opamp::output_extra {spec result tables corner {part both}} {
 
 # Stage 2 grows until the loop keeps its phase margin at every corner.
 proc opamp::stage2 {spec result tables design cin vcmx} {
-    set o [dict get $spec opamp]
-    set target [dict get $o gm_id]
-    set length [dict get $o l]
-    set sizing [dict get $o sizing_corner]
-    set n [dict get $tables $sizing nfet]
-    set p [dict get $tables $sizing pfet]
+    lassign [context $spec $tables] o target length sizing n p
     set vdd [dict get $spec corners $sizing vdd]
     set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
     set l6 [dict get $length stage2]
