@@ -377,15 +377,18 @@ proc sizer::size {spec mim tables {devices {}}} {
     return $best
 }
 
+# The supply row is held against the converged design only, since the first
+# passes see the placeholder Cin.
 proc sizer::size_with_opamp {spec mim tables devices} {
     set cin [dict get $spec cin_placeholder]
     for {set pass 0} {$pass < 8} {incr pass} {
         set trial [dict replace $spec cin $cin]
         set result [size_stage $trial $mim $tables]
-        set design [opamp::size $trial $result $devices [dict get $result vcmx] $cin]
+        set design [opamp::size [dict replace $trial supply_max Inf] $result $devices [dict get $result vcmx] $cin]
         set design [opamp::switches $trial $design $tables]
         set next [dict get $design cin]
         if {abs($next - $cin) <= 0.02 * $cin} {
+            opamp::supply_check $trial $design
             dict set result opamp $design
             dict set result spec $trial
             return $result
@@ -396,7 +399,7 @@ proc sizer::size_with_opamp {spec mim tables devices} {
 }
 
 proc sizer::size_stage {spec mim tables} {
-    set result [dict create]
+    set result [dict create mim $mim]
     set vcmx [pick_vcmx $spec]
     dict set result vcmx $vcmx
 

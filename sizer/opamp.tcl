@@ -288,17 +288,23 @@ proc opamp::figures {spec design op load} {
     set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
     set r1 [expr {$down * $up / ($down + $up)}]
     set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m7 gds] + 1.0 / [dict get $op sense_ohm])}]
-    set gm1 [dict get $m1 gm]
+    # the share of the input pair's current that the cascode passes on; the
+    # rest goes into the pair's and the sink's output conductance
+    set passed [expr {[dict get $m3 gm] / ([dict get $m3 gm] + [dict get $m1 gds] + [dict get $m2 gds])}]
+    set gm1 [expr {$passed * [dict get $m1 gm]}]
     set gm2 [dict get $m6 gm]
     set c1 [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $design c1_extra]}]
     set c2 [expr {$load + [dict get $m6 cdd] + [dict get $m7 cdd] + [dict get $design c2_extra]}]
-    set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 \
-        cc [dict get $design cc] rz [dict get $design rz]]
+    set cc [dict get $design cc]
+    if {[dict exists $design cc_corner]} {
+        set cc [dict get $design cc_corner]
+    }
+    set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 cc $cc rz [dict get $design rz]]
     set gain [expr {$gm1 * $r1 * $gm2 * $r2}]
     return [dict create model $model dc_gain_db [expr {20.0 * log10($gain)}] \
         stage1_db [expr {20.0 * log10($gm1 * $r1)}] stage2_db [expr {20.0 * log10($gm2 * $r2)}] \
         gbw [expr {[magnitude [gain_at $model 10e6]] * 10e6}] \
-        gbw_ideal [expr {$gm1 / (2.0 * $pi * [dict get $design cc])}]]
+        gbw_ideal [expr {$gm1 / (2.0 * $pi * $cc)}]]
 }
 
 # SIZING
@@ -326,7 +332,12 @@ proc opamp::size {spec result tables vcmx cin} {
         set beta [expr {min($beta, [dict get [network $spec $result $cin $corner] beta])}]
     }
     set kt [expr {$boltzmann * [sizer::kelvin $celsius]}]
-    set cc [expr {8.0 / 3.0 * $kt / ($beta * $gain * $gain * $v2)}]
+    # Cc meets its noise share at the noise corner's MiM parameters, so the
+    # drawn (nominal) value is larger by the ratio of the two.
+    set mim [dict get $result mim]
+    set low [dict get $spec noise_corner cap]
+    set cc [expr {8.0 / 3.0 * $kt / ($beta * $gain * $gain * $v2) \
+        * [sizer::unit_c $mim nom 20.0] / [sizer::unit_c $mim $low 20.0]}]
     set gm1 [expr {[dict get $o gbw_margin] * $cc / ($beta * $tau)}]
 
     # gm1 is scaled until the slowest corner's predicted time constant meets the target
@@ -357,11 +368,15 @@ proc opamp::size {spec result tables vcmx cin} {
     dict set design comp_c [compensation $spec $design $tables $vcmx]
     headroom $spec $design
     gain_check $spec $design
+    supply_check $spec $design
+    return $design
+}
+
+proc opamp::supply_check {spec design} {
     set average [dict get $design supply average]
     if {$average > [dict get $spec supply_max]} {
         sizer::stop supply_current "the opamp needs [format %.3f [expr {$average * 1e3}]] mA on average, over the [format %.3f [expr {[dict get $spec supply_max] * 1e3}]] mA allowed"
     }
-    return $design
 }
 
 # Folded-cascode first stage for the given Cc and gm1.
@@ -785,6 +800,9 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     set vdd [dict get $spec corners $corner vdd]
     set op [operate $spec $design $tables $corner $vcmx]
     dict set design rz [rz_ohm $spec $design $tables $corner $op]
+    set cap [dict get $spec corners $corner cap]
+    set mim [dict get $result mim]
+    dict set design cc_corner [expr {[dict get $design cc] * [sizer::unit_c $mim $cap 20.0] / [sizer::unit_c $mim nom 20.0]}]
     set d [dict get $op devices]
     dict set design c1_extra [expr {[dict get [bias [dict get $tables $corner pfet] [dict get $design devices mc1 w] \
         [dict get $design devices mc1 l] [dict get $design devices mc1 id] 0.6 0.3] cgg]}]

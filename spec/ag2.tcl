@@ -78,7 +78,7 @@ dict set spec opamp {
     fold_v 0.3
     load_vds 0.3
     gbw_margin 1.15
-    tau_margin 1.1
+    tau_margin 1.0
     slew_time 8e-9
     phase_margin 65
     gain_db 80
