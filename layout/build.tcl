@@ -9,7 +9,7 @@ proc fail {message} {
 # SIZES
 
 # Old layouts go first, so a failed run cannot leave them to be judged.
-set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array}
+set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp ag2_opamp_half}
 foreach cell $cells {
     file delete build/gds/$cell.gds build/mag/$cell.mag
 }
@@ -56,6 +56,25 @@ foreach key {columns rows dummy_ring} {
 if {[catch {dict get $ag2 array map} map]} {
     fail "$sizes_file: ag2 array has no map"
 }
+if {[catch {dict get $ag2 opamp} opamp]} {
+    fail "$sizes_file: ag2 has no opamp"
+}
+
+# The opamp's ports are those of its schematic, written with the sizes.
+set schematic build/netlist/ag2_opamp.spice
+if {[catch {open $schematic} channel]} {
+    fail "$schematic is missing; run the sizer first"
+}
+set ports {}
+foreach line [split [read $channel] \n] {
+    if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq "ag2_opamp"} {
+        set ports [lrange $line 2 end]
+    }
+}
+close $channel
+if {![llength $ports]} {
+    fail "$schematic has no ag2_opamp subcircuit"
+}
 
 # CELLS
 
@@ -63,12 +82,15 @@ source $here/ag2_draw.tcl
 source $here/ag2_mim_unit.tcl
 source $here/ag2_switch.tcl
 source $here/ag2_cap_array.tcl
+source $here/ag2_route.tcl
+source $here/ag2_opamp.tcl
 
 if {[catch {
     set unit [ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]]
     ag2::switch_n ag2_switch_n [dict get $ag2 switch_n]
     ag2::switch_tg ag2_switch_tg [dict get $ag2 switch_tg]
     ag2::cap_array ag2_cap_array [dict get $ag2 array] $unit
+    ag2::opamp::draw ag2_opamp $opamp $ports
 } message]} {
     fail $message
 }
