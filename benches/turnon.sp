@@ -40,12 +40,6 @@ tran 0.02n 300n 0 0.02n
 let cm = (v(op) + v(on)) / 2 - v(vcm)
 let idd = -i(vdd)
 wrdata turnon cm idd
-let vg = v(xdut.vg2)
-let vc = v(xdut.vc2)
-let x1 = (v(x1p) + v(x1n)) / 2
-let vf = v(xdut.vcf)
-let dif = v(op) - v(on)
-wrdata gates vg vc x1 vf dif
 quit
 .endc
 .end

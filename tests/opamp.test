@@ -161,4 +161,59 @@ test opamp-bench-4 {a prediction without the opamp figures fails the bench} -bod
     set status
 } -result 1
 
+# TURN-ON BENCH ON A MACRO MODEL
+# The outputs' common mode leaves vcm by 50 mV at p2 and returns with a 2 ns
+# time constant, so it is within 10 mV after 2 ln 5 = 3.22 ns. The supply draws
+# 0.5 mA always and 1 mA more while p2 is high.
+set turnon_macro {
+.subckt ag2_opamp inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss
+Bkick kick 0 v = v(p2) > 0.9 ? 0.05 : 0
+Rkick kick slow 2k
+Ckick slow 0 1p
+Bfollow fast 0 v = v(p2) > 0.9 ? (v(kick) - v(slow)) : 0
+Eop op vcm fast 0 1
+Eon on vcm fast 0 1
+Ralways vdd vss 3.6k
+Gamplify vdd vss cur = v(p2) > 0.9 ? 1m : 0
+Rx1p x1p vcm 1meg
+Rx1n x1n vcm 1meg
+Rbias ibias 0 1k
+.ends
+}
+
+proc run_turnon {name netlist} {
+    global env
+    set folder [scratch $name]
+    spit [file join $folder header.spice] "* ideal elements only\n"
+    spit [file join $folder cell.spice] $netlist
+    spit [file join $folder prediction.tcl] {set prediction {tt {opamp {network_f 1e-12 beta 0.25}}}}
+    spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
+    foreach {key value} [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 1e-12 \
+        SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cell.spice] \
+        AG2_PREDICTION [file join $folder prediction.tcl] AG2_SIZES [file join $folder sizes.tcl]] {
+        set env($key) $value
+    }
+    set status [catch {exec [info nameofexecutable] benches/turnon.tcl 2>@1} output]
+    foreach key {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CLOAD SIGNOFF_HEADER SIGNOFF_NETLIST AG2_PREDICTION AG2_SIZES} {
+        unset -nocomplain env($key)
+    }
+    set figures [dict create status $status output $output]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+test opamp-turnon-1 {the turn-on bench reads a 2 ns recovery from 50 mV as 3.2 ns, and the supply in each phase} -body {
+    set out [run_turnon turnon_macro $turnon_macro]
+    list [dict get $out status] [expr {abs([dict get $out cm_recovery_ns] - 2.0 * log(5.0)) < 0.15}] \
+        [expr {abs([dict get $out idd_sample_ma] - 0.5) < 0.01}] [expr {abs([dict get $out idd_amplify_ma] - 1.5) < 0.02}]
+} -result {0 1 1 1}
+
+test opamp-turnon-2 {a common mode that never returns reads as the whole window, not as a pass} -body {
+    set stuck [string map {{Rkick kick slow 2k} {Rkick kick slow 1e12}} $turnon_macro]
+    set out [run_turnon turnon_stuck $stuck]
+    list [dict get $out status] [dict get $out cm_recovery_ns]
+} -result {0 48.000}
+
 cleanupTests
