@@ -35,4 +35,17 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | tests/ | tcltest suites, own inputs in cases/, outside files in fixtures/, planted faults in faults/ |
 | doc/ | design notes and the design review table |
 
-The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/.
+## Benches
+
+The sign-off runs each bench on the extracted netlist of its cell at the three corners of the specification. Each prints its figures as `name = value`, and the sizer's prediction beside them.
+
+| bench | cell | figures |
+|---|---|---|
+| benches/cell.tcl mim_unit | ag2_mim_unit | unit_ff, unit_ratio |
+| benches/cell.tcl switch_n, switch_tg | ag2_switch_n, ag2_switch_tg | ron_ohm at the worst passed voltage, ron_ratio |
+| benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg, gbw_ratio, dc_gain_delta_db |
+| benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, idd_sample_ma, idd_amplify_ma |
+
+## Sizer
+
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/. It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance and gm/Id tables from sizer/tables/, and sizes the capacitors from the noise budget, the switches from their share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current.
