@@ -54,7 +54,7 @@ First review
      - Pulling the stage-2 load gates to VDD with the common-mode loop attached needs 0.6 pC back at p2, and the outputs stay at ground.
      - blocks settling
      - Only the gates are pulled up; the loop output is held on a MiM capacitor and reconnected at p2.
-     - Built as planned, with a 5 pF hold capacitor. Two additions came from the turn-on bench: only a quarter of each folding sink answers the stage-1 common-mode loop, which stopped that loop ringing in sample, and a MiM held at vss in sample returns the load gates' charge at p2. The row own_cm_recovery (12 ns) is still missed at all three corners on the schematic: the output common mode ends the window 11 to 44 mV from vcm. The miss is on the open list.
+     - Built as planned, with a 5 pF hold capacitor. Two additions came from the turn-on bench: only a quarter of each folding sink answers the stage-1 common-mode loop, which stopped that loop ringing in sample, and a MiM held at vss in sample returns the load gates' charge at p2. The row own_cm_recovery (12 ns) is still missed at all three corners: in the sign-off run on the extracted opamp the output common mode ends the window 29 mV (tt), 23 mV (ss_hot) and 68 mV (ff_cold) from vcm. The miss is on the open list.
    * - R9
      - Switch resistance without body effect reads 3.2 times low at ss_hot, and the summing-node nfet at 0.45 V has only 0.43 V of overdrive.
      - risks settling
