@@ -96,6 +96,12 @@ proc sizer::unit_c {mim corner side} {
     return [expr {$ca * pow($side + $dw, 2)}]
 }
 
+# A capacitor's value at one MiM corner over its nominal value, taken for a
+# 20 um plate, near the size of the drawn ones.
+proc sizer::mim_scale {mim corner} {
+    return [expr {[unit_c $mim $corner 20.0] / [unit_c $mim nom 20.0]}]
+}
+
 # The unit as extracted, with the extractor's top-metal coupling over the plate.
 proc sizer::unit_extracted {mim corner side} {
     return [expr {[unit_c $mim $corner $side] + [dict get $mim m4_over_m3] * $side * $side}]
@@ -318,7 +324,6 @@ proc sizer::array_map {units_c units_cf columns rows} {
     }
 
     set grid [lrepeat $rows [lrepeat $columns dummy]]
-    set centre_cell [expr {$rows % 2 && $columns % 2}]
     foreach position $positions {
         lassign $position - row column mirror_row mirror_column
         if {$row == $mirror_row && $column == $mirror_column} {

@@ -1,5 +1,4 @@
 namespace eval opamp {
-    variable boltzmann 1.380649e-23
     variable pi 3.141592653589793
 }
 
@@ -316,7 +315,6 @@ proc opamp::add {design name type l id w} {
 # Sizes the whole opamp for the stage in result, with the input capacitance
 # cin taken in the feedback network; returns the design and its own Cin.
 proc opamp::size {spec result tables vcmx cin} {
-    variable boltzmann
     set o [dict get $spec opamp]
     set sizing [dict get $o sizing_corner]
     set corners [dict keys [dict get $spec corners]]
@@ -331,13 +329,13 @@ proc opamp::size {spec result tables vcmx cin} {
     foreach corner $corners {
         set beta [expr {min($beta, [dict get [network $spec $result $cin $corner] beta])}]
     }
-    set kt [expr {$boltzmann * [sizer::kelvin $celsius]}]
+    set kt [expr {$sizer::boltzmann * [sizer::kelvin $celsius]}]
     # Cc meets its noise share at the noise corner's MiM parameters, so the
     # drawn (nominal) value is larger by the ratio of the two.
     set mim [dict get $result mim]
     set low [dict get $spec noise_corner cap]
     set cc [expr {8.0 / 3.0 * $kt / ($beta * $gain * $gain * $v2) \
-        * [sizer::unit_c $mim nom 20.0] / [sizer::unit_c $mim $low 20.0]}]
+        / [sizer::mim_scale $mim $low]}]
     set gm1 [expr {[dict get $o gbw_margin] * $cc / ($beta * $tau)}]
 
     # gm1 is scaled until the slowest corner's predicted time constant meets the target
@@ -802,7 +800,7 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     dict set design rz [rz_ohm $spec $design $tables $corner $op]
     set cap [dict get $spec corners $corner cap]
     set mim [dict get $result mim]
-    dict set design cc_corner [expr {[dict get $design cc] * [sizer::unit_c $mim $cap 20.0] / [sizer::unit_c $mim nom 20.0]}]
+    dict set design cc_corner [expr {[dict get $design cc] * [sizer::mim_scale $mim $cap]}]
     set d [dict get $op devices]
     dict set design c1_extra [expr {[dict get [bias [dict get $tables $corner pfet] [dict get $design devices mc1 w] \
         [dict get $design devices mc1 l] [dict get $design devices mc1 id] 0.6 0.3] cgg]}]
