@@ -26,7 +26,7 @@ Einn inn 0 vol='vcmx + v(slow) / 2 - v(ac) / 2'
 Cloadp op 0 {load}
 Cloadn on 0 {load}
 
-Xdut inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp
+Xdut inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp
 
 .control
 set num_threads=1

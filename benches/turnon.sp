@@ -30,7 +30,7 @@ Sloadn on ln p2 0 amplify
 Cloadp lp 0 {cload}
 Cloadn ln 0 {cload}
 
-Xdut inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp
+Xdut inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ namespace eval sizer {
     variable required {
         kit corners noise_corner amplify_window sample_window reset_window turn_on_slew
         settling_error_share beta noise_uv noise_split vcm_fraction input_swing
-        output_swing vcmx_range vcmx_margin cin_placeholder cp_placeholder
+        output_swing vcmx_range vcmx_margin stage1_level cin_placeholder cp_placeholder
         hold_load_placeholder switch_tau_share switch_fingers_max switch_l switches
         unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring
         area_max other_area supply_max
@@ -194,7 +194,8 @@ proc sizer::levels {spec corner vcmx} {
         vcmx [list $vcmx $vcmx] \
         vcm [list $vcm $vcm] \
         input [list [expr {$vcm - $in}] [expr {$vcm + $in}]] \
-        output [list [expr {$vcm - $out}] [expr {$vcm + $out}]]]
+        output [list [expr {$vcm - $out}] [expr {$vcm + $out}]] \
+        x1 [dict get $spec stage1_level]]
 }
 
 proc sizer::pick_vcmx {spec} {
@@ -241,6 +242,7 @@ proc sizer::size_switches {spec tables cap vcmx} {
             lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
             switch -- [dict get $position load] {
                 c {set load [dict get $cap $corner c]}
+                cf {set load [dict get $cap $corner cf]}
                 hold {set load [dict get $spec hold_load_placeholder]}
                 default {error "sizer: unknown switch load '[dict get $position load]'"}
             }
@@ -394,6 +396,7 @@ proc sizer::size_with_opamp {spec mim tables devices} {
         set next [dict get $design cin]
         if {abs($next - $cin) <= 0.02 * $cin} {
             opamp::supply_check $trial $design
+            stage1_level_check $trial $design
             dict set result opamp $design
             dict set result spec $trial
             return $result
@@ -401,6 +404,18 @@ proc sizer::size_with_opamp {spec mim tables devices} {
         set cin $next
     }
     stop opamp_dc_gain "the opamp's input capacitance does not settle with CF"
+}
+
+# The switches on the CF outer plates were sized for the stated stage-1 level,
+# so the opamp's vx1 must fall inside it at every corner.
+proc sizer::stage1_level_check {spec design} {
+    lassign [dict get $spec stage1_level] lo hi
+    dict for {corner figures} [dict get $design corners] {
+        set vx1 [dict get $figures nodes vref1]
+        if {$vx1 < $lo || $vx1 > $hi} {
+            stop settling "vx1 is [format %.3f $vx1] V at $corner, outside the stage-1 level $lo to $hi V that the CF switches were sized for"
+        }
+    }
 }
 
 proc sizer::size_stage {spec mim tables} {

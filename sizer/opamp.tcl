@@ -364,6 +364,7 @@ proc opamp::size {spec result tables vcmx cin} {
         [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
     dict set design supply [supply $spec $design]
     dict set design comp_c [compensation $spec $design $tables $vcmx]
+    dict set design cx1 [vx1_decoupling $spec $result]
     headroom $spec $design
     gain_check $spec $design
     supply_check $spec $design
@@ -872,6 +873,21 @@ proc opamp::compensation {spec design tables vcmx} {
     }
     set charge [expr {2.0 * [dict get $d m7 w] * $charge * [dict get $o comp_fraction]}]
     return [expr {$charge / ($vdd - $vsg)}]
+}
+
+# The CF outer plates of both sets meet on vx1, so their differential charges
+# cancel there, but each period still moves the common-mode charge of the
+# stage-1 output offset and of the summing-node shift in amplify. The MiM holds
+# the step this charge makes to vx1_step at the low MiM corner.
+proc opamp::vx1_decoupling {spec result} {
+    set o [dict get $spec opamp]
+    set cf 0.0
+    dict for {corner cap} [dict get $result cap] {
+        set cf [expr {max($cf, [dict get $cap cf])}]
+    }
+    set charge [expr {2.0 * $cf * ([dict get $o x1_offset] + [dict get $o sum_cm_shift])}]
+    set low [sizer::mim_scale [dict get $result mim] low]
+    return [expr {$charge / [dict get $o vx1_step] / $low}]
 }
 
 # MiM side for a capacitance at the nominal corner.

@@ -82,6 +82,7 @@ proc main {argv} {
     write::netlists [file join $out netlist] $spec $result $tables
     if {[dict exists $result opamp]} {
         write::opamp_netlist [file join $out netlist] [dict get $result spec] $result $tables
+        write::stage_netlist [file join $out netlist] $result
     }
     set report [write::report $spec $result]
     write::file [file join $out sizes report.txt] $report\n

@@ -53,7 +53,10 @@ dict set spec switches {
     feedback  {kind tg signal output    phase amplify load c}
     reference {kind tg signal vcm       phase amplify load c}
     hold      {kind tg signal vcm       phase sample  load hold}
+    error     {kind tg signal x1        phase sample  load cf}
+    vx1       {kind tg signal x1        phase reset   load cf}
 }
+dict set spec stage1_level {0.6 0.8}
 
 # CAPACITOR ARRAY
 dict set spec unit_side_max 30.0
@@ -92,6 +95,9 @@ dict set spec opamp {
     sense_ratio 20
     hold_c 5e-12
     output_wiring 0.1e-12
+    vx1_step 0.05
+    x1_offset 0.01
+    sum_cm_shift 0.021
     rz_factor 2
     rz_l 0.15
     foot_drop 0.02

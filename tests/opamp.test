@@ -80,7 +80,8 @@ test opamp-model-2 {the model's DC gain is gm1 r1 gm2 r2} -body {
 # An ideal two-stage amplifier with known gm1 and Cc, measured by the opamp
 # bench's own method; the same parameters go through the sizer's model.
 set macro {
-.subckt ag2_opamp inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+Rvx1 vx1 vcm 1meg
 G1p x1p vcm inp inn 0.5m
 G1n x1n vcm inn inp 0.5m
 R1p x1p vcm 1meg
@@ -166,7 +167,8 @@ test opamp-bench-4 {a prediction without the opamp figures fails the bench} -bod
 # time constant, so it is within 10 mV after 2 ln 5 = 3.22 ns. The supply draws
 # 0.5 mA always and 1 mA more while p2 is high.
 set turnon_macro {
-.subckt ag2_opamp inp inn op on x1p x1n vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+Rvx1 vx1 vcm 1meg
 Bkick kick 0 v = v(p2) > 0.9 ? 0.05 : 0
 Rkick kick slow 2k
 Ckick slow 0 1p
