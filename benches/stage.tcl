@@ -1,0 +1,200 @@
+set bench_folder [file dirname [file normalize [info script]]]
+source [file join $bench_folder common.tcl]
+source [file join $bench_folder stage_math.tcl]
+
+namespace eval stage {
+    variable periods 10
+    variable first 3
+    variable edge 0.2e-9
+}
+
+# CLOCK
+# Edges of one period of T = 1/fs, as fractions of T: p1 high to 0.48 T, p1e
+# falling at 0.47 T, p2 from 0.5 T for the amplify window. A set's reset covers
+# its idle period less 0.01 T at each end. The window may be stretched, which
+# stretches the period by the same time.
+proc stage::timing {fs stretch} {
+    set base [expr {1.0 / $fs}]
+    set window [expr {0.48 * $base * $stretch}]
+    set p2_start [expr {0.5 * $base}]
+    return [dict create base $base window $window p1_end [expr {0.48 * $base}] \
+        p1e_end [expr {0.47 * $base}] p2_start $p2_start guard [expr {0.01 * $base}] \
+        period [expr {$p2_start + $window + 0.02 * $base}]]
+}
+
+proc stage::pulse {name node vdd start width period {inverted 0}} {
+    variable edge
+    lassign [expr {$inverted ? [list $vdd 0] : [list 0 $vdd]}] low high
+    return [format "V%s %s 0 pulse(%s %s %.6g %.6g %.6g %.6g %.6g)\n" $name $node $low $high \
+        $start $edge $edge [expr {$width - $edge}] $period]
+}
+
+proc stage::phase_sources {timing vdd} {
+    dict with timing {}
+    set text ""
+
+    # opamp phases, every period
+    append text [pulse p1 p1 $vdd 0 $p1_end $period]
+    append text [pulse p1b p1b $vdd 0 $p1_end $period 1]
+    append text [pulse p2 p2 $vdd $p2_start $window $period]
+    append text [pulse p2b p2b $vdd $p2_start $window $period 1]
+
+    # set phases: s1 active in odd periods, s2 in even ones
+    set pair [expr {2.0 * $period}]
+    foreach set {s1 s2} offset [list 0.0 $period] {
+        set reset [expr {fmod($offset + $period + $guard, $pair)}]
+        append text [pulse p1_$set p1_$set $vdd $offset $p1_end $pair]
+        append text [pulse p1b_$set p1b_$set $vdd $offset $p1_end $pair 1]
+        append text [pulse p1e_$set p1e_$set $vdd $offset $p1e_end $pair]
+        append text [pulse p2_$set p2_$set $vdd [expr {$offset + $p2_start}] $window $pair]
+        append text [pulse p2b_$set p2b_$set $vdd [expr {$offset + $p2_start}] $window $pair 1]
+        append text [pulse rst_$set rst_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair]
+        append text [pulse rstb_$set rstb_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair 1]
+    }
+    return $text
+}
+
+# INPUT
+# Each period's input steps in during the amplify phase before it, while no
+# input switch is closed.
+proc stage::input_sources {timing vcm vid signs} {
+    set period [dict get $timing period]
+    set change [expr {0.4 * [dict get $timing base]}]
+    foreach node {vinp vinn} direction {1 -1} {
+        set level [expr {$vcm + $direction * [lindex $signs 0] * $vid / 2.0}]
+        set points [list 0 $level]
+        for {set index 1} {$index < [llength $signs]} {incr index} {
+            set at [expr {$index * $period - $change}]
+            lappend points [format %.6g $at] $level
+            set level [expr {$vcm + $direction * [lindex $signs $index] * $vid / 2.0}]
+            lappend points [format %.6g [expr {$at + 1e-9}]] $level
+        }
+        append text "V$node $node 0 pwl([join $points])\n"
+    }
+    return $text
+}
+
+# DECK
+proc stage::deck {run sizes timing signs file} {
+    dict with run {}
+    set c1 [dict get $expect stage c_f]
+    set cmis [need SIGNOFF_CMIS]
+    set stop [expr {[llength $signs] * [dict get $timing period]}]
+    set body [slurp [file join [root] benches stage.sp]]
+    set deck "ag2_stage transient bench\n.include $header\n.include $netlist\n"
+    append deck ".param vdd=$vdd vcmx=[dict get $sizes vcmx] ibias=[dict get $sizes ibias] cload=[need SIGNOFF_CLOAD]\n"
+    append deck [string range $body [string first \n $body] end]
+
+    # C1 of each set is made cmis larger than C4 across its labelled plates
+    foreach set {s1 s2} {
+        append deck [format "Cmis_%s xdut.%s_c1_top xdut.%s_c1_bot %.6g\n" $set $set $set [expr {$cmis * $c1}]]
+    }
+    append deck [phase_sources $timing $vdd]
+    append deck [input_sources $timing [expr {$vdd / 2.0}] [need SIGNOFF_VID] $signs]
+    append deck ".control\nset num_threads=1\nset wr_singlescale\noption numdgt=7\n"
+    append deck [format "tran 0.1n %.6g 0 0.1n\n" $stop]
+    append deck "let d = v(outp) - v(outn)\nlet cm = (v(outp) + v(outn)) / 2 - v(vcm)\nlet idd = -i(vdd)\n"
+    append deck "wrdata $file d cm idd\nquit\n.endc\n.end\n"
+    return $deck
+}
+
+# One transient in its own subfolder, read back as rows of time, d, cm, idd.
+proc stage::transient {run sizes timing signs name} {
+    set folder [file join [dict get $run folder] $name]
+    file mkdir $folder
+    simulate $folder [deck $run $sizes $timing $signs wave.dat]
+    return [read_columns [file join $folder wave.dat] 4]
+}
+
+# Output at the end of each measured period's amplify window.
+proc stage::samples {rows timing schedule column} {
+    set samples {}
+    dict with timing {}
+    foreach entry $schedule {
+        set start [expr {([dict get $entry period] - 1) * $period}]
+        set end [expr {$start + $p2_start + $window}]
+        lappend samples [dict merge $entry [dict create vout [value_at $rows $end $column] time $end]]
+    }
+    return $samples
+}
+
+# BENCHES
+proc stage::stage_bench {run sizes fs vid} {
+    variable periods
+    variable first
+    set timing [timing $fs 1]
+    set signs [signs $periods]
+    set schedule [schedule $periods $first]
+    set rows [transient $run $sizes $timing $signs stage]
+
+    set samples [samples $rows $timing $schedule 1]
+    set figures [gains $samples $vid]
+    set period [dict get $timing period]
+    set idd [average $rows 3 [expr {($first - 1) * $period}] [expr {$periods * $period}]]
+    set cm [cm_end [lmap sample [samples $rows $timing $schedule 2] {dict get $sample vout}]]
+
+    puts [format "gain_error_pct = %.5f" [dict get $figures error_pct]]
+    puts [format "gain_error_history_pct = %.5f" [dict get $figures history_pct]]
+    puts [format "idd_ma = %.4f" [expr {$idd * 1e3}]]
+    puts [format "offset_mv = %.3f" [expr {[dict get $figures offset_v] * 1e3}]]
+    puts [format "cm_end_mv = %.2f" [expr {$cm * 1e3}]]
+    foreach set {s1 s2} {
+        puts [format "gain_%s = %.6f" $set [dict get $figures $set gain]]
+        puts [format "gain_error_%s_pct = %.5f" $set [dict get $figures $set error_pct]]
+        dict for {pairing pct} [dict get $figures $set history] {
+            set key [string map {+ p - m , _} $pairing]
+            puts [format "history_%s_%s_pct = %.5f" $set $key $pct]
+        }
+    }
+    puts "# worst set [dict get $figures worst_set], worst history [dict get $figures worst_history]"
+}
+
+# The reference run repeats the inputs with a window ten times as long.
+proc stage::settle_bench {run sizes fs vid} {
+    variable periods
+    variable first
+    set signs [signs $periods]
+    set schedule [schedule $periods $first]
+    set normal [timing $fs 1]
+    set long [timing $fs 10]
+    set rows [transient $run $sizes $normal $signs settle]
+    set reference [transient $run $sizes $long $signs reference]
+
+    set measured [samples $rows $normal $schedule 1]
+    set settled [samples $reference $long $schedule 1]
+    lassign [settle_error [lmap s $measured {dict get $s vout}] [lmap s $settled {dict get $s vout}]] error index
+
+    set settle 0.0
+    set slew 0.0
+    set recovery 0.0
+    foreach sample $measured final $settled {
+        set k [dict get $sample period]
+        set start [expr {($k - 1) * [dict get $long period] + [dict get $long p2_start]}]
+        set stop [expr {$start + [dict get $long window]}]
+        set settle [expr {max($settle, [settle_time $reference 1 $start $stop [dict get $final vout] 1e-3])}]
+        set start [expr {($k - 1) * [dict get $normal period] + [dict get $normal p2_start]}]
+        set stop [expr {$start + [dict get $normal window]}]
+        set slew [expr {max($slew, [slew $rows 1 $start $stop])}]
+        set recovery [expr {max($recovery, [recovery $rows 2 $start $stop 0.01])}]
+    }
+    puts [format "settle_error_pct = %.5f" $error]
+    puts [format "settle_time_ns = %.3f" [expr {$settle * 1e9}]]
+    puts [format "slew_v_per_us = %.2f" [expr {$slew * 1e-6}]]
+    puts [format "cm_recovery_ns = %.3f" [expr {$recovery * 1e9}]]
+    set worst [lindex $measured $index]
+    puts "# worst settling in period [dict get $worst period], set [dict get $worst set]"
+}
+
+proc main {} {
+    global argv
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {stage settle}} {
+        error "usage: tclsh benches/stage.tcl stage|settle"
+    }
+    set run [context]
+    set sizes [sizes]
+    set fs [need SIGNOFF_FS]
+    set vid [need SIGNOFF_VID]
+    stage::[lindex $argv 0]_bench $run $sizes $fs $vid
+}
+
+run main
