@@ -44,7 +44,7 @@ First review
      - The stage inverts, so the slope is -2 and the gain error reads 200%.
      - minor
      - Output ports named so that outp - outn = +2 (vinp - vinn).
-     - Not built yet (stage part): the gain row and a test of the gain formula with both signs.
+     - The stage schematic connects op to outn and on to outp (tests/stage.test, stage-netlist-2). The stage bench reads +2 on ideal elements and on the sized stage, and its arithmetic is tested with both signs of the slope (tests/stage_math.test).
    * - R7
      - Folding branches of 0.05 to 0.07 mA slew the Miller capacitor for 17 to 25 ns after the input step.
      - blocks settling
@@ -64,7 +64,7 @@ First review
      - The stage bench measured set 1 before it had ever been reset, so nearly every Monte Carlo sample would fail.
      - blocks gain_error_mc
      - Two lead-in periods in the normal alternation before any measurement.
-     - Not built yet (stage part): the gain_error_mc row.
+     - The stage and settle benches run periods 1 and 2 as lead-in and measure periods 3 to 10. The gain_error_mc row runs 40 samples on the stage schematic; in the sign-off run of this change all 40 gave a figure (0.033% to 3.44%).
    * - R11
      - Running the long reference transient in every Monte Carlo sample puts CI at 50 to 60 minutes on two cores.
      - risks the CI limit
@@ -92,9 +92,50 @@ Second review
      - After a full-scale output the hold gates pull the outputs to vcm, and the Miller capacitor kicks stage 1 and the summing nodes. Stage 1 recovers with a time constant of about 8 ns, so about 0.08% of the previous output remains at the sampling instant. A bench that drives the same polarity twice in a row hides it.
      - risks gain_error
      - The error budget and the opamp sizing get a sample-phase recovery term. The stage bench measures each set's +vid and -vid after both previous polarities and reports the worst gain error.
-     - Not built yet (opamp and stage parts). The project row own_gain_error_history holds the case and stays open until the stage bench exists.
+     - The stage bench measures each set's +vid and -vid after both previous polarities and prints the worst pairing as gain_error_history_pct (row own_gain_error_history). In the sign-off run of this change, on the stage schematic with the present opamp, it read 3.87% at tt, 3.67% at ss_hot and 0.63% at ff_cold, against 2.10%, 2.99% and 0.028% for the sets' mean gain errors. At ff_cold the pairings of set 2 spread from 0.060% to 0.633%. The miss is listed. The sample-phase recovery term of the sizer comes with the opamp rework.
    * - S2
      - vcm was given both as 0.9 V and as VDD/2, which differ at ss_hot and ff_cold. At ss_hot a fixed 0.9 V leaves the stage-2 PMOS load 0.22 V at the output peak.
      - risks gain_error
      - One rule: vcm is half the supply at every corner. The sizer derives every switch range from it, and every bench drives it as half of its supply.
      - The sizer's switch ranges follow the rule (tests/sizer.test). No simulation was run, because the stage-2 load it concerns is not built yet.
+
+Third review
+------------
+
+The plan was changed after a review run put the sized opamp into a two-set stage with ideal switches. The changes (vx1 for CF's outer plate, header and foot power-down with a capacitive common-mode loop, a sample-phase residue item, vcm at half the supply, a narrow dummy ring and no routing channels) were worked through again with one-half transients and hand budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The header closes at p2 while the load-gate node already floats. The PMOS channel charge (66 to 77 fC per device) then comes off the node, and the output common mode ends amplify 76 mV low at tt and 79 mV low at ss_hot with 1 pF of Cs (41 mV with 2 pF). Turned on while the node is still tied, the same circuit ends within 5 mV.
+     - risks gain_error
+     - Header and foot are closed while p1 is low, and the holds and the tie of the node while p2 is low, so stage 2 turns on at 48 ns and is let go at 50 ns.
+     - Not built yet (opamp rework): the new power-down, own_cm_recovery with the new edges, and a turn-on case with the edges in the wrong order, kept as a listed miss. The stage bench prints cm_end_mv already. On the stage schematic with the present opamp it read 293 mV at tt, 228 mV at ss_hot and 355 mV at ff_cold.
+   * - T2
+     - The residue model left out the hold gate. With a 3.3 kOhm hold at ss_hot the output keeps 0.47% of the previous sample, and 0.19% with an equalizer closed to 30 ns. With 500 Ohm and an equalizer the error is 0.0014%. The error budget with the new item summed to 0.103%.
+     - blocks own_gain_error_history and gain_error
+     - An equalizer across the stage-1 outputs from 0 to 8 ns (peq), a hold gate of 1 ns or less at ss_hot, a residue prediction from the hold, the stage-1 slew and the loop time constant, and a budget rebalanced to 0.098%.
+     - own_gain_error_history is measured by the stage bench at three corners (see S1 for the figures). The equalizer, the hold sizing and the residue prediction with its comparison at one corner are not built yet (opamp rework).
+   * - T3
+     - Supply no longer closes. Stage 1 at 0.96 mA, stage 2 at 0.41 mA averaged and 0.1 mA of bias make 1.47 mA against the plan's 1.35 mA, and 1 pF of Cs needs about 16% more gm2, which gives about 1.54 mA.
+     - risks supply_current
+     - The supply table carries Cs and the replicas, and the current is re-split before re-sizing.
+     - supply_current is measured on the stage schematic at three corners. In the sign-off run of this change it read 1.182 mA at tt, 1.085 mA at ss_hot and 1.229 mA at ff_cold with the present opamp, whose stage 2 does not reach its planned current in the stage. The re-split and the sizer's predicted average beside the measured one come with the opamp rework.
+   * - T4
+     - The opamp AC bench has no DC path to a floating load-gate node. ngspice finds a singular matrix, and its fallback puts op at 0.417 V at tt. Tied through 1 TOhm the output sits 93 mV low at ss_hot.
+     - blocks opamp_dc_gain, predict_gbw, predict_dc_gain
+     - The bench sets the node's DC value through a DC-only loop and lets the AC see it floating on Cs.
+     - Not built yet (opamp rework). The present opamp has no floating node, and its AC bench already fails when the output common mode leaves vcm by more than 150 mV.
+   * - T5
+     - The area table summed to 96,000 um2, inside the 5% estimate tolerance of the row, and left out Cs, the decoupling MiMs, header, foot, replicas and equalizer.
+     - risks area
+     - The table is held at 92,000 um2 with those parts listed, and the sizer's estimate must agree with the drawn area within 3%.
+     - Not built yet (stage layout). The vx1 MiM of this change (13.4 pF) already takes the drawn opamp from 18,953 um2 to 33,086 um2, over its 20,000 um2 line.
+

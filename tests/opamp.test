@@ -76,6 +76,32 @@ test opamp-model-2 {the model's DC gain is gm1 r1 gm2 r2} -body {
     expr {abs([opamp::magnitude [opamp::gain_at $model 1e-3]] / 2e6 - 1.0) < 1e-3}
 } -result 1
 
+# VX1
+test opamp-vx1-1 {the vx1 MiM holds the step of both sets' CF charge to vx1_step at the low MiM corner} -body {
+    # ss_hot has the largest CF; 9.54 pF moved by 10 mV of offset and 21 mV of
+    # summing-node shift, twice, is 0.59 pC, which makes 50 mV on 11.8 pF, the
+    # drawn value at the low MiM corner.
+    set cf [dict get $stage cap ss_hot cf]
+    set charge [expr {2.0 * $cf * (0.01 + 0.021)}]
+    set low [expr {[sizer::unit_c $mim low 20.0] / [sizer::unit_c $mim nom 20.0]}]
+    set want [expr {$charge / 0.05 / $low}]
+    list [expr {abs([dict get $design cx1] / $want - 1.0) < 1e-9}] [expr {$cf > [dict get $stage cap tt cf]}] \
+        [expr {[dict get $design cx1] > 10e-12 && [dict get $design cx1] < 20e-12}]
+} -result {1 1 1}
+
+proc level_design {first second} {
+    return [dict create corners [dict create tt [dict create nodes [dict create vref1 $first]] \
+        ss_hot [dict create nodes [dict create vref1 $second]]]]
+}
+
+test opamp-vx1-2 {a vx1 just outside the stage-1 level stops the sizer, whichever corner is outside} -body {
+    set spec_level [dict replace $base stage1_level {0.66 0.80}]
+    list [error_of {sizer::stage1_level_check $spec_level [level_design 0.70 0.659]}] \
+        [error_of {sizer::stage1_level_check $spec_level [level_design 0.659 0.70]}] \
+        [error_of {sizer::stage1_level_check $spec_level [level_design 0.661 0.799]}] \
+        [error_of {sizer::stage1_level_check $spec_level [level_design 0.70 0.801]}]
+} -match glob -result {{*row settling*ss_hot*} {*row settling*tt*} {no error} {*row settling*ss_hot*}}
+
 # BENCH ON A MACRO MODEL
 # An ideal two-stage amplifier with known gm1 and Cc, measured by the opamp
 # bench's own method; the same parameters go through the sizer's model.

@@ -94,4 +94,148 @@ test stage-ideal-2 {with a fully differential opamp the sampled error cancels an
         [expr {abs([dict get $out gain_s2] - 2.0) < 2e-4}]
 } -result {0 1 1}
 
+# STAGE SCHEMATIC
+proc stage_lines {} {
+    set lines {}
+    foreach line [split [slurp build/netlist/ag2_stage.spice] \n] {
+        if {[string match X* $line] || [string match .subckt* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+test stage-netlist-1 {the stage has the ports of the plan, p1e without a complement} -body {
+    lrange [lindex [stage_lines] 0] 1 end
+} -result {ag2_stage vinp vinn outp outn vcm vcmx ibias p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 rst_s1 rstb_s1 p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 rst_s2 rstb_s2 p1 p1b p2 p2b vdd vss}
+
+test stage-netlist-2 {the opamp's op drives outn and on drives outp, so the stage reads +2} -body {
+    set opamp [lsearch -inline [stage_lines] XOPAMP*]
+    list [lindex $opamp 3] [lindex $opamp 4] [lindex $opamp 7] [lindex $opamp end]
+} -result {outn outp vx1 ag2_opamp}
+
+# The phase table of the plan, for set 1: the net each plate meets and the
+# phase that closes the switch. CF1's inner plate shares C2's top net.
+set phase_table {
+    s1_c1_top {inn p1e_s1 inp p2_s1 vcmx rst_s1}
+    s1_c4_top {inp p1e_s1 inn p2_s1 vcmx rst_s1}
+    s1_c2_top {inn p1_s1 inn p2_s1 vcmx rst_s1}
+    s1_c3_top {inp p1_s1 inp p2_s1 vcmx rst_s1}
+    s1_c1_bot {vinp p1_s1 outp p2_s1 vcm rst_s1}
+    s1_c4_bot {vinn p1_s1 outn p2_s1 vcm rst_s1}
+    s1_c2_bot {vinn p1_s1 vcm p1b_s1}
+    s1_c3_bot {vinp p1_s1 vcm p1b_s1}
+    s1_cf1_bot {x1n p1_s1 vx1 p1b_s1}
+    s1_cf2_bot {x1p p1_s1 vx1 p1b_s1}
+}
+
+test stage-netlist-3 {every plate of set 1 has the switches of the phase table, and no other} -body {
+    set found [dict create]
+    foreach line [stage_lines] {
+        if {![string match XSS1_* $line]} {
+            continue
+        }
+        dict lappend found [lindex $line 1] [lindex $line 2] [lindex $line 3]
+    }
+    set wrong {}
+    dict for {plate want} $phase_table {
+        if {![dict exists $found $plate] || [lsort -stride 2 [dict get $found $plate]] ne [lsort -stride 2 $want]} {
+            lappend wrong $plate
+        }
+    }
+    list [lsort [dict keys $found]] $wrong
+} -result [list [lsort [dict keys $phase_table]] {}]
+
+test stage-netlist-4 {set 2 mirrors set 1 on its own phases, and CF1 shares C2's top net in the array} -body {
+    set one {}
+    set two {}
+    foreach line [stage_lines] {
+        if {[string match XSS1_* $line]} {
+            lappend one [string map {_s1 _sN s1_ sN_} [lrange $line 1 end]]
+        } elseif {[string match XSS2_* $line]} {
+            lappend two [string map {_s2 _sN s2_ sN_} [lrange $line 1 end]]
+        }
+    }
+    set array [lsearch -inline [stage_lines] XARRAY*]
+    list [expr {$one eq $two}] [llength $one] [lindex $array 9] [lindex $array 11] [lindex $array 21] [lindex $array 23]
+} -result {1 26 s1_c2_top s1_c3_top s2_c2_top s2_c3_top}
+
+test stage-netlist-5 {the stage holds only the project's own cells, no ideal element} -body {
+    set others {}
+    foreach line [lrange [stage_lines] 1 end] {
+        if {[lindex $line end] ni {ag2_opamp ag2_cap_array ag2_switch_n ag2_switch_tg}} {
+            lappend others $line
+        }
+    }
+    set body [regexp -all -line {^[^X*.+\s]} [slurp build/netlist/ag2_stage.spice]]
+    list $others $body
+} -result {{} 0}
+
+# CLOCK
+# The pulse sources of the stage bench, read back and evaluated.
+source benches/stage.tcl
+
+proc pulse_level {line time} {
+    regexp {pulse\(([^)]*)\)} $line -> arguments
+    lassign $arguments low high delay rise fall width period
+    set t [expr {fmod($time - $delay + 1000.0 * $period, $period)}]
+    if {$time < $delay} {
+        return $low
+    }
+    if {$t < $rise} {
+        return [expr {$low + ($high - $low) * $t / $rise}]
+    }
+    if {$t < $rise + $width} {
+        return $high
+    }
+    if {$t < $rise + $width + $fall} {
+        return [expr {$high + ($low - $high) * ($t - $rise - $width) / $fall}]
+    }
+    return $low
+}
+
+# Times in steps of 10 ps over four periods at which any of the named
+# phases of one set is on while any of the other's is.
+proc overlaps {stretch first second} {
+    set timing [stage::timing 10e6 $stretch]
+    set sources [dict create]
+    foreach line [split [stage::phase_sources $timing 1.8] \n] {
+        if {$line ne ""} {
+            dict set sources [lindex $line 1] $line
+        }
+    }
+    set clash {}
+    set stop [expr {4.0 * [dict get $timing period]}]
+    for {set time 0.0} {$time < $stop} {set time [expr {$time + 10e-12}]} {
+        set a [tcl::mathfunc::max 0 {*}[lmap n $first {pulse_level [dict get $sources $n] $time}]]
+        set b [tcl::mathfunc::max 0 {*}[lmap n $second {pulse_level [dict get $sources $n] $time}]]
+        if {$a > 0.45 && $b > 0.45} {
+            lappend clash $time
+        }
+    }
+    return [llength $clash]
+}
+
+test stage-clock-1 {the two sets never meet on the summing nodes, at the normal and the long window} -body {
+    list [overlaps 1 {p1e_s1 p1_s1 p2_s1} {p1e_s2 p1_s2 p2_s2}] [overlaps 10 {p1e_s1 p1_s1 p2_s1} {p1e_s2 p1_s2 p2_s2}]
+} -result {0 0}
+
+test stage-clock-2 {a set's reset never meets its sample or amplify phase, and p2 waits for p1} -body {
+    list [overlaps 1 rst_s1 {p1_s1 p2_s1}] [overlaps 1 rst_s2 {p1_s2 p2_s2}] [overlaps 1 p1_s1 p2_s1] \
+        [overlaps 10 rst_s2 {p1_s2 p2_s2}] [overlaps 1 p1 p2]
+} -result {0 0 0 0 0}
+
+test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the first period} -body {
+    set timing [stage::timing 10e6 1]
+    set sources [dict create]
+    foreach line [split [stage::phase_sources $timing 1.8] \n] {
+        if {$line ne ""} {
+            dict set sources [lindex $line 1] $line
+        }
+    }
+    list [pulse_level [dict get $sources p1e_s1] 46.9e-9] [pulse_level [dict get $sources p1e_s1] 47.3e-9] \
+        [pulse_level [dict get $sources p1_s1] 47.9e-9] [pulse_level [dict get $sources rst_s2] 1.3e-9] \
+        [pulse_level [dict get $sources rst_s2] 98.9e-9] [pulse_level [dict get $sources rst_s2] 99.3e-9]
+} -result {1.8 0 1.8 1.8 1.8 0}
+
 cleanupTests

@@ -1,0 +1,145 @@
+The gain-of-two stage
+=====================
+
+ag2_stage holds the opamp, the capacitor array with both sets, and the switches of the phase table. The sizer writes it as build/netlist/ag2_stage.spice from the same cells that are drawn: the array through its own schematic and unit map, every nfet position as an ag2_switch_n and every CMOS position as an ag2_switch_tg, each with the finger count of its cell. The stage contains no ideal element. The 2 pF load and the 1% mismatch belong to the benches.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - note
+   * - vinp, vinn
+     - in
+     - vcm plus and minus 0.25 V
+   * - outp, outn
+     - out
+     - outp is the opamp's on and outn its op, so outp - outn = +2 (vinp - vinn)
+   * - vcm
+     - in
+     - half the supply at every corner
+   * - vcmx
+     - in
+     - opamp input common mode, 0.30 V from the sizer
+   * - ibias
+     - in
+     - 20 uA sunk
+   * - p1_sN, p1b_sN, p2_sN, p2b_sN, rst_sN, rstb_sN
+     - in
+     - phases of set N (1 or 2) and their complements
+   * - p1e_sN
+     - in
+     - early sample phase of set N; it closes nfet switches only, so it has no complement
+   * - p1, p1b, p2, p2b
+     - in
+     - opamp phases, every period
+   * - vdd, vss
+     - supply
+     -
+
+The equalizer phase peq is not a port yet. It comes with the equalizer, which is part of the opamp rework.
+
+Switches
+--------
+
+CF1's summing-node plate and C2's top plate move together in every phase, so they share one net (sN_c2_top), and so do CF2 and C3 (sN_c3_top). That saves a switch and its junction capacitance on each summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plate net
+     - sample
+     - amplify
+     - reset
+   * - sN_c1_top
+     - inn on p1e
+     - inp on p2
+     - vcmx on rst
+   * - sN_c4_top
+     - inp on p1e
+     - inn on p2
+     - vcmx on rst
+   * - sN_c2_top (with CF1)
+     - inn on p1
+     - inn on p2
+     - vcmx on rst
+   * - sN_c3_top (with CF2)
+     - inp on p1
+     - inp on p2
+     - vcmx on rst
+   * - sN_c1_bot
+     - vinp on p1
+     - outp on p2
+     - vcm on rst
+   * - sN_c4_bot
+     - vinn on p1
+     - outn on p2
+     - vcm on rst
+   * - sN_c2_bot, sN_c3_bot
+     - vinn, vinp on p1
+     - vcm on p1b
+     - vcm on p1b
+   * - sN_cf1_bot, sN_cf2_bot
+     - x1n, x1p on p1
+     - vx1 on p1b
+     - vx1 on p1b
+
+Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. A set's summing-node switches are closed by its own p1e, p1 and p2 only, which never overlap the other set's. A switch closed by a reset phase would overlap by the 1 ns guards and share the finished set's charge with the fresh one. Between p1's fall and p2's rise the C2 and CF1 net floats for 2 ns and keeps its charge.
+
+The sizer sizes the CF outer-plate positions like the others: the sample-phase switch to x1 for its share of the sample time constant, and the switch to vx1 for its share of the reset time constant, both loaded by CF and passing the stage-1 level (0.6 to 0.8 V in the specification). The sizer stops if the opamp's vx1 leaves that range at any corner.
+
+vx1
+---
+
+vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-1 loop compares x1p and x1n with), brought out as a port and decoupled by a MiM to vss. CF1 and CF2 of both sets meet on it, so their differential charges cancel there. What is left each period is a common-mode charge, which the sizer takes as 2 CF times the sum of a 10 mV stage-1 output offset and a 21 mV summing-node shift in amplify. The MiM holds the step from that charge to 50 mV at the low MiM corner, which gives 13.4 pF drawn.
+
+Gain of the ideal stage
+-----------------------
+
+The closed form 1 + (C1/C4 + C4/C1)/2 holds when each summing node is held at a fixed potential in both phases. tests/stage.test runs the stage bench on the sizer's own stage and array netlists with ideal switches, 1 pF units and such an opamp. With C1 20% above C4 in set 1 and 40% above in set 2, the sets read 2.01659 and 2.05707 against 2.01667 and 2.05714.
+
+The opamp of this stage is fully differential. Its input common mode floats in amplify and its output common mode is held at vcm. With an ideal opamp of that kind the same test reads 1.99993 for both sets (the finite gain of 10^5 accounts for the rest), so the first-order and the second-order mismatch terms both cancel when the input common mode equals vcm. The first-order term e times the input common mode remains as an offset.
+
+Benches
+-------
+
+Both benches run ten periods of 100 ns. Set 1 is active in odd periods and set 2 in even ones. Periods 1 and 2 are lead-in, and periods 3 to 10 are measured. The inputs of periods 1 to 10 have the signs - + + + - - + - - +, so from period 3 on each set sees +vid and -vid after a previous output of each sign. Each input steps in 40 ns before its period starts, while no input switch is closed.
+
+The load on each output is an ideal capacitor of cload, connected in amplify and held at vcm for the rest of the period, as the next stage's reset would leave it. The mismatch is a capacitor of cmis times C across the labelled plate nets of C1 in each set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - definition
+   * - gain_error_pct
+     - stage
+     - worse set of abs(G - 2)/2, with G the slope between the means of the set's +vid and -vid outputs at the end of amplify
+   * - gain_error_history_pct
+     - stage
+     - worst over both sets of the four pairings of a +vid output after a previous + or - with a -vid output after a previous + or -
+   * - idd_ma
+     - stage
+     - average supply current over periods 3 to 10
+   * - offset_mv
+     - stage
+     - output offset of the worse set, (V+ + V-)/2
+   * - cm_end_mv
+     - stage
+     - output common mode from vcm at the end of amplify, the largest over the measured periods
+   * - settle_error_pct
+     - settle
+     - worst abs(V48 - Vref)/abs(Vref) over the measured periods, with Vref at the end of a window ten times as long
+   * - settle_time_ns
+     - settle
+     - longest time from p2 until the output stays within 0.1% of Vref, read on the long run
+   * - slew_v_per_us
+     - settle
+     - steepest differential output slope from 2 ns after p2, once the feedback switches have closed
+   * - cm_recovery_ns
+     - settle
+     - longest time from p2 until the output common mode stays within 10 mV of vcm, or the whole window
