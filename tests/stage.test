@@ -43,7 +43,7 @@ Rbias ibias vdd 90k
 
 # Set 2 gets extra capacitance across C1 inside the array, so the two sets
 # have different ratios and a swapped set shows.
-proc run_ideal {name opamp cmis extra} {
+proc run_ideal {name opamp cmis extra {bench stage}} {
     global env ideal_cells
     set folder [scratch $name]
     set array [slurp build/netlist/ag2_cap_array.spice]
@@ -60,7 +60,7 @@ proc run_ideal {name opamp cmis extra} {
     foreach {key value} $settings {
         set env($key) $value
     }
-    set status [catch {exec [info nameofexecutable] benches/stage.tcl stage 2>@1} output]
+    set status [catch {exec [info nameofexecutable] benches/stage.tcl $bench 2>@1} output]
     foreach {key value} $settings {
         unset -nocomplain env($key)
     }
@@ -93,6 +93,12 @@ test stage-ideal-2 {with a fully differential opamp the sampled error cancels an
         [expr {abs([dict get $out gain_s1] - 2.0) < 2e-4}] \
         [expr {abs([dict get $out gain_s2] - 2.0) < 2e-4}]
 } -result {0 1 1}
+
+test stage-ideal-3 {the settle bench reads no error, no settling time and no common-mode excursion on the ideal stage} -body {
+    set out [run_ideal ideal_settle $differential_opamp 0.01 0 settle]
+    list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
+        [expr {[dict get $out settle_time_ns] < 0.5}] [dict get $out cm_recovery_ns]
+} -result {0 1 1 0.000}
 
 # STAGE SCHEMATIC
 proc stage_lines {} {
