@@ -38,6 +38,8 @@ Ex1p x1p vss vol='v(vx1) + 0.5e5 * (v(inn) - v(inp))'
 Bop op vss v = v(p2) > 0.9 ? v(vcm) + 0.5e5 * (v(inp) - v(inn)) : v(vcm)
 Bon on vss v = v(p2) > 0.9 ? v(vcm) - 0.5e5 * (v(inp) - v(inn)) : v(vcm)
 Rbias ibias vdd 90k
+Ralways vdd vss 3.6k
+Gamplify vdd vss cur = v(p2) > 0.9 ? 1m : 0
 .ends
 }
 
@@ -81,24 +83,65 @@ test stage-ideal-1 {with each summing node held, each set reads 1 + (C1/C4 + C4/
     set out [run_ideal ideal_pinned $pinned_opamp 0.2 0.8p]
     set want1 [closed_form 1.2]
     set want2 [closed_form 1.4]
+    # The summing nodes sit at vx1, 0.3 V above the reset level vcmx, which
+    # gives set 2 (C1 5.6 pF, C2 = C3 = C4 = 4 pF, CF 7 pF) an output offset of
+    # 0.3 (15/5.6 - 16.6/4) V, and at -vid an output common mode of
+    # ((4.98 + 1 + 1.4)/4 + (4.5 - 1.4 - 1)/5.6)/2 V above vcm.
+    set offset2 [expr {300.0 * (15.0 / 5.6 - 16.6 / 4.0)}]
+    set cm2 [expr {500.0 * ((4.98 + 1.0 + 1.4) / 4.0 + (4.5 - 1.4 - 1.0) / 5.6)}]
     list [dict get $out status] \
         [expr {abs([dict get $out gain_s1] - $want1) < 2e-4}] \
         [expr {abs([dict get $out gain_s2] - $want2) < 2e-4}] \
-        [expr {abs([dict get $out gain_error_pct] - 100.0 * ($want2 - 2.0) / 2.0) < 0.01}]
-} -result {0 1 1 1}
+        [expr {abs([dict get $out gain_error_pct] - 100.0 * ($want2 - 2.0) / 2.0) < 0.01}] \
+        [expr {abs([dict get $out offset_mv] - $offset2) < 0.5}] [expr {abs([dict get $out cm_end_mv] - $cm2) < 1.0}]
+} -result {0 1 1 1 1 1}
 
+# The macro draws ibias, 0.5 mA always and 1 mA more while p2 is high, so
+# the supply averages 0.02 + 0.5 + 0.48 mA over whole periods.
 test stage-ideal-2 {with a fully differential opamp the sampled error cancels and both sets read 2} -body {
     set out [run_ideal ideal_differential $differential_opamp 0.2 0.8p]
     list [dict get $out status] \
         [expr {abs([dict get $out gain_s1] - 2.0) < 2e-4}] \
-        [expr {abs([dict get $out gain_s2] - 2.0) < 2e-4}]
-} -result {0 1 1}
+        [expr {abs([dict get $out gain_s2] - 2.0) < 2e-4}] \
+        [expr {abs([dict get $out idd_ma] - 1.0) < 0.005}] [expr {abs([dict get $out cm_end_mv]) < 0.01}]
+} -result {0 1 1 1 1}
 
 test stage-ideal-3 {the settle bench reads no error, no settling time and no common-mode excursion on the ideal stage} -body {
     set out [run_ideal ideal_settle $differential_opamp 0.01 0 settle]
     list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
         [expr {[dict get $out settle_time_ns] < 0.5}] [dict get $out cm_recovery_ns]
 } -result {0 1 1 0.000}
+
+# In amplify this macro's differential output rises to 1 V with a 4 ns time
+# constant and its common mode falls from 50 mV with 2 ns, both starting when
+# p2 crosses mid-supply, 0.1 ns after its edge begins. The differential output
+# is within 0.1% after 0.1 + 4 ln 1000 = 27.73 ns, its steepest slope from 2 ns
+# on is 0.25 exp(-1.9/4) V/ns, and the common mode is within 10 mV after
+# 0.1 + 2 ln 5 = 3.32 ns.
+set lag_opamp {
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+Vx1 vx1 vss 0.6
+Bdrive drive 0 v = v(p2) > 0.9 ? 0.5 : 0
+Rlag drive lag 4k
+Clag lag 0 1p
+Bkick kick 0 v = v(p2) > 0.9 ? 0.05 : 0
+Rkick kick fade 2k
+Cfade fade 0 1p
+Bop op vss v = v(vcm) + 0.05 - v(fade) + v(lag)
+Bon on vss v = v(vcm) + 0.05 - v(fade) - v(lag)
+Rx1p x1p vx1 1meg
+Rx1n x1n vx1 1meg
+Rbias ibias vdd 90k
+.ends
+}
+
+test stage-settle-1 {the settle bench reads a known time constant, slope and common-mode recovery} -body {
+    set out [run_ideal lag_settle $lag_opamp 0.01 0 settle]
+    list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
+        [expr {abs([dict get $out settle_time_ns] - (0.1 + 4.0 * log(1000.0))) < 0.15}] \
+        [expr {abs([dict get $out slew_v_per_us] / (250.0 * exp(-1.9 / 4.0)) - 1.0) < 0.03}] \
+        [expr {abs([dict get $out cm_recovery_ns] - (0.1 + 2.0 * log(5.0))) < 0.15}]
+} -result {0 1 1 1 1}
 
 # STAGE SCHEMATIC
 proc stage_lines {} {
