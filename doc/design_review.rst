@@ -127,7 +127,7 @@ The plan was changed after a review run put the sized opamp into a two-set stage
      - Supply no longer closes. Stage 1 at 0.96 mA, stage 2 at 0.41 mA averaged and 0.1 mA of bias make 1.47 mA against the plan's 1.35 mA, and 1 pF of Cs needs about 16% more gm2, which gives about 1.54 mA.
      - risks supply_current
      - The supply table carries Cs and the replicas, and the current is re-split before re-sizing.
-     - supply_current is measured on the stage schematic at three corners. In the sign-off run of this change it read 1.182 mA at tt, 1.085 mA at ss_hot and 1.229 mA at ff_cold with the present opamp, whose stage 2 does not reach its planned current in the stage. The re-split and the sizer's predicted average beside the measured one come with the opamp rework.
+     - supply_current is measured on the stage schematic at three corners. In the sign-off run of this change it read 1.182 mA at tt, 1.085 mA at ss_hot and 1.229 mA at ff_cold with the present opamp, against the sizer's 1.493 mA average. The opamp's own turn-on bench at tt on the schematic reads 0.950 mA in sample and 1.243 mA in amplify, so stage 2 draws about 0.29 mA of its planned 0.84 mA there, and in the stage the output common mode sits 228 to 355 mV above vcm at the end of amplify. The re-split and the sizer's predicted average beside the measured one come with the opamp rework.
    * - T4
      - The opamp AC bench has no DC path to a floating load-gate node. ngspice finds a singular matrix, and its fallback puts op at 0.417 V at tt. Tied through 1 TOhm the output sits 93 mV low at ss_hot.
      - blocks opamp_dc_gain, predict_gbw, predict_dc_gain
