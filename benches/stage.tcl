@@ -166,7 +166,7 @@ proc stage::settle_bench {run sizes fs vid} {
 
     # The slew is read once the feedback switches have closed and the charge
     # they share with the held outputs has passed, which is about 5 RC.
-    set settle_edge 2e-9
+    set slew_delay 2e-9
     set settle 0.0
     set slew 0.0
     set recovery 0.0
@@ -177,7 +177,7 @@ proc stage::settle_bench {run sizes fs vid} {
         set settle [expr {max($settle, [settle_time $reference 1 $start $stop [dict get $final vout] 1e-3])}]
         set start [expr {($k - 1) * [dict get $normal period] + [dict get $normal p2_start]}]
         set stop [expr {$start + [dict get $normal window]}]
-        set slew [expr {max($slew, [slew $rows 1 [expr {$start + $settle_edge}] $stop])}]
+        set slew [expr {max($slew, [slew $rows 1 [expr {$start + $slew_delay}] $stop])}]
         set recovery [expr {max($recovery, [recovery $rows 2 $start $stop 0.01])}]
     }
     puts [format "settle_error_pct = %.5f" $error]
