@@ -139,3 +139,33 @@ The plan was changed after a review run put the sized opamp into a two-set stage
      - The table is held at 92,000 um2 with those parts listed, and the sizer's estimate must agree with the drawn area within 3%.
      - Not built yet (stage layout). The vx1 MiM of this change (13.4 pF) already takes the drawn opamp from 18,953 um2 to 33,086 um2, over its 20,000 um2 line.
 
+
+Findings of the first stage runs
+--------------------------------
+
+These came from the stage bench on the stage schematic and from operating points of the same netlist, in the sign-off runs of the stage benches. None was raised by a review. Each is for the opamp rework to answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - proposed fix
+     - covered by
+   * - U1
+     - In the stage the stage-1 common mode sits well below vx1. At the DC operating point of the stage schematic x1 is 58 mV under vx1 at tt, 96 mV at ss_hot and 47 mV at ff_cold, and at the end of sample in periods 3 to 10 at tt it is 60 to 72 mV under. The folding sinks are sized for the planned currents, 250 uA in each PMOS load and 230 uA in each input device, but the mirrors at their own Vds give 207 to 219 uA and 202 to 211 uA. The stage-1 loop can only take up the difference with an error of the order of the imbalance over its transconductance (about 0.9 mS for 41 uA here). Stage 2 sees its gate drive that much low and carries only about a third of its current (the turn-on bench reads 0.29 mA of the planned 0.84 mA at tt), so its gm, its second pole and the output common mode all move.
+     - blocks gain_error, settling, supply_current prediction
+     - Size the fixed part of the folding sinks from the mirrored currents at their own Vds, which the sizer already computes, and give the stage-1 loop the gain that a few microamps of residual imbalance need. Check x1 against vx1 in the stage at every corner.
+     - The stage bench's cm_end_mv and gain rows. An edited copy of the opamp with a 0.51 um cascode-bias diode widened fourfold raised the PMOS loads' Vsd from 0.22 V to 0.29 V and their current from 212 uA to 217 uA at tt, and x1 stayed 48 mV under vx1, so the cascode bias alone is not the cause.
+   * - U2
+     - vx1 is slow. A 10 uA diode behind 13.4 pF has a time constant over 100 ns, and the CF plates move common-mode charge on it every period. At tt, vx1 starts the ten periods at 0.68 V, reaches 0.81 V in period 2 and falls to 0.63 V by period 10, so the two lead-in periods do not bring the stage to its periodic state.
+     - risks gain_error, gain_error_mc
+     - A source for vx1 that settles within a period after a charge step, and a smaller common-mode charge once U1 is mended.
+     - The stage bench at three corners and over 40 samples. An edited copy with the vx1 diode and its feed four times as wide reached its periodic state by period 5.
+   * - U3
+     - The closed form 1 + (C1/C4 + C4/C1)/2 holds when each summing node is held at a fixed potential. With a fully differential opamp, whose input common mode floats and whose output common mode is held at vcm, the ideal stage reads exactly 2 for any C1/C4 at zero input common mode.
+     - minor, concerns the release 2 models
+     - The behavioural models take the gain of the fully differential stage, with the mismatch term as an offset proportional to the input common mode.
+     - tests/stage.test runs both ideal opamps on the sizer's own stage netlist (stage-ideal-1 and stage-ideal-2).
