@@ -163,7 +163,7 @@ These came from the stage bench on the stage schematic and from operating points
      - vx1 is slow. A 10 uA diode behind 13.4 pF has a time constant over 100 ns, and the CF plates move common-mode charge on it every period. At tt, vx1 starts the ten periods at 0.68 V, reaches 0.81 V in period 2 and falls to 0.63 V by period 10, so the two lead-in periods do not bring the stage to its periodic state.
      - risks gain_error, gain_error_mc
      - A source for vx1 that settles within a period after a charge step, and a smaller common-mode charge once U1 is mended.
-     - The stage bench at three corners and over 40 samples. An edited copy with the vx1 diode and its feed four times as wide reached its periodic state by period 5.
+     - The stage bench at three corners and over 40 samples. An edited copy of the opamp with the plan's header, foot, capacitive common-mode loop and equalizer, and with the vx1 diode and its feed four times as wide, reached its periodic state by period 5 at tt. It still ended amplify 110 mV above vcm, with x1 70 mV under vx1 and 1.16 mA drawn in amplify against 0.96 mA in sample, which is U1 again.
    * - U3
      - The closed form 1 + (C1/C4 + C4/C1)/2 holds when each summing node is held at a fixed potential. With a fully differential opamp, whose input common mode floats and whose output common mode is held at vcm, the ideal stage reads exactly 2 for any C1/C4 at zero input common mode.
      - minor, concerns the release 2 models
