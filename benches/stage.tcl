@@ -106,13 +106,18 @@ proc stage::transient {run sizes timing signs name} {
     return [read_columns [file join $folder wave.dat] 4]
 }
 
+# Start and end of the amplify window of period k.
+proc stage::amplify {timing k} {
+    dict with timing {}
+    set start [expr {($k - 1) * $period + $p2_start}]
+    return [list $start [expr {$start + $window}]]
+}
+
 # Output at the end of each measured period's amplify window.
 proc stage::samples {rows timing schedule column} {
     set samples {}
-    dict with timing {}
     foreach entry $schedule {
-        set start [expr {([dict get $entry period] - 1) * $period}]
-        set end [expr {$start + $p2_start + $window}]
+        set end [lindex [amplify $timing [dict get $entry period]] 1]
         lappend samples [dict merge $entry [dict create vout [value_at $rows $end $column] time $end]]
     }
     return $samples
@@ -172,11 +177,9 @@ proc stage::settle_bench {run sizes fs vid} {
     set recovery 0.0
     foreach sample $measured final $settled {
         set k [dict get $sample period]
-        set start [expr {($k - 1) * [dict get $long period] + [dict get $long p2_start]}]
-        set stop [expr {$start + [dict get $long window]}]
+        lassign [amplify $long $k] start stop
         set settle [expr {max($settle, [settle_time $reference 1 $start $stop [dict get $final vout] 1e-3])}]
-        set start [expr {($k - 1) * [dict get $normal period] + [dict get $normal p2_start]}]
-        set stop [expr {$start + [dict get $normal window]}]
+        lassign [amplify $normal $k] start stop
         set slew [expr {max($slew, [slew $rows 1 [expr {$start + $slew_delay}] $stop])}]
         set recovery [expr {max($recovery, [recovery $rows 2 $start $stop 0.01])}]
     }

@@ -245,14 +245,19 @@ proc pulse_level {line time} {
 
 # Times in steps of 10 ps over four periods at which any of the named
 # phases of one set is on while any of the other's is.
-proc overlaps {stretch first second} {
-    set timing [stage::timing 10e6 $stretch]
+proc phase_lines {timing} {
     set sources [dict create]
     foreach line [split [stage::phase_sources $timing 1.8] \n] {
         if {$line ne ""} {
             dict set sources [lindex $line 1] $line
         }
     }
+    return $sources
+}
+
+proc overlaps {stretch first second} {
+    set timing [stage::timing 10e6 $stretch]
+    set sources [phase_lines $timing]
     set clash {}
     set stop [expr {4.0 * [dict get $timing period]}]
     for {set time 0.0} {$time < $stop} {set time [expr {$time + 10e-12}]} {
@@ -275,13 +280,7 @@ test stage-clock-2 {a set's reset never meets its sample or amplify phase, and p
 } -result {0 0 0 0 0}
 
 test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the first period} -body {
-    set timing [stage::timing 10e6 1]
-    set sources [dict create]
-    foreach line [split [stage::phase_sources $timing 1.8] \n] {
-        if {$line ne ""} {
-            dict set sources [lindex $line 1] $line
-        }
-    }
+    set sources [phase_lines [stage::timing 10e6 1]]
     list [pulse_level [dict get $sources p1e_s1] 46.9e-9] [pulse_level [dict get $sources p1e_s1] 47.3e-9] \
         [pulse_level [dict get $sources p1_s1] 47.9e-9] [pulse_level [dict get $sources rst_s2] 1.3e-9] \
         [pulse_level [dict get $sources rst_s2] 98.9e-9] [pulse_level [dict get $sources rst_s2] 99.3e-9]
