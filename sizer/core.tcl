@@ -4,7 +4,7 @@ namespace eval sizer {
         kit corners noise_corner amplify_window sample_window reset_window turn_on_slew
         settling_error_share beta noise_uv noise_split vcm_fraction input_swing
         output_swing vcmx_range vcmx_margin stage1_level cin_placeholder cp_placeholder
-        hold_load_placeholder switch_tau_share switch_fingers_max switch_l switches
+        switch_tau_share switch_fingers_max switch_l switches
         unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring
         area_max other_area supply_max
     }
@@ -243,7 +243,6 @@ proc sizer::size_switches {spec tables cap vcmx} {
             switch -- [dict get $position load] {
                 c {set load [dict get $cap $corner c]}
                 cf {set load [dict get $cap $corner cf]}
-                hold {set load [dict get $spec hold_load_placeholder]}
                 default {error "sizer: unknown switch load '[dict get $position load]'"}
             }
             set fingers [expr {int(ceil($ohms * $load / $budget - 1e-9))}]
@@ -385,25 +384,35 @@ proc sizer::size {spec mim tables {devices {}}} {
 }
 
 # The supply row is held against the converged design only, since the first
-# passes see the placeholder Cin.
+# passes see the placeholder Cin. The output hold's own junctions load the
+# output, so its finger count is carried from pass to pass with Cin.
 proc sizer::size_with_opamp {spec mim tables devices} {
     set cin [dict get $spec cin_placeholder]
+    set hold 12
     for {set pass 0} {$pass < 8} {incr pass} {
-        set trial [dict replace $spec cin $cin]
+        set trial [dict replace $spec cin $cin hold_fingers $hold]
         set result [size_stage $trial $mim $tables]
         set design [opamp::size [dict replace $trial supply_max Inf] $result $devices [dict get $result vcmx] $cin]
-        set design [opamp::switches $trial $design $tables]
+        set design [opamp::switches $trial $design $tables $result $devices]
         set next [dict get $design cin]
-        if {abs($next - $cin) <= 0.02 * $cin} {
+        if {abs($next - $cin) <= 0.02 * $cin && [dict get $design hold_fingers] <= $hold} {
+            lassign [opamp::vb2_decoupling $trial $design $devices] cb2 recovery
+            dict set design cb2 $cb2
+            dict set design vb2_recovery $recovery
+            foreach corner [dict keys [dict get $trial corners]] {
+                dict set design corners $corner residue [opamp::residue $trial $result $design $devices $corner $tables]
+            }
             opamp::supply_check $trial $design
+            opamp::residue_check $trial $design
             stage1_level_check $trial $design
             dict set result opamp $design
             dict set result spec $trial
             return $result
         }
         set cin $next
+        set hold [expr {max($hold, [dict get $design hold_fingers])}]
     }
-    stop opamp_dc_gain "the opamp's input capacitance does not settle with CF"
+    stop opamp_dc_gain "the opamp's input capacitance and output hold do not settle with CF"
 }
 
 # The switches on the CF outer plates were sized for the stated stage-1 level,

@@ -202,9 +202,9 @@ proc opamp::operate {spec design tables corner vcmx {vout ""}} {
 
     # bias voltages from the diodes
     set vbn1 [diode_vgs $n [expr {[dict get $d mb3 id] / [dict get $d mb3 w]}] 0 [dict get $d mb3 l]]
-    set vbn2 [stack_vbn2 $n $d]
+    set vbn2 [stack_vbn2 $n $d mb5 mb5b]
     set vref1 [diode_vgs $n [expr {[dict get $d mb9 id] / [dict get $d mb9 w]}] 0 [dict get $d mb9 l]]
-    set vbp2 [expr {$vdd - [diode_vgs $p [expr {[dict get $d mb7 id] / [dict get $d mb7 w]}] 0 [dict get $d mb7 l]]}]
+    set vbp2 [expr {$vdd - [stack_vbn2 $p $d mb7 mb7b]}]
     set vzb [expr {$vref1 + [diode_vgs $n [expr {[dict get $d mbr id] / [dict get $d mbr w]}] $vref1 [dict get $d mbr l]]}]
 
     # Mirrored currents at each device's own Vds: the tail and the PMOS loads
@@ -248,16 +248,8 @@ proc opamp::operate {spec design tables corner vcmx {vout ""}} {
         set source [expr {0.5 * $source + 0.5 * min($vref1 + $vsg, $vdd - 0.02)}]
     }
 
-    # stage-2 common-mode pair sources, below vcm
-    set sink 0.3
-    for {set step 0} {$step < 10} {incr step} {
-        set vgs [vgs_for $n [expr {[dict get $d me2 id] / [dict get $d me2 w]}] [expr {max($vdd - 0.8 - $sink, 0.05)}] \
-            $sink [dict get $d me2 l]]
-        set sink [expr {0.5 * $sink + 0.5 * max($vcm - $vgs, 0.0)}]
-    }
-
     set nodes [dict create vdd $vdd vcm $vcm vout $vout vbn1 $vbn1 vbn2 $vbn2 vref1 $vref1 \
-        vbp2 $vbp2 vzb $vzb fold $fold top $top tail $tail cmfb1_source $source cmfb2_source $sink]
+        vbp2 $vbp2 vzb $vzb fold $fold top $top tail $tail cmfb1_source $source]
 
     # devices at their own bias
     set op [dict create]
@@ -268,12 +260,9 @@ proc opamp::operate {spec design tables corner vcmx {vout ""}} {
     dict set op m4 [bias $p [dict get $d m4 w] [dict get $d m4 l] $i5 [expr {$top - $vref1}] [expr {$vdd - $top}]]
     dict set op m5 [bias $p [dict get $d m5 w] [dict get $d m5 l] $i5 [expr {$vdd - $top}] 0]
     dict set op m6 [bias $n [dict get $d m6 w] [dict get $d m6 l] $i6 $vout 0]
-    dict set op m7 [bias $p [dict get $d m7 w] [dict get $d m7 l] $i6 [expr {$vdd - $vout}] 0]
-    set sense Inf
-    if {[dict exists $design sense_w]} {
-        set sense [sense_ohm $n $p $vdd $vout [dict get $design sense_w] [dict get $design sense_l] [dict get $design sense_ratio]]
-    }
-    return [dict create nodes $nodes devices $op sense_ohm $sense]
+    set drop [dict get $spec opamp header_drop]
+    dict set op m7 [bias $p [dict get $d m7 w] [dict get $d m7 l] $i6 [expr {$vdd - $drop - $vout}] 0]
+    return [dict create nodes $nodes devices $op currents [dict create tail $i0 load $i5 stage2 $i6]]
 }
 
 # Open-loop figures at one corner from its operating point.
@@ -286,7 +275,7 @@ proc opamp::figures {spec design op load} {
     set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
     set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
     set r1 [expr {$down * $up / ($down + $up)}]
-    set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m7 gds] + 1.0 / [dict get $op sense_ohm])}]
+    set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m7 gds])}]
     # the share of the input pair's current that the cascode passes on; the
     # rest goes into the pair's and the sink's output conductance
     set passed [expr {[dict get $m3 gm] / ([dict get $m3 gm] + [dict get $m1 gds] + [dict get $m2 gds])}]
@@ -355,6 +344,8 @@ proc opamp::size {spec result tables vcmx cin} {
         set gm1 [expr {$gm1 * $ratio}]
     }
     set design [quantize $spec $design]
+    set design [sinks $spec $design $tables $vcmx]
+    dict set design cs [sense_c $spec $design [operate $spec $design $tables $sizing $vcmx]]
     set corners {}
     foreach corner [dict keys [dict get $spec corners]] {
         dict set corners $corner [evaluate $spec $result $tables $design $cin $vcmx $corner]
@@ -363,7 +354,6 @@ proc opamp::size {spec result tables vcmx cin} {
     dict set design cin [dict get [bias [dict get $tables $sizing pfet] [dict get $design devices m1 w] \
         [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
     dict set design supply [supply $spec $design]
-    dict set design comp_c [compensation $spec $design $tables $vcmx]
     dict set design cx1 [vx1_decoupling $spec $result]
     headroom $spec $design
     gain_check $spec $design
@@ -436,10 +426,6 @@ proc opamp::headroom {spec design} {
         if {$feed < 0.2} {
             sizer::stop opamp_dc_gain "the stage-1 common-mode pairs leave [format %.2f $feed] V for their tails at $corner"
         }
-        set floor [dict get $op nodes cmfb2_source]
-        if {$floor < 2.0 / [dict get $spec opamp gm_id cmfb_tail] + 0.05} {
-            sizer::stop opamp_dc_gain "the stage-2 common-mode pair leaves [format %.2f $floor] V for its tail at $corner"
-        }
     }
 }
 
@@ -449,12 +435,11 @@ proc opamp::headroom {spec design} {
 # finger is the width that carries bias_branch at the family's main device.
 namespace eval opamp {
     variable families {
-        m0 p {mb1 2 mb2 1 mb4 id mb8 1 mb13 1 mc5 cmfb1 mc6 cmfb1}
+        m0 p {mb1 2 mb2 1 mb4 id mb8 vx1 mc5 cmfb1 mc6 cmfb1}
         m2 n {mb3 1 mb6 id mb11 1 mc7 cmfb1 mc8 cmfb1}
-        me3 n {mb12 1}
         m5 p {mb10 1}
-        m7 p {me4 half_cmfb2}
-        m6 n {mb9 1 mbr 1}
+        m7 p {mr7 replica}
+        m6 n {mb9 vx1 mbr vx1 mr6a half_replica mr6b half_replica}
     }
 }
 
@@ -463,8 +448,9 @@ proc opamp::quantize {spec design} {
     set o [dict get $spec opamp]
     set unit [dict get $o bias_branch]
     set counts [dict create 1 1 2 2 cmfb1 [expr {round([dict get $o cmfb1_tail] / $unit)}] \
-        cmfb2 [expr {round([dict get $o cmfb2_tail] / $unit)}] \
-        half_cmfb2 [expr {round([dict get $o cmfb2_tail] / 2.0 / $unit)}]]
+        replica [expr {2 * max(1, round([dict get $o replica_current] / 2.0 / $unit))}] \
+        vx1 [expr {max(1, round([dict get $o vx1_current] / $unit))}] \
+        half_replica [expr {max(1, round([dict get $o replica_current] / 2.0 / $unit))}]]
     set d [dict get $design devices]
 
     # whole numbers of units, with the tail even so that it splits between the pair
@@ -472,7 +458,7 @@ proc opamp::quantize {spec design} {
     set n5 [expr {max(1, round([dict get $d m5 id] / $unit))}]
     set n2 [expr {$n0 / 2 + $n5}]
     set n6 [expr {max(1, round([dict get $d m6 id] / $unit))}]
-    set main [dict create m0 $n0 m2 $n2 m5 $n5 m7 $n6 m6 $n6 me3 [dict get $counts cmfb2]]
+    set main [dict create m0 $n0 m2 $n2 m5 $n5 m7 $n6 m6 $n6]
 
     foreach {leader - members} $families {
         set finger [expr {[dict get $d $leader w] * $unit / [dict get $d $leader id]}]
@@ -493,6 +479,7 @@ proc opamp::quantize {spec design} {
     }
     dict set d mb5 id [dict get $d mb4 id]
     dict set d mb7 id [dict get $d mb6 id]
+    dict set d mb7b id [dict get $d mb6 id]
     dict set d m1 id [expr {$n0 * $unit / 2.0}]
     dict set d m3 id [expr {$n5 * $unit}]
     dict set d m4 id [expr {$n5 * $unit}]
@@ -500,6 +487,40 @@ proc opamp::quantize {spec design} {
     dict set design tail_current [expr {$n0 * $unit}]
     dict set design branch_current [expr {$n5 * $unit}]
     return $design
+}
+
+proc opamp::spec_drop {spec} {
+    return [dict get $spec opamp header_drop]
+}
+
+# The folding sinks carry the tail's half and the load's current as the
+# mirrors give them at their own Vds; the stage-1 loop trims the rest.
+proc opamp::sinks {spec design tables vcmx} {
+    set o [dict get $spec opamp]
+    set sizing [dict get $o sizing_corner]
+    set op [operate $spec $design $tables $sizing $vcmx]
+    set need [expr {[dict get $op currents tail] / 2.0 + [dict get $op currents load]}]
+    set d [dict get $design devices m2]
+    set finger [dict get $d finger]
+    set each [mirror [dict get $tables $sizing nfet] $finger [dict get $op nodes vbn1] [dict get $op nodes fold] [dict get $d l]]
+    set count [expr {max(1, round($need / $each))}]
+    dict set design devices m2 fingers $count
+    dict set design devices m2 w [expr {$count * $finger}]
+    dict set design devices m2 id [expr {$count * [dict get $o bias_branch]}]
+    dict set design sink_need $need
+    dict set design sink_finger $each
+    return $design
+}
+
+# The residue of the previous output against its share of the gain error.
+proc opamp::residue_check {spec design} {
+    set budget [dict get $spec opamp residue_pct]
+    dict for {corner figures} [dict get $design corners] {
+        set residue [dict get $figures residue residue_pct]
+        if {$residue > $budget} {
+            sizer::stop gain_error "the sample-phase residue is [format %.4f $residue]% of the previous output at $corner, over the $budget% budget"
+        }
+    }
 }
 
 # Gain at the output extremes against the design target, at every corner.
@@ -514,16 +535,17 @@ proc opamp::gain_check {spec design} {
     }
 }
 
-# Average supply current: stage 2 and its load run in amplify only.
+# Average supply current. Stage 2 runs while p1 is low, from the sampling
+# edge to the end of the period; p1 is as wide as the amplify window.
 proc opamp::supply {spec design} {
     set o [dict get $spec opamp]
     set d [dict get $design devices]
     set always [expr {[dict get $d m0 id] + 2.0 * [dict get $d m5 id] + [dict get $spec ibias] \
         + [dict get $d mb2 id] + [dict get $d mb4 id] + [dict get $d mb7 id] + [dict get $d mb8 id] \
-        + [dict get $d mb10 id] + [dict get $d mb13 id] + 2.0 * [dict get $o cmfb1_tail] + [dict get $o cmfb2_tail]}]
+        + [dict get $d mb10 id] + 2.0 * [dict get $o cmfb1_tail] + [dict get $d mr7 id]}]
     set amplify [expr {2.0 * [dict get $d m6 id]}]
-    set duty [expr {[dict get $spec amplify_window] * [dict get $spec fs]}]
-    return [dict create always $always amplify $amplify average [expr {$always + $duty * $amplify}]]
+    set duty [expr {1.0 - [dict get $spec amplify_window] * [dict get $spec fs]}]
+    return [dict create always $always amplify $amplify duty $duty average [expr {$always + $duty * $amplify}]]
 }
 
 # Bias branches mirror the devices they bias at equal current density, so each
@@ -562,9 +584,14 @@ proc opamp::bias_network {spec tables design} {
     set design [add $design mb4 p $l(m0) $current [expr {$w(m0) * $current / $i(m0)}]]
     set design [add $design mb5 n $l(m3) $current [expr {$w(m3) * $current / $i(m3)}]]
     set design [add $design mb5b n $l(m2) $current [expr {$current / $density}]]
+    # The PMOS cascode gate is built the same way from a replica of the
+    # cascode over a device of the load's length.
     set vsg4 [vgs_for $p [expr {$i(m4) / $w(m4)}] 0.6 $drop $l(m4)]
-    lassign [diode_for $p $branch [expr {$drop + $vsg4}] $l(m4)] current width
-    set design [add $design mb7 p $l(m4) $current $width]
+    set vbp2 [expr {$drop + $vsg4}]
+    set density [dict get [gmid::at $p $vbp2 $drop 0 $l(m5) id_w] id_w]
+    set current [expr {$branch * max(1, int(ceil(0.42 * $density / $branch - 1e-9)))}]
+    set design [add $design mb7 p $l(m4) $current [expr {$w(m4) * $current / $i(m4)}]]
+    set design [add $design mb7b p $l(m5) $current [expr {$current / $density}]]
     set design [add $design mb6 n $l(m2) $current [expr {$w(m2) * $current / $i(m2)}]]
 
     # stage-1 output level from a replica of the stage-2 device, and above it a
@@ -592,47 +619,35 @@ proc opamp::bias_network {spec tables design} {
         set design [add $design $name n $l(m2) $cm1 [expr {$w(m2) * $cm1 / $i(m2)}]]
     }
 
-    # Stage-2 common-mode loop. Its pair sits under vcm with little room, so the
-    # tail runs at a low Vdsat from a diode of its own.
-    set cm2 [dict get $o cmfb2_tail]
-    set design [add $design me3 n $l(m2) $cm2 \
-        [width_for $n [dict get $target cmfb_tail] $cm2 0.2 0 $l(m2)]]
-    set design [add $design mb12 n $l(m2) $branch [expr {[dict get $design devices me3 w] * $branch / $cm2}]]
-    set design [add $design mb13 p $l(m0) $branch [expr {$w(m0) * $branch / $i(m0)}]]
-    set pair [width_for $n [dict get $target cmfb] [expr {$cm2 / 2.0}] 0.5 0.3 [dict get $length cmfb]]
-    foreach name {me1 me2} {
-        set design [add $design $name n [dict get $length cmfb] [expr {$cm2 / 2.0}] $pair]
+    # Replica of stage 2 for the load-gate bias vb2: two nfets of the m6
+    # family on x1p and x1n carry the stage's pull-down current scaled down, and
+    # a diode of the m7 family takes it, so vb2 is the load gate that balances
+    # stage 2 at the present stage-1 level. Header and foot replicas follow.
+    set replica [dict get $o replica_current]
+    foreach name {mr6a mr6b} {
+        set design [add $design $name n $l(m6) [expr {$replica / 2.0}] [expr {$w(m6) * $replica / 2.0 / $i(m6)}]]
     }
-    set design [add $design me4 p $l(m7) [expr {$cm2 / 2.0}] [expr {$w(m7) * $cm2 / 2.0 / $i(m7)}]]
+    set design [add $design mr7 p $l(m7) $replica [expr {$w(m7) * $replica / $i(m7)}]]
     return $design
 }
 
-# Gate voltage of the cascode-bias stack: the top replica's Vgs over the
-# bottom device's Vds, found together.
-proc opamp::stack_vbn2 {table d} {
-    set current [dict get $d mb5 id]
+# Gate voltage of a cascode-bias stack, from its source rail: the top
+# replica's Vgs over the bottom device's Vds, found together.
+proc opamp::stack_vbn2 {table d top bottom} {
+    set current [dict get $d $top id]
     set lo [lindex [gmid::axis $table vds] 0]
     set hi 0.8
     for {set step 0} {$step < 30} {incr step} {
         set middle [expr {($lo + $hi) / 2.0}]
-        set gate [expr {$middle + [vgs_for $table [expr {$current / [dict get $d mb5 w]}] 0.3 $middle [dict get $d mb5 l]]}]
-        if {[mirror $table [dict get $d mb5b w] $gate $middle [dict get $d mb5b l]] < $current} {
+        set gate [expr {$middle + [vgs_for $table [expr {$current / [dict get $d $top w]}] 0.3 $middle [dict get $d $top l]]}]
+        if {[mirror $table [dict get $d $bottom w] $gate $middle [dict get $d $bottom l]] < $current} {
             set lo $middle
         } else {
             set hi $middle
         }
     }
     set middle [expr {($lo + $hi) / 2.0}]
-    return [expr {$middle + [vgs_for $table [expr {$current / [dict get $d mb5 w]}] 0.3 $middle [dict get $d mb5 l]]}]
-}
-
-# A cascode-bias diode keeps the length of the device it biases, so the two
-# track over the corners; where one branch current would make it narrower than
-# the minimum, its branch carries whole multiples of that current instead.
-proc opamp::diode_for {table current vgs length} {
-    set density [dict get [gmid::at $table $vgs $vgs 0 $length id_w] id_w]
-    set count [expr {max(1, int(ceil(0.42 * $density / $current - 1e-9)))}]
-    return [list [expr {$count * $current}] [expr {$count * $current / $density}]]
+    return [expr {$middle + [vgs_for $table [expr {$current / [dict get $d $top w]}] 0.3 $middle [dict get $d $top l]]}]
 }
 
 # Nulling resistor: an nfet in triode whose Vgs is that of a saturated replica
@@ -651,38 +666,11 @@ proc opamp::triode_ohm {table w l vgs vsb} {
     return [expr {$vds / ([dict get [gmid::at $table $vgs $vds $vsb $l] id_w] * $w)}]
 }
 
-# Common-mode sense: each output reaches the sense node through an always-on
-# transmission gate of long channel, whose resistance is taken in triode from
-# the tables at the output level. The pfet is ratio times the nfet's width.
-proc opamp::sense_ohm {n p vdd v width length {ratio 2.0}} {
-    set nfet [triode_ohm $n $width $length [expr {$vdd - $v}] $v]
-    set pfet [triode_ohm $p [expr {$ratio * $width}] $length $v [expr {$vdd - $v}]]
-    return [expr {1.0 / (1.0 / $nfet + 1.0 / $pfet)}]
-}
-
-# The pfet to nfet ratio that gives the gate equal resistance at both ends of
-# the output swing, so that a full-scale output does not move the sensed
-# common mode.
-proc opamp::sense_ratio {n p vdd vcm swing length} {
-    set lo 0.5
-    set hi 20.0
-    for {set step 0} {$step < 40} {incr step} {
-        set ratio [expr {sqrt($lo * $hi)}]
-        set high [sense_ohm $n $p $vdd [expr {$vcm + $swing}] 1.0 $length $ratio]
-        set low [sense_ohm $n $p $vdd [expr {$vcm - $swing}] 1.0 $length $ratio]
-        if {$high > $low} {
-            set lo $ratio
-        } else {
-            set hi $ratio
-        }
-    }
-    return [expr {sqrt($lo * $hi)}]
-}
-
 # Capacitance on each output beyond the stage-2 devices and the load: outside
 # the opamp the feedback switch's junctions and the wiring, inside it the
-# common-mode sense capacitor and the hold switch.
-proc opamp::output_extra {spec result tables corner {part both}} {
+# common-mode sense capacitor and the hold switch. The sense node is a virtual
+# ground for differential signals, so Cs loads each output whole.
+proc opamp::output_extra {spec result tables corner {part both} {cs 0.0}} {
     set o [dict get $spec opamp]
     set n [dict get $tables $corner nfet]
     set p [dict get $tables $corner pfet]
@@ -691,9 +679,9 @@ proc opamp::output_extra {spec result tables corner {part both}} {
     set cn [dict get [gmid::at $n 0.3 $vcm 0 0.15] cdd_w]
     set cp [dict get [gmid::at $p 0.3 [expr {$vdd - $vcm}] 0 0.15] cdd_w]
     set tg [dict get $result switches tg fingers]
-    set hold [dict get $result switches tg positions hold fingers]
+    set hold [dict get $spec hold_fingers]
     set outside [expr {[dict get $o output_wiring] + $tg * (4.0 * $cn + 8.0 * $cp)}]
-    set inside [expr {[dict get $o sense_c] + $hold * (4.0 * $cn + 8.0 * $cp)}]
+    set inside [expr {$cs + $hold * (4.0 * $cn + 8.0 * $cp)}]
     switch -- $part {
         outside {return $outside}
         inside {return $inside}
@@ -756,21 +744,9 @@ proc opamp::stage2_trial {spec result tables design cin vcmx current density6 de
     set trial [add $trial m7 p [dict get $length stage2_load] $current [expr {$current / $density7}]]
     set trial [bias_network $spec $tables $trial]
 
-    # sense resistance sense_ratio times the stage-2 output resistance
+    # sense capacitors for the loop gain sense_gain on the load-gate node
     set op [operate $spec $trial $tables $sizing $vcmx]
-    set r2 [expr {1.0 / ([dict get $op devices m6 gds] + [dict get $op devices m7 gds])}]
-    # the ratio sits midway between the corners' own balance points
-    set ratios {}
-    foreach corner [dict keys [dict get $spec corners]] {
-        set supply [dict get $spec corners $corner vdd]
-        lappend ratios [sense_ratio [dict get $tables $corner nfet] [dict get $tables $corner pfet] $supply \
-            [expr {[dict get $spec vcm_fraction] * $supply}] [dict get $spec output_swing] [dict get $o sense_l]]
-    }
-    set ratio [expr {sqrt([tcl::mathfunc::min {*}$ratios] * [tcl::mathfunc::max {*}$ratios])}]
-    set unit [sense_ohm $n [dict get $tables $sizing pfet] $vdd [dict get $op nodes vcm] 1.0 [dict get $o sense_l] $ratio]
-    dict set trial sense_l [dict get $o sense_l]
-    dict set trial sense_ratio $ratio
-    dict set trial sense_w [expr {max(0.42, $unit / ([dict get $o sense_ratio] * $r2))}]
+    dict set trial cs [sense_c $spec $trial $op]
 
     # nulling resistor at rz_factor over gm6, set at the sizing corner
     dict set trial c1_extra 0.0
@@ -806,7 +782,7 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     dict set design c1_extra [expr {[dict get [bias [dict get $tables $corner pfet] [dict get $design devices mc1 w] \
         [dict get $design devices mc1 l] [dict get $design devices mc1 id] 0.6 0.3] cgg]}]
     set network [network $spec $result $cin $corner]
-    set extra [output_extra $spec $result $tables $corner]
+    set extra [output_extra $spec $result $tables $corner both [dict get $design cs]]
     dict set design c2_extra $extra
     set load [expr {[dict get $spec load] + [dict get $network series]}]
     set figures [figures $spec $design $op $load]
@@ -819,7 +795,10 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     set high_op [operate $spec $design $tables $corner $vcmx [expr {$vcm + $output}]]
     set low [figures $spec $design $low_op $load]
     set high [figures $spec $design $high_op $load]
+    set m7 [dict get $op devices m7]
     return [dict create beta [dict get $network beta] load [expr {$load + $extra}] \
+        cc [dict get $design cc_corner] vb2 [expr {$vdd - [spec_drop $spec] - [dict get $m7 vgs]}] \
+        replica_gm [expr {[dict get $m7 gm_id] * [dict get $design devices mr7 id]}] \
         bench_load [expr {$load + [output_extra $spec $result $tables $corner outside]}] rz [dict get $design rz] \
         gbw [dict get $figures gbw] gbw_ideal [dict get $figures gbw_ideal] \
         dc_gain_db [dict get $figures dc_gain_db] \
@@ -832,47 +811,187 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
 }
 
 # SWITCHES AND CAPACITORS OF THE OPAMP
-# Foot switch for a small drop at the stage-2 current; the others are light.
-proc opamp::switches {spec design ron} {
-    set o [dict get $spec opamp]
-    set current [expr {2.0 * [dict get $design devices m6 id]}]
-    set worst 0.0
+# Fingers of a switch kind whose on-resistance, at its passed voltage and the
+# worst corner, charges the load plus the switch's own junctions within tau.
+proc opamp::switch_fingers {spec ron kind volts load tau {junction 0.0}} {
+    set need 1
     dict for {corner table} $ron {
-        set worst [expr {max($worst, [ron::at $table n 0.0])}]
+        set v [expr {[llength $volts] > 1 ? [dict get $volts $corner] : $volts}]
+        set ohms [ron::at $table $kind $v]
+        if {$ohms eq "inf" || $tau <= $ohms * $junction} {
+            sizer::stop settling "the $kind switch at [format %.2f $v] V cannot reach [format %.2g $tau] s at $corner"
+        }
+        set c [expr {[llength $load] > 1 ? [dict get $load $corner] : $load}]
+        set need [expr {max($need, int(ceil($ohms * $c / ($tau - $ohms * $junction) - 1e-9)))}]
     }
-    set width [expr {[ron::meta [dict get $ron tt] nfet_w_um] * $worst * $current / [dict get $o foot_drop]}]
-    dict set design devices mf [dict create type n l [dict get $spec switch_l] id $current w $width]
+    return $need
+}
+
+# Drain junction and overlap of one transmission-gate finger at vcm.
+proc opamp::tg_junction {spec tables corner} {
+    set n [dict get $tables $corner nfet]
+    set p [dict get $tables $corner pfet]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    return [expr {4.0 * [dict get [gmid::at $n 0.3 $vcm 0 0.15] cdd_w] \
+        + 8.0 * [dict get [gmid::at $p 0.3 [expr {$vdd - $vcm}] 0 0.15] cdd_w]}]
+}
+
+# Output capacitance while the hold is on: Cc to the stage-1 output, Cs to the
+# tied sense node, the stage-2 drains and what hangs outside the opamp.
+proc opamp::hold_load {spec result tables design corner} {
+    set op [dict get $design corners $corner operating]
+    set devices [dict get $op devices]
+    return [expr {[dict get $design corners $corner cc] + [dict get $design cs] \
+        + [dict get $devices m6 cdd] + [dict get $devices m7 cdd] \
+        + [output_extra $spec $result $tables $corner outside]}]
+}
+
+# Power-down, hold, tie and equalizer switches, and the replicas of the
+# header and foot in the vb2 branch.
+proc opamp::switches {spec design ron {result {}} {tables {}}} {
+    set o [dict get $spec opamp]
+    set l [dict get $spec switch_l]
+    set wn [ron::meta [dict get $ron tt] nfet_w_um]
+    set wp [ron::meta [dict get $ron tt] pfet_w_um]
+    set current [expr {2.0 * [dict get $design devices m6 id]}]
+
+    # foot and header at their drops, from their rails
+    set foot 0.0
+    set header 0.0
+    dict for {corner table} $ron {
+        set foot [expr {max($foot, [ron::at $table n 0.0])}]
+        set header [expr {max($header, [ron::at $table p [ron::meta $table vdd]])}]
+    }
+    set width [expr {$wn * $foot * $current / [dict get $o foot_drop]}]
+    dict set design devices mf [dict create type n l $l id $current w $width]
+    set width [expr {$wp * $header * $current / [dict get $o header_drop]}]
+    dict set design devices mhd [dict create type p l $l id $current w $width]
+    set replica [dict get $design devices mr7 id]
+    foreach {name leader} {mrf mf mrh mhd} {
+        set device [dict get $design devices $leader]
+        dict set design devices $name [dict create type [dict get $device type] l $l id $replica \
+            w [expr {max(0.42, [dict get $device w] * $replica / $current)}]]
+    }
+    if {![llength $result]} {
+        return $design
+    }
+
+    # output hold and equalizer to their time constants at every corner
+    set vcm {}
+    set x1 {}
+    set hold {}
+    set node {}
+    set junction 0.0
+    foreach corner [dict keys $ron] {
+        set vdd [dict get $spec corners $corner vdd]
+        dict set vcm $corner [expr {[dict get $spec vcm_fraction] * $vdd}]
+        dict set x1 $corner [dict get $design corners $corner nodes vref1]
+        dict set hold $corner [hold_load $spec $result $tables $design $corner]
+        set junction [expr {max($junction, [tg_junction $spec $tables $corner])}]
+        set cap [dict get $result cap $corner]
+        set summing [expr {2.0 * [dict get $cap c] + [dict get $design cin] + [dict get $spec cp_placeholder]}]
+        set cf [dict get $cap cf]
+        set x1_load [expr {[dict get $design corners $corner cc] + $cf * $summing / ($cf + $summing)}]
+        dict set node $corner [expr {$x1_load / 2.0}]
+    }
+    dict set design hold_fingers [switch_fingers $spec $ron tg $vcm $hold [dict get $o hold_tau] $junction]
+    dict set design equalizer_fingers [switch_fingers $spec $ron tg $x1 $node [dict get $o equalizer_tau]]
+
+    # The tie brings the sense node back to vb2 well inside the equalizer
+    # time, so the replica's own recovery sets the rest.
+    set tie {}
+    set vb2 {}
+    foreach corner [dict keys $ron] {
+        dict set tie $corner [sense_node $spec $design $tables $corner]
+        dict set vb2 $corner [dict get $design corners $corner vb2]
+    }
+    dict set design tie_fingers [switch_fingers $spec $ron tg $vb2 $tie [expr {[dict get $o equalizer_time] / 4.0}]]
     return $design
 }
 
-# At p2 the load gates come back from vdd and draw their gate charge from the
-# held loop output. A MiM held at vss through sample and joined to that node
-# at p2 returns the charge, so the loop output keeps its voltage. The gate
-# charge is integrated over Vgs from the table at the sizing corner and scaled
-# by comp_fraction, which the turn-on bench at tt sets: below threshold the
-# table's gate capacitance overstates the charge the gates take.
-proc opamp::compensation {spec design tables vcmx} {
-    set o [dict get $spec opamp]
-    set corner [dict get $o sizing_corner]
-    set p [dict get $tables $corner pfet]
-    set op [operate $spec $design $tables $corner $vcmx]
-    set vdd [dict get $op nodes vdd]
-    set vds [expr {$vdd - [dict get $op nodes vcm]}]
-    set d [dict get $design devices]
-    set vsg [dict get $op devices m7 vgs]
-    set axis [gmid::axis $p vgs]
-    set previous [lindex $axis 0]
-    set charge [expr {[dict get [gmid::at $p $previous $vds 0 [dict get $d m7 l] cgg_w] cgg_w] * $previous}]
-    foreach v [lrange $axis 1 end] {
-        if {$v > $vsg} {
-            break
-        }
-        set cgg [dict get [gmid::at $p $v $vds 0 [dict get $d m7 l] cgg_w] cgg_w]
-        set charge [expr {$charge + $cgg * ($v - $previous)}]
-        set previous $v
+# Cs against the gates of the loads and the tie, for the loop gain sense_gain
+# from the output common mode to the load-gate node.
+proc opamp::sense_c {spec design op} {
+    set k [dict get $spec opamp sense_gain]
+    if {$k <= 0.0 || $k >= 1.0} {
+        sizer::stop opamp_dc_gain "the sense divider $k must lie between 0 and 1"
     }
-    set charge [expr {2.0 * [dict get $d m7 w] * $charge * [dict get $o comp_fraction]}]
-    return [expr {$charge / ($vdd - $vsg)}]
+    set other [expr {2.0 * [dict get $op devices m7 cgg]}]
+    return [expr {$k * $other / (2.0 * (1.0 - $k))}]
+}
+
+# Capacitance on the load-gate node apart from Cs.
+proc opamp::sense_node {spec design tables corner} {
+    set op [dict get $design corners $corner operating]
+    return [expr {2.0 * [dict get $design cs] + 2.0 * [dict get $op devices m7 cgg]}]
+}
+
+# The vb2 MiM is a multiple of the sense node, so that the charge the node
+# brings back at the tie moves vb2 by a fraction of its own error. The replica
+# then pulls both back; what is left at the release is reported.
+proc opamp::vb2_decoupling {spec design tables} {
+    set o [dict get $spec opamp]
+    set sizing [dict get $o sizing_corner]
+    set node [sense_node $spec $design $tables $sizing]
+    set cb2 [expr {[dict get $o vb2_decoupling] * $node}]
+    set recovery {}
+    dict for {corner figures} [dict get $design corners] {
+        set node [sense_node $spec $design $tables $corner]
+        set gm [dict get $figures replica_gm]
+        set time [expr {1.0 / [dict get $spec fs] - [dict get $spec amplify_window]}]
+        dict set recovery $corner [expr {$node / ($node + $cb2) * exp(-$time * $gm / ($node + $cb2))}]
+    }
+    return [list $cb2 $recovery]
+}
+
+# SAMPLE-PHASE RESIDUE
+# The hold pulls each output from the previous level back to vcm with its time
+# constant, and Cc carries that edge into the stage-1 output as a current. The
+# equalizer takes it until it opens; stage 1 slews while the current is above
+# its tail. From the later of the two, x1 starts at zero and the sample loop
+# (stage 1 closed by CF, first order) chases the offset i / (beta gm1) that the
+# decaying current needs. CF keeps the x1 error at the fall of p1 as charge into
+# amplify, which moves the output by CF / C4 of it. The result is a fraction of
+# the previous output, in percent.
+proc opamp::residue {spec result design tables corner ron {tau_hold {}}} {
+    set o [dict get $spec opamp]
+    set figures [dict get $design corners $corner]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
+    set table [dict get $ron $corner]
+    set hold_ohm [expr {[ron::at $table tg $vcm] / [dict get $design hold_fingers]}]
+    if {$tau_hold eq ""} {
+        set tau_hold [expr {$hold_ohm * [hold_load $spec $result $tables $design $corner]}]
+    }
+    set cc [dict get $figures cc]
+    set swing [dict get $spec output_swing]
+    set kick [expr {$cc * $swing / $tau_hold}]
+    set slew [dict get $design tail_current]
+    set slewing [expr {$kick > $slew ? $tau_hold * log($kick / $slew) : 0.0}]
+    set start [expr {max([dict get $o equalizer_time], $slewing)}]
+    set fall [dict get $spec amplify_window]
+
+    # sample loop
+    set cap [dict get $result cap $corner]
+    set c [dict get $cap c]
+    set cf [dict get $cap cf]
+    set summing [expr {2.0 * $c + [dict get $design cin] + [dict get $spec cp_placeholder]}]
+    set beta [expr {$cf / ($cf + $summing)}]
+    set gm1 [dict get $figures model gm1]
+    set load [expr {$cc + $cf * (1.0 - $beta) + [dict get $figures model c1]}]
+    set tau_loop [expr {$load / ($beta * $gm1)}]
+
+    set offset [expr {$kick * exp(-$start / $tau_hold) / ($beta * $gm1)}]
+    set span [expr {$fall - $start}]
+    if {abs($tau_hold - $tau_loop) < 1e-3 * $tau_loop} {
+        set x1 [expr {$offset * $span / $tau_loop * exp(-$span / $tau_loop)}]
+    } else {
+        set x1 [expr {$offset * $tau_hold / ($tau_hold - $tau_loop) \
+            * (exp(-$span / $tau_hold) - exp(-$span / $tau_loop))}]
+    }
+    return [dict create residue_pct [expr {100.0 * $cf * $x1 / ($c * $swing)}] tau_hold $tau_hold \
+        tau_loop $tau_loop slewing $slewing start $start x1_mv [expr {$x1 * 1e3}] beta $beta gm1 $gm1]
 }
 
 # The CF outer plates of both sets meet on vx1, so their differential charges

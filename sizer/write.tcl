@@ -30,6 +30,8 @@ proc write::prediction {path result} {
                 loop_phase_margin_deg [dict get $figures loop_pm] \
                 tau_ns [expr {[dict get $figures tau] * 1e9}] \
                 beta [dict get $figures beta] \
+                residue_pct [dict get $figures residue residue_pct] \
+                supply_ma [expr {[dict get $result opamp supply average] * 1e3}] \
                 network_f [expr {[dict get $figures bench_load] - [dict get $result spec load]}]]
         }
     }
@@ -123,21 +125,18 @@ namespace eval write {
         mb5 {vbn2 vbn2 vbs vss}
         mb5b {vbs vbn2 vss vss}
         mb6 {vbp2 vbn1 vss vss}
-        mb7 {vbp2 vbp2 vdd vdd}
+        mb7 {vbp2 vbp2 vbps vdd}
+        mb7b {vbps vbp2 vdd vdd}
         mb8 {vzb ibias vdd vdd}
         mbr {vzb vzb vx1 vss}
         mb9 {vx1 vx1 vss vss}
         mb10 {vbl vbl vdd vdd}
         mb11 {vbl vbn1 vss vss}
-        mb12 {vbe vbe vss vss}
-        mb13 {vbe ibias vdd vdd}
         m0 {tail ibias vdd vdd}
         m1a {fa inp tail tail}
         m1b {fb inn tail tail}
-        m2a {fa vbn1 vss vss}
-        m2b {fb vbn1 vss vss}
-        m2ca {fa vcf vss vss}
-        m2cb {fb vcf vss vss}
+        m2a {fa vcf vss vss}
+        m2b {fb vcf vss vss}
         m3a {x1p vbn2 fa vss}
         m3b {x1n vbn2 fb vss}
         m4a {x1p vbp2 pa vdd}
@@ -152,30 +151,27 @@ namespace eval write {
         mc6 {c2s ibias vdd vdd}
         mc7 {vcf vcf vss vss}
         mc8 {vcx vcx vss vss}
+        men {x1p peq x1n vss}
+        mep {x1p peqb x1n vdd}
         m6a {op x1p foot vss}
         m6b {on x1n foot vss}
-        mf {foot p2 vss vss}
-        m7a {op vg2 vdd vdd}
-        m7b {on vg2 vdd vdd}
-        mpu {vg2 p2 vdd vdd}
-        mgn {vg2 p2 vc2 vss}
-        mgp {vg2 p2b vc2 vdd}
-        mkr {comp p2b vss vss}
-        mkj {comp p2 vc2 vss}
+        mf {foot p1b vss vss}
+        m7a {op vg2 hdr vdd}
+        m7b {on vg2 hdr vdd}
+        mhd {hdr p1 vdd vdd}
+        mtn {vg2 p2b vb2 vss}
+        mtp {vg2 p2 vb2 vdd}
+        mrh {rh vss vdd vdd}
+        mr7 {vb2 vb2 rh vdd}
+        mr6a {vb2 x1p rf vss}
+        mr6b {vb2 x1n rf vss}
+        mrf {rf vdd vss vss}
         mza {x1p vzb za vss}
         mzb {x1n vzb zb vss}
-        msna {op vdd cms vss}
-        mspa {op vss cms vdd}
-        msnb {on vdd cms vss}
-        mspb {on vss cms vdd}
-        me1 {vdd cms e2t vss}
-        me2 {vc2 vcm e2t vss}
-        me3 {e2t vbe vss vss}
-        me4 {vc2 vc2 vdd vdd}
-        mhna {op p1 vcm vss}
-        mhpa {op p1b vcm vdd}
-        mhnb {on p1 vcm vss}
-        mhpb {on p1b vcm vdd}
+        mhna {op p2b vcm vss}
+        mhpa {op p2 vcm vdd}
+        mhnb {on p2b vcm vss}
+        mhpb {on p2 vcm vdd}
     }
 }
 
@@ -197,34 +193,19 @@ proc write::opamp_devices {spec result tables} {
         dict unset sized $name
     }
 
-    # Only part of each folding sink answers the stage-1 common-mode loop,
-    # which keeps that loop's gain and the load on its diode node down.
-    set total [dict get $d m2 fingers]
-    set controlled [expr {max(1, round([dict get $o cmfb1_share] * $total))}]
-    foreach half {a b} {
-        dict set sized m2$half fingers [expr {$total - $controlled}]
-        dict set sized m2c$half [dict merge [dict get $d m2] [dict create fingers $controlled]]
-    }
     set l [dict get $spec switch_l]
     set table [dict get $tables tt]
     set wn [ron::meta $table nfet_w_um]
     set wp [ron::meta $table pfet_w_um]
-    set hold [dict get $result switches tg positions hold fingers]
+    set hold [dict get $design hold_fingers]
     foreach half {a b} {
         dict set sized mhn$half [dict create type n l $l w [expr {$hold * $wn}]]
         dict set sized mhp$half [dict create type p l $l w [expr {$hold * $wp}]]
     }
-    dict set sized mgn [dict create type n l $l w $wn]
-    dict set sized mgp [dict create type p l $l w $wp]
-    dict set sized mkr [dict create type n l $l w [expr {$wn / 2.0}]]
-    dict set sized mkj [dict create type n l $l w [expr {$wn / 2.0}]]
-    set sense_w [dict get $design sense_w]
-    set sense_l [dict get $design sense_l]
-    foreach half {a b} {
-        dict set sized msn$half [dict create type n l $sense_l w $sense_w]
-        dict set sized msp$half [dict create type p l $sense_l w [expr {[dict get $design sense_ratio] * $sense_w}]]
+    foreach {prefix fingers} [list me [dict get $design equalizer_fingers] mt [dict get $design tie_fingers]] {
+        dict set sized ${prefix}n [dict create type n l $l w [expr {$fingers * $wn}]]
+        dict set sized ${prefix}p [dict create type p l $l w [expr {$fingers * $wp}]]
     }
-    dict set sized mpu [dict create type p l $l w 1.0]
     set rz [dict create type n l [dict get $design rz_l] w [dict get $design rz_w]]
     dict set sized mza $rz
     dict set sized mzb $rz
@@ -300,10 +281,9 @@ proc write::opamp_capacitors {spec result} {
     foreach {name farad pins} [list \
         cca [dict get $design cc] {za op} \
         ccb [dict get $design cc] {zb on} \
-        csa [dict get $o sense_c] {cms op} \
-        csb [dict get $o sense_c] {cms on} \
-        ch [dict get $o hold_c] {vc2 vdd} \
-        ck [dict get $design comp_c] {comp vss} \
+        csa [dict get $design cs] {vg2 op} \
+        csb [dict get $design cs] {vg2 on} \
+        cb2 [dict get $design cb2] {vb2 vdd} \
         cx1 [dict get $design cx1] {vx1 vss}] {
         set pieces [expr {int(ceil($farad / $largest))}]
         dict set out $name [dict create side_um [opamp::mim_side $mim [expr {$farad / $pieces}]] \
@@ -317,7 +297,7 @@ proc write::opamp_netlist {folder spec result tables} {
     set design [dict get $result opamp]
     set devices [opamp_devices $spec $result $tables]
     set text "* Generated by sizer/size.tcl from [dict get $result source]\n"
-    append text ".subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss\n"
+    append text ".subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss\n"
     dict for {name pins} $opamp_terminals {
         set device [dict get $devices $name]
         set model [expr {[dict get $device type] eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
@@ -340,27 +320,29 @@ proc write::opamp_netlist {folder spec result tables} {
 namespace eval write {
     variable stage_ports {
         vinp vinn outp outn vcm vcmx ibias
-        p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 rst_s1 rstb_s1
-        p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 rst_s2 rstb_s2
-        p1 p1b p2 p2b vdd vss
+        p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1
+        p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2
+        p1 p1b p2 p2b peq peqb vdd vss
     }
 
     # Switches of one set, each a plate net, the net it joins and the
     # phase that closes it. C2 and CF1 share the inn-side top-plate net,
     # C3 and CF2 the inp side, because they move together in every phase.
-    # op is the stage's outn and on its outp.
+    # op is the stage's outn and on its outp. The summing-node switches of
+    # amplify open on p2e, ahead of the feedback gates, so the gates' channel
+    # charge stays off the opamp inputs.
     variable stage_switches {
         n  c1_top  inn   p1e
-        n  c1_top  inp   p2
+        n  c1_top  inp   p2e
         n  c1_top  vcmx  rst
         n  c4_top  inp   p1e
-        n  c4_top  inn   p2
+        n  c4_top  inn   p2e
         n  c4_top  vcmx  rst
         n  c2_top  inn   p1
-        n  c2_top  inn   p2
+        n  c2_top  inn   p2e
         n  c2_top  vcmx  rst
         n  c3_top  inp   p1
-        n  c3_top  inp   p2
+        n  c3_top  inp   p2e
         n  c3_top  vcmx  rst
         tg c1_bot  vinp  p1
         tg c1_bot  outp  p2
@@ -395,7 +377,7 @@ proc write::stage_netlist {folder result} {
     variable stage_switches
     set text "* Generated by sizer/size.tcl from [dict get $result source]\n"
     append text ".subckt ag2_stage [join $stage_ports]\n"
-    append text "XOPAMP inp inn outn outp x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp\n"
+    append text "XOPAMP inp inn outn outp x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss ag2_opamp\n"
 
     # array, with the shared top-plate nets
     set plates {}

@@ -40,7 +40,6 @@ dict set spec ibias 20e-6
 # OPAMP PLACEHOLDERS
 dict set spec cin_placeholder 0.8e-12
 dict set spec cp_placeholder 0.4e-12
-dict set spec hold_load_placeholder 1.0e-12
 
 # SWITCHES
 dict set spec switch_tau_share {amplify 0.1 sample 0.5 reset 0.5}
@@ -52,7 +51,6 @@ dict set spec switches {
     input     {kind tg signal input     phase sample  load c}
     feedback  {kind tg signal output    phase amplify load c}
     reference {kind tg signal vcm       phase amplify load c}
-    hold      {kind tg signal vcm       phase sample  load hold}
     error     {kind tg signal x1        phase sample  load cf}
     vx1       {kind tg signal x1        phase reset   load cf}
 }
@@ -75,9 +73,9 @@ dict set spec other_area 10000
 # OPAMP
 dict set spec opamp {
     sizing_corner tt
-    gm_id {input 13 tail 8 sink 12 ncasc 12 pcasc 10 load 8 stage2 16 stage2_load 8 cmfb 20 cmfb1 12 cmfb_tail 16}
-    l {input 0.25 tail 0.5 sink 1.0 ncasc 1.0 pcasc 0.5 load 1.0 stage2 0.5 stage2_load 0.5 cmfb 0.5 cmfb1 0.15}
-    branch_ratio 0.55
+    gm_id {input 13 tail 8 sink 12 ncasc 12 pcasc 10 load 8 stage2 16 stage2_load 8 cmfb1 12}
+    l {input 0.25 tail 0.5 sink 1.0 ncasc 1.0 pcasc 0.5 load 1.0 stage2 0.5 stage2_load 0.5 cmfb1 0.15}
+    branch_ratio 0.5
     fold_v 0.3
     load_vds 0.3
     gbw_margin 1.15
@@ -87,19 +85,21 @@ dict set spec opamp {
     gain_db 80
     bias_branch 10e-6
     cmfb1_tail 10e-6
-    cmfb2_tail 20e-6
-    cmfb1_share 0.25
-    comp_fraction 0.7
-    sense_c 0.2e-12
-    sense_l 2.0
-    sense_ratio 20
-    hold_c 5e-12
+    vx1_current 20e-6
+    sense_gain 0.6
+    replica_current 20e-6
+    vb2_decoupling 1.0
+    hold_tau 1e-9
+    equalizer_tau 1e-9
+    equalizer_time 8e-9
+    residue_pct 0.015
     output_wiring 0.1e-12
     vx1_step 0.05
     x1_offset 0.01
     sum_cm_shift 0.021
     rz_factor 2
     rz_l 0.15
+    header_drop 0.02
     foot_drop 0.02
     finger_max 5.0
     stage2_max 1e-3

@@ -14,7 +14,7 @@ foreach corner {tt ss_hot ff_cold} {
 }
 
 # One opamp sized for the stage at the placeholder Cin, shared by the tests.
-set base [dict replace $spec cin [dict get $spec cin_placeholder] supply_max 2e-3]
+set base [dict replace $spec cin [dict get $spec cin_placeholder] supply_max 2e-3 hold_fingers 12]
 set stage [sizer::size_stage $base $mim $tables]
 set design [opamp::size $base $stage $devices [dict get $stage vcmx] [dict get $spec cin_placeholder]]
 
@@ -47,12 +47,12 @@ test opamp-gain-1 {a gain target just above the worst output extreme stops the s
 } -result {1 0}
 
 # MIRRORS
-test opamp-mirror-1 {mirror families carry whole bias currents, the tail an even number} -body {
+test opamp-mirror-1 {mirror families carry whole bias currents, the tail an even number, the sinks the mirrored need} -body {
     set d [dict get $design devices]
     set unit [dict get $spec opamp bias_branch]
     list [expr {[dict get $d m0 fingers] % 2}] \
         [expr {abs([dict get $d m0 id] - [dict get $d m0 fingers] * $unit) < 1e-12}] \
-        [expr {[dict get $d m2 fingers] == [dict get $d m0 fingers] / 2 + [dict get $d m5 fingers]}] \
+        [expr {abs([dict get $design sink_need] / [dict get $design sink_finger] - [dict get $d m2 fingers]) <= 0.5}] \
         [expr {[dict get $d m0 finger] == [dict get $d mb1 finger]}]
 } -result {0 1 1 1}
 
@@ -104,10 +104,15 @@ test opamp-vx1-2 {a vx1 just outside the stage-1 level stops the sizer, whicheve
 
 # BENCH ON A MACRO MODEL
 # An ideal two-stage amplifier with known gm1 and Cc, measured by the opamp
-# bench's own method; the same parameters go through the sizer's model.
+# bench's own method; the same parameters go through the sizer's model. Its
+# output common mode is vcm + 1.2 V - vg2, falling as vg2 rises like the
+# real load's.
 set macro {
-.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Rvx1 vx1 vcm 1meg
+Rvg2 vg2 vss 1g
+Bcmp vcm op i = 10u * (1.2 - v(vg2))
+Bcmn vcm on i = 10u * (1.2 - v(vg2))
 G1p x1p vcm inp inn 0.5m
 G1n x1n vcm inn inp 0.5m
 R1p x1p vcm 1meg
@@ -126,11 +131,14 @@ Rbias ibias 0 1k
 .ends
 }
 
-proc run_macro {name} {
+proc run_macro {name {netlist {}}} {
     global macro env
+    if {$netlist eq ""} {
+        set netlist $macro
+    }
     set folder [scratch $name]
     spit [file join $folder header.spice] "* ideal elements only\n"
-    spit [file join $folder cell.spice] $macro
+    spit [file join $folder cell.spice] $netlist
     spit [file join $folder prediction.tcl] {set prediction {tt {opamp {gbw_mhz 159.155 dc_gain_db 126.02 network_f 0.0 beta 0.25}}}}
     spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
     foreach {key value} [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 1e-12 \
@@ -169,6 +177,36 @@ test opamp-bench-3 {the bench's unity gain and margin agree with the sizer's mod
         [expr {abs([dict get $out phase_margin_deg] - $margin) < 2.0}]
 } -result {1 1}
 
+# The bench drives vg2 to vdd/2 + 1000 times the common mode's offset, so
+# the macro settles 0.3 V / 1001 above vcm. With the wrong sign it would
+# settle as far below.
+test opamp-bench-5 {the load-gate loop is negative feedback and holds the common mode at vcm} -body {
+    set out [run_macro macro_loop]
+    list [dict get $out status] \
+        [lmap name {cm_offset_mid_mv cm_offset_high_mv cm_offset_low_mv} {
+            expr {abs([dict get $out $name] - 300.0 / 1001.0) < 0.002}
+        }]
+} -result {0 {1 1 1}}
+
+# A fixed current on each output's 100 kOhm sets the common mode whatever vg2 does.
+proc fixed_cm {current} {
+    global macro
+    return [string map [list {10u * (1.2 - v(vg2))} $current] $macro]
+}
+
+test opamp-bench-6 {a common mode 10.1 mV from vcm either way fails the bench after printing its offset} -body {
+    set above [run_macro macro_above [fixed_cm 101n]]
+    set below [run_macro macro_below [fixed_cm -101n]]
+    list [dict get $above status] [dict get $above cm_offset_mid_mv] [string match {*more than 10.0 mV*} [dict get $above output]] \
+        [dict exists $above gbw_mhz] [dict get $below status] [dict get $below cm_offset_high_mv]
+} -result {1 10.100 1 0 1 -10.100}
+
+test opamp-bench-7 {a common mode 9.9 mV from vcm either way passes} -body {
+    set above [run_macro macro_near_above [fixed_cm 99n]]
+    set below [run_macro macro_near_below [fixed_cm -99n]]
+    list [dict get $above status] [dict get $above cm_offset_low_mv] [dict get $below status] [dict get $below cm_offset_mid_mv]
+} -result {0 9.900 0 -9.900}
+
 test opamp-bench-4 {a prediction without the opamp figures fails the bench} -body {
     global env
     set folder [scratch macro_none]
@@ -191,10 +229,12 @@ test opamp-bench-4 {a prediction without the opamp figures fails the bench} -bod
 # TURN-ON BENCH ON A MACRO MODEL
 # The outputs' common mode leaves vcm by 50 mV at p2 and returns with a 2 ns
 # time constant, so it is within 10 mV after 2 ln 5 = 3.22 ns. The supply draws
-# 0.5 mA always and 1 mA more while p2 is high.
+# 0.5 mA always and 1 mA more while p1 is low, as stage 2 does through its
+# header and foot.
 set turnon_macro {
-.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Rvx1 vx1 vcm 1meg
+Rvg2 vg2 vss 1g
 Bkick kick 0 v = v(p2) > 0.9 ? 0.05 : 0
 Rkick kick slow 2k
 Ckick slow 0 1p
@@ -202,14 +242,14 @@ Bfollow fast 0 v = v(p2) > 0.9 ? (v(kick) - v(slow)) : 0
 Eop op vcm fast 0 1
 Eon on vcm fast 0 1
 Ralways vdd vss 3.6k
-Gamplify vdd vss cur = v(p2) > 0.9 ? 1m : 0
+Gamplify vdd vss cur = v(p1) < 0.9 ? 1m : 0
 Rx1p x1p vcm 1meg
 Rx1n x1n vcm 1meg
 Rbias ibias 0 1k
 .ends
 }
 
-proc run_turnon {name netlist} {
+proc run_turnon {name netlist {order {}}} {
     global env
     set folder [scratch $name]
     spit [file join $folder header.spice] "* ideal elements only\n"
@@ -221,7 +261,7 @@ proc run_turnon {name netlist} {
         AG2_PREDICTION [file join $folder prediction.tcl] AG2_SIZES [file join $folder sizes.tcl]] {
         set env($key) $value
     }
-    set status [catch {exec [info nameofexecutable] benches/turnon.tcl 2>@1} output]
+    set status [catch {exec [info nameofexecutable] benches/turnon.tcl {*}$order 2>@1} output]
     foreach key {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CLOAD SIGNOFF_HEADER SIGNOFF_NETLIST AG2_PREDICTION AG2_SIZES} {
         unset -nocomplain env($key)
     }
@@ -237,6 +277,19 @@ test opamp-turnon-1 {the turn-on bench reads a 2 ns recovery from 50 mV as 3.2 n
     list [dict get $out status] [expr {abs([dict get $out cm_recovery_ns] - 2.0 * log(5.0)) < 0.15}] \
         [expr {abs([dict get $out idd_sample_ma] - 0.5) < 0.01}] [expr {abs([dict get $out idd_amplify_ma] - 1.5) < 0.02}]
 } -result {0 1 1 1}
+
+# p1 crosses mid-supply 1.1 ns into the window, so stage 2 draws its 1 mA for
+# 46.9 of the 48 ns.
+test opamp-turnon-3 {the wrong-order run holds the header off for the first 1.1 ns of amplify} -body {
+    set out [run_turnon turnon_wrong $turnon_macro wrong_order]
+    list [dict get $out status] [expr {abs([dict get $out idd_amplify_ma] - (0.5 + 46.9 / 48.0)) < 0.005}] \
+        [expr {abs([dict get $out idd_sample_ma] - 0.5) < 0.01}] [string match {*wrong_order*} [dict get $out output]]
+} -result {0 1 1 1}
+
+test opamp-turnon-4 {an unknown edge order fails the turn-on bench} -body {
+    set out [run_turnon turnon_order $turnon_macro right_order]
+    list [dict get $out status] [string match {*usage*} [dict get $out output]] [dict exists $out cm_recovery_ns]
+} -result {1 1 0}
 
 test opamp-turnon-2 {a common mode that never returns reads as the whole window, not as a pass} -body {
     set stuck [string map {{Rkick kick slow 2k} {Rkick kick slow 1e12}} $turnon_macro]
