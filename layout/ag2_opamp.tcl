@@ -1101,7 +1101,39 @@ proc ag2::opamp::draw {name opamp ports} {
         }
     }
 
-    set half [ag2::opamp::half ${name}_half $opamp $half_devices $half_capacitors [list $vdd $vss]]
+    # A shared switch with an even finger count on stage two's source node
+    # (a header or a foot) is split between the halves, so that the long join
+    # between them carries only the difference of the two outputs' currents.
+    # LVS merges the parts again.
+    set stage_two {}
+    foreach device {m6a m7a} {
+        set source [lindex [dict get [ag2::opamp::device $opamp $device] pins] 2]
+        if {$source ni [list $vdd $vss] && (![dict exists $flip $source] ||
+            [dict get $flip $source] eq $source)} {
+            lappend stage_two $source
+        }
+    }
+    set halved $opamp
+    set split {}
+    foreach device $shared {
+        set data [ag2::opamp::device $opamp $device]
+        lassign [dict get $data pins] drain - source
+        set fingers [dict get $data fingers]
+        set qualifies [expr {$fingers % 2 == 0 && ($drain in $stage_two || $source in $stage_two)}]
+        foreach pin [dict get $data pins] {
+            if {[dict exists $flip $pin] && [dict get $flip $pin] ne $pin} {
+                set qualifies 0
+            }
+        }
+        if {$qualifies} {
+            dict set halved devices $device fingers [expr {$fingers / 2}]
+            lappend split $device
+        }
+    }
+    set shared [lmap device $shared {expr {$device in $split ? [continue] : $device}}]
+
+    set half [ag2::opamp::half ${name}_half $halved [concat $half_devices $split] \
+        $half_capacitors [list $vdd $vss]]
 
     # CENTRE ROWS
     # The pair and the sinks, the first loop's input devices near stage
