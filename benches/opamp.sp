@@ -11,6 +11,17 @@ Vp1 p1 0 0
 Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
+Vpeq peq 0 0
+Vpeqb peqb 0 {vdd}
+
+* LOAD-GATE LOOP
+* Sets the DC level of vg2 so that the output common mode sits at vcm. A higher
+* vg2 lowers the load current and with it the common mode, so vg2 must rise
+* with the common mode. The inductor is far larger than DC alone needs. It must
+* stay open against the sense capacitors from the sweep's 1 Hz start, so that
+* the AC sees vg2 floating as it does in amplify.
+Evg2 vg2_set 0 vol='vdd / 2 + 1000 * ((v(op) + v(on)) / 2 - v(vcm))'
+Lvg2 vg2_set vg2 1e15
 
 * SERVO
 * Holds op - on at the target through a pole near 0.2 nHz, so the loop is open
@@ -26,7 +37,7 @@ Einn inn 0 vol='vcmx + v(slow) / 2 - v(ac) / 2'
 Cloadp op 0 {load}
 Cloadn on 0 {load}
 
-Xdut inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss ag2_opamp
+Xdut inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss ag2_opamp
 
 .control
 set num_threads=1
@@ -42,8 +53,8 @@ foreach target 0 1 -1
   let gbw = mag(gain) * real(frequency)
   wrdata ac_$target gain_db gain_deg gbw
   op
-  let vout = v(op) + v(on)
-  wrdata op_$target vout
+  let cm = (v(op) + v(on)) / 2 - v(vcm)
+  wrdata op_$target cm
 end
 quit
 .endc

@@ -46,6 +46,34 @@ proc unity {rows} {
     error "bench: the gain never falls through 0 dB"
 }
 
+# COMMON MODE
+# The output common mode of one operating point, from vcm in mV.
+proc cm_offset {path} {
+    set rows [read_columns $path 2]
+    if {[llength $rows] != 1} {
+        error "bench: $path holds [llength $rows] operating points, not one"
+    }
+    set value [lindex $rows 0 1]
+    if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        error "bench: the common mode '$value' in $path is not a number"
+    }
+    return [expr {$value * 1e3}]
+}
+
+# A common mode far from vcm would measure another operating point.
+proc cm_check {offsets} {
+    set limit 10.0
+    set outside {}
+    dict for {name offset} $offsets {
+        if {abs($offset) > $limit} {
+            lappend outside [format "%s %.2f mV" $name $offset]
+        }
+    }
+    if {[llength $outside]} {
+        error "bench: the output common mode is more than $limit mV from vcm ([join $outside {, }])"
+    }
+}
+
 proc main {} {
     set run [context]
     dict with run {}
@@ -55,21 +83,24 @@ proc main {} {
 
     # the load of the amplify phase: the bench's cload and the stage's network
     set total [expr {$load + [dict get $expect network_f]}]
+    set body [slurp [file join [root] benches opamp.sp]]
     set deck "ag2_opamp open-loop AC bench\n.include $header\n.include $netlist\n"
     append deck ".param vdd=$vdd vcmx=[dict get $sizes vcmx] ibias=[dict get $sizes ibias] load=$total target=0\n"
-    append deck [string range [slurp [file join [root] benches opamp.sp]] [string first \n [slurp [file join [root] benches opamp.sp]]] end]
+    append deck [string range $body [string first \n $body] end]
     simulate $folder $deck
+
+    set offsets [dict create]
+    foreach target {0 1 -1} name {mid high low} {
+        dict set offsets cm_offset_${name}_mv [cm_offset [file join $folder op_$target]]
+    }
+    dict for {name offset} $offsets {
+        puts [format "%s = %.3f" $name $offset]
+    }
+    cm_check $offsets
 
     set figures [dict create]
     foreach target {0 1 -1} name {dc_gain_db dc_gain_high_db dc_gain_low_db} {
         set rows [read_sweep [file join $folder ac_$target]]
-        # A common mode far from vcm would measure another operating point.
-        set vout [lindex [read_columns [file join $folder op_$target] 2] 0 1]
-        set shift [expr {($vout - $vdd) / 2.0}]
-        if {abs($shift) > 0.15} {
-            error "bench: the output common mode is [format %.3f [expr {$vout / 2}]] V with target $target, not [format %.3f [expr {$vdd / 2}]] V"
-        }
-        dict set figures cm_shift_[lindex {mid high low} [lsearch {0 1 -1} $target]]_mv [expr {$shift * 1e3}]
         dict set figures $name [lindex $rows 0 1]
         if {$target == 0} {
             dict set figures gbw_mhz [expr {[at_frequency $rows 10e6 3] / 1e6}]
@@ -78,8 +109,7 @@ proc main {} {
             dict set figures phase_margin_deg $margin
         }
     }
-    foreach name {dc_gain_db dc_gain_high_db dc_gain_low_db gbw_mhz unity_gain_mhz phase_margin_deg
-                  cm_shift_mid_mv cm_shift_high_mv cm_shift_low_mv} {
+    foreach name {dc_gain_db dc_gain_high_db dc_gain_low_db gbw_mhz unity_gain_mhz phase_margin_deg} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]
     }
     puts [format "predicted_gbw_mhz = %.4g" [dict get $expect gbw_mhz]]
@@ -88,4 +118,7 @@ proc main {} {
     puts [format "dc_gain_delta_db = %.3f" [expr {[dict get $figures dc_gain_db] - [dict get $expect dc_gain_db]}]]
 }
 
-run main
+# The tests source this file for its procedures alone.
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    run main
+}

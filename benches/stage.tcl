@@ -10,16 +10,17 @@ namespace eval stage {
 
 # CLOCK
 # Edges of one period of T = 1/fs, as fractions of T: p1 high to 0.48 T, p1e
-# falling at 0.47 T, p2 from 0.5 T for the amplify window. A set's reset covers
-# its idle period less 0.01 T at each end. The window may be stretched, which
-# stretches the period by the same time.
+# falling at 0.47 T, peq high to 0.08 T, p2 from 0.5 T for the amplify window
+# and p2e with it until 0.005 T before its end. A set's reset covers its idle
+# period less 0.01 T at each end. The window may be stretched, which stretches
+# the period by the same time.
 proc stage::timing {fs stretch} {
     set base [expr {1.0 / $fs}]
     set window [expr {0.48 * $base * $stretch}]
     set p2_start [expr {0.5 * $base}]
-    return [dict create base $base window $window p1_end [expr {0.48 * $base}] \
-        p1e_end [expr {0.47 * $base}] p2_start $p2_start guard [expr {0.01 * $base}] \
-        period [expr {$p2_start + $window + 0.02 * $base}]]
+    return [dict create base $base window $window p2e_window [expr {$window - 0.005 * $base}] \
+        p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.08 * $base}] \
+        p2_start $p2_start guard [expr {0.01 * $base}] period [expr {$p2_start + $window + 0.02 * $base}]]
 }
 
 proc stage::pulse {name node vdd start width period {inverted 0}} {
@@ -38,6 +39,8 @@ proc stage::phase_sources {timing vdd} {
     append text [pulse p1b p1b $vdd 0 $p1_end $period 1]
     append text [pulse p2 p2 $vdd $p2_start $window $period]
     append text [pulse p2b p2b $vdd $p2_start $window $period 1]
+    append text [pulse peq peq $vdd 0 $peq_end $period]
+    append text [pulse peqb peqb $vdd 0 $peq_end $period 1]
 
     # set phases: s1 active in odd periods, s2 in even ones
     set pair [expr {2.0 * $period}]
@@ -48,6 +51,7 @@ proc stage::phase_sources {timing vdd} {
         append text [pulse p1e_$set p1e_$set $vdd $offset $p1e_end $pair]
         append text [pulse p2_$set p2_$set $vdd [expr {$offset + $p2_start}] $window $pair]
         append text [pulse p2b_$set p2b_$set $vdd [expr {$offset + $p2_start}] $window $pair 1]
+        append text [pulse p2e_$set p2e_$set $vdd [expr {$offset + $p2_start}] $p2e_window $pair]
         append text [pulse rst_$set rst_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair]
         append text [pulse rstb_$set rstb_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair 1]
     }
@@ -113,12 +117,16 @@ proc stage::amplify {timing k} {
     return [list $start [expr {$start + $window}]]
 }
 
-# Output at the end of each measured period's amplify window.
+# Output at the end of each measured period's amplify window, and at the end
+# of the window before it.
 proc stage::samples {rows timing schedule column} {
     set samples {}
     foreach entry $schedule {
-        set end [lindex [amplify $timing [dict get $entry period]] 1]
-        lappend samples [dict merge $entry [dict create vout [value_at $rows $end $column] time $end]]
+        set period [dict get $entry period]
+        set end [lindex [amplify $timing $period] 1]
+        set before [lindex [amplify $timing [expr {$period - 1}]] 1]
+        lappend samples [dict merge $entry [dict create vout [value_at $rows $end $column] time $end \
+            before [value_at $rows $before $column]]]
     }
     return $samples
 }
@@ -130,17 +138,25 @@ proc stage::stage_bench {run sizes fs vid} {
     set timing [timing $fs 1]
     set signs [signs $periods]
     set schedule [schedule $periods $first]
+    set residue_expected [expected $run residue_pct]
+    set idd_expected [expected $run supply_ma]
     set rows [transient $run $sizes $timing $signs stage]
 
     set samples [samples $rows $timing $schedule 1]
     set figures [gains $samples $vid]
+    set residue [residue $samples]
     set period [dict get $timing period]
-    set idd [average $rows 3 [expr {($first - 1) * $period}] [expr {$periods * $period}]]
+    set idd [expr {[average $rows 3 [expr {($first - 1) * $period}] [expr {$periods * $period}]] * 1e3}]
     set cm [cm_end [lmap sample [samples $rows $timing $schedule 2] {dict get $sample vout}]]
 
     puts [format "gain_error_pct = %.5f" [dict get $figures error_pct]]
     puts [format "gain_error_history_pct = %.5f" [dict get $figures history_pct]]
-    puts [format "idd_ma = %.4f" [expr {$idd * 1e3}]]
+    puts [format "residue_pct = %.5f" [dict get $residue pct]]
+    puts [format "predicted_residue_pct = %.4g" $residue_expected]
+    puts [format "residue_ratio = %.4g" [ratio [dict get $residue pct] $residue_expected]]
+    puts [format "idd_ma = %.4f" $idd]
+    puts [format "predicted_idd_ma = %.4f" $idd_expected]
+    puts [format "idd_ratio = %.4f" [ratio $idd $idd_expected]]
     puts [format "offset_mv = %.3f" [expr {[dict get $figures offset_v] * 1e3}]]
     puts [format "cm_end_mv = %.2f" [expr {$cm * 1e3}]]
     foreach set {s1 s2} {
@@ -151,7 +167,8 @@ proc stage::stage_bench {run sizes fs vid} {
             puts [format "history_%s_%s_pct = %.5f" $set $key $pct]
         }
     }
-    puts "# worst set [dict get $figures worst_set], worst history [dict get $figures worst_history]"
+    puts "# worst set [dict get $figures worst_set], worst history [dict get $figures worst_history],\
+        worst residue [dict get $residue worst]"
 }
 
 # The reference run repeats the inputs with a window ten times as long.

@@ -225,6 +225,30 @@ proc stage::error_pct {gain} {
     return [expr {abs($gain - $ideal_gain) / $ideal_gain * 100.0}]
 }
 
+# Checked fields of one sample, in the order asked for.
+proc stage::fields {sample keys} {
+    if {[catch {dict size $sample}]} {
+        error "bench: sample '$sample' is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $sample $key]} {
+            error "bench: sample '$sample' has no $key"
+        }
+    }
+    set period [dict get $sample period]
+    set name [dict get $sample set]
+    if {$name ni {s1 s2}} {
+        error "bench: period $period names an unknown set '$name'"
+    }
+    set values [list $period $name [symbol [dict get $sample sign] "the sign of period $period"] \
+        [symbol [dict get $sample previous] "the previous sign of period $period"] \
+        [number [dict get $sample vout] "the output of period $period"]]
+    if {"before" in $keys} {
+        lappend values [number [dict get $sample before] "the output before period $period"]
+    }
+    return $values
+}
+
 # Each sample is a dict of period, set, sign, previous and vout.
 proc stage::gains {samples vid} {
     if {![string is double -strict $vid] || [catch {expr {$vid > 0 && $vid < Inf}} positive] || !$positive} {
@@ -234,22 +258,7 @@ proc stage::gains {samples vid} {
     # outputs by set, then by sign and previous sign
     set outputs [dict create]
     foreach sample $samples {
-        if {[catch {dict size $sample}]} {
-            error "bench: sample '$sample' is not a dict"
-        }
-        foreach key {period set sign previous vout} {
-            if {![dict exists $sample $key]} {
-                error "bench: sample '$sample' has no $key"
-            }
-        }
-        set period [dict get $sample period]
-        set name [dict get $sample set]
-        if {$name ni {s1 s2}} {
-            error "bench: period $period names an unknown set '$name'"
-        }
-        set sign [symbol [dict get $sample sign] "the sign of period $period"]
-        set previous [symbol [dict get $sample previous] "the previous sign of period $period"]
-        set vout [number [dict get $sample vout] "the output of period $period"]
+        lassign [fields $sample {period set sign previous vout}] period name sign previous vout
         if {[dict exists $outputs $name $sign$previous]} {
             error "bench: set $name has two ${sign}vid samples after a $previous output (period $period)"
         }
@@ -345,4 +354,65 @@ proc stage::settle_error {measured reference} {
         incr index
     }
     return [list $worst $where]
+}
+
+# RESIDUE
+# Each sample also holds before, the output at the end of the previous period's
+# amplify window. A set's output for one input sign is compared after a previous
+# + and a previous - output, as a share of the step between those outputs.
+proc stage::residue {samples} {
+    set outputs [dict create]
+    foreach sample $samples {
+        lassign [fields $sample {period set sign previous vout before}] period name sign previous vout before
+        if {[dict exists $outputs $name $sign $previous]} {
+            error "bench: set $name has two ${sign}vid samples after a $previous output (period $period)"
+        }
+        dict set outputs $name $sign $previous [list $vout $before]
+    }
+
+    set result [dict create pct -1.0]
+    foreach name {s1 s2} {
+        foreach sign {+ -} {
+            foreach previous {+ -} {
+                if {![dict exists $outputs $name $sign $previous]} {
+                    error "bench: set $name has no ${sign}vid sample after a $previous output"
+                }
+            }
+            lassign [dict get $outputs $name $sign +] out_plus before_plus
+            lassign [dict get $outputs $name $sign -] out_minus before_minus
+            if {$before_plus == $before_minus} {
+                error "bench: set $name has equal outputs before its ${sign}vid samples, so no residue can be read"
+            }
+            set pct [expr {abs($out_plus - $out_minus) / abs($before_plus - $before_minus) * 100.0}]
+            dict set result $name $sign $pct
+            if {$pct > [dict get $result pct]} {
+                dict set result pct $pct
+                dict set result worst "$name ${sign}vid"
+            }
+        }
+    }
+    return $result
+}
+
+# PREDICTION
+proc stage::expected {run key} {
+    set corner [dict get $run corner]
+    set expect [dict get $run expect]
+    if {[catch {dict exists $expect opamp $key} found] || !$found} {
+        error "bench: the prediction for corner $corner holds no opamp $key"
+    }
+    set value [number [dict get $expect opamp $key] "the predicted opamp $key"]
+    if {$value <= 0} {
+        error "bench: the predicted opamp $key is $value, not a positive number"
+    }
+    return $value
+}
+
+proc stage::ratio {measured predicted} {
+    number $measured "measured value"
+    number $predicted "predicted value"
+    if {$predicted == 0} {
+        error "bench: a measured value cannot be compared with a prediction of zero"
+    }
+    return [expr {$measured / $predicted}]
 }

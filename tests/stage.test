@@ -16,10 +16,15 @@ S1 a b en vss idealsw
 }
 
 # Each summing node is held at vx1 by its own half, as the closed form assumes:
-# stage 1 drives the CF plates in sample, stage 2 the outputs in amplify.
+# stage 1 drives the CF plates in sample, stage 2 the outputs in amplify. The
+# inputs of every macro here carry 0.1 pF so that they hold their level while
+# they float between p2e and p2, as a real input pair does.
 set pinned_opamp {
-.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Vx1 vx1 vss 0.6
+Rvg2 vg2 vss 1g
+Cinp inp vss 0.1p
+Cinn inn vss 0.1p
 Ex1n x1n vss vol='v(vx1) - 1e5 * (v(inn) - v(vx1))'
 Ex1p x1p vss vol='v(vx1) - 1e5 * (v(inp) - v(vx1))'
 Bop op vss v = v(p2) > 0.9 ? v(vcm) - 1e5 * (v(inn) - v(vx1)) : v(vcm)
@@ -31,8 +36,11 @@ Rbias ibias vdd 90k
 # A fully differential opamp: the input common mode floats and the output
 # common mode is held at vcm.
 set differential_opamp {
-.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Vx1 vx1 vss 0.6
+Rvg2 vg2 vss 1g
+Cinp inp vss 0.1p
+Cinn inn vss 0.1p
 Ex1n x1n vss vol='v(vx1) - 0.5e5 * (v(inn) - v(inp))'
 Ex1p x1p vss vol='v(vx1) + 0.5e5 * (v(inn) - v(inp))'
 Bop op vss v = v(p2) > 0.9 ? v(vcm) + 0.5e5 * (v(inp) - v(inn)) : v(vcm)
@@ -45,7 +53,7 @@ Gamplify vdd vss cur = v(p2) > 0.9 ? 1m : 0
 
 # Set 2 gets extra capacitance across C1 inside the array, so the two sets
 # have different ratios and a swapped set shows.
-proc run_ideal {name opamp cmis extra {bench stage}} {
+proc run_ideal {name opamp cmis extra {bench stage} {prediction {}}} {
     global env ideal_cells
     set folder [scratch $name]
     set array [slurp build/netlist/ag2_cap_array.spice]
@@ -53,7 +61,10 @@ proc run_ideal {name opamp cmis extra {bench stage}} {
     set cells "$ideal_cells\n$opamp\n$array\n[slurp build/netlist/ag2_stage.spice]"
     spit [file join $folder cells.spice] $cells
     spit [file join $folder header.spice] "* ideal elements only\n"
-    spit [file join $folder prediction.tcl] {set prediction {tt {stage {c_f 4e-12 cf_f 7e-12}}}}
+    if {$prediction eq ""} {
+        set prediction {set prediction {tt {stage {c_f 4e-12 cf_f 7e-12} opamp {residue_pct 0.015 supply_ma 0.8}}}}
+    }
+    spit [file join $folder prediction.tcl] $prediction
     spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
     set settings [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 2e-12 \
         SIGNOFF_CMIS $cmis SIGNOFF_VID 0.5 SIGNOFF_FS 10e6 \
@@ -97,20 +108,42 @@ test stage-ideal-1 {with each summing node held, each set reads 1 + (C1/C4 + C4/
 } -result {0 1 1 1 1 1}
 
 # The macro draws ibias, 0.5 mA always and 1 mA more while p2 is high, so
-# the supply averages 0.02 + 0.5 + 0.48 mA over whole periods.
+# the supply averages 0.02 + 0.5 + 0.48 mA over whole periods, 1.25 times the
+# 0.8 mA predicted. The input capacitance carries the amplify-phase input
+# common mode into the next sample, and the large mismatch turns it into about
+# 0.003% of the previous output.
 test stage-ideal-2 {with a fully differential opamp the sampled error cancels and both sets read 2} -body {
     set out [run_ideal ideal_differential $differential_opamp 0.2 0.8p]
     list [dict get $out status] \
         [expr {abs([dict get $out gain_s1] - 2.0) < 2e-4}] \
         [expr {abs([dict get $out gain_s2] - 2.0) < 2e-4}] \
-        [expr {abs([dict get $out idd_ma] - 1.0) < 0.005}] [expr {abs([dict get $out cm_end_mv]) < 0.01}]
-} -result {0 1 1 1 1}
+        [expr {abs([dict get $out idd_ma] - 1.0) < 0.005}] [expr {abs([dict get $out cm_end_mv]) < 0.01}] \
+        [dict get $out predicted_idd_ma] [expr {abs([dict get $out idd_ratio] - 1.25) < 0.007}] \
+        [expr {[dict get $out residue_pct] < 0.005}] [dict get $out predicted_residue_pct] \
+        [expr {abs([dict get $out residue_ratio] - [dict get $out residue_pct] / 0.015) < 1e-3}]
+} -result {0 1 1 1 1 0.8000 1 1 0.015 1}
 
 test stage-ideal-3 {the settle bench reads no error, no settling time and no common-mode excursion on the ideal stage} -body {
     set out [run_ideal ideal_settle $differential_opamp 0.01 0 settle]
     list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
         [expr {[dict get $out settle_time_ns] < 0.5}] [dict get $out cm_recovery_ns]
 } -result {0 1 1 0.000}
+
+test stage-ideal-4 {a prediction without the opamp's residue or supply fails the stage bench} -body {
+    set stage {tt {stage {c_f 4e-12 cf_f 7e-12}}}
+    set residue [run_ideal no_residue $differential_opamp 0.01 0 stage \
+        [list set prediction [dict set stage tt opamp {supply_ma 0.8}]]]
+    set supply [run_ideal no_supply $differential_opamp 0.01 0 stage \
+        [list set prediction [dict set stage tt opamp {residue_pct 0.015}]]]
+    list [dict get $residue status] [string match {*holds no opamp residue_pct*} [dict get $residue output]] \
+        [dict exists $residue residue_ratio] [dict get $supply status] \
+        [string match {*holds no opamp supply_ma*} [dict get $supply output]] [dict exists $supply idd_ratio]
+} -result {1 1 0 1 1 0}
+
+test stage-ideal-5 {with matched capacitors nothing is carried over from the previous output} -body {
+    set out [run_ideal ideal_matched $differential_opamp 0 0]
+    list [dict get $out status] [expr {[dict get $out residue_pct] < 1e-4}] [expr {[dict get $out residue_ratio] < 0.01}]
+} -result {0 1 1}
 
 # In amplify this macro's differential output rises to 1 V with a 4 ns time
 # constant and its common mode falls from 50 mV with 2 ns, both starting when
@@ -119,8 +152,11 @@ test stage-ideal-3 {the settle bench reads no error, no settling time and no com
 # on is 0.25 exp(-1.9/4) V/ns, and the common mode is within 10 mV after
 # 0.1 + 2 ln 5 = 3.32 ns.
 set lag_opamp {
-.subckt ag2_opamp inp inn op on x1p x1n vx1 vcm ibias p1 p1b p2 p2b vdd vss
+.subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Vx1 vx1 vss 0.6
+Rvg2 vg2 vss 1g
+Cinp inp vss 0.1p
+Cinn inn vss 0.1p
 Bdrive drive 0 v = v(p2) > 0.9 ? 0.5 : 0
 Rlag drive lag 4k
 Clag lag 0 1p
@@ -154,22 +190,28 @@ proc stage_lines {} {
     return $lines
 }
 
-test stage-netlist-1 {the stage has the ports of the plan, p1e without a complement} -body {
+test stage-netlist-1 {the stage has the ports of the plan, p1e and p2e without a complement} -body {
     lrange [lindex [stage_lines] 0] 1 end
-} -result {ag2_stage vinp vinn outp outn vcm vcmx ibias p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 rst_s1 rstb_s1 p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 rst_s2 rstb_s2 p1 p1b p2 p2b vdd vss}
+} -result {ag2_stage vinp vinn outp outn vcm vcmx ibias p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1 p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2 p1 p1b p2 p2b peq peqb vdd vss}
 
 test stage-netlist-2 {the opamp's op drives outn and on drives outp, so the stage reads +2} -body {
     set opamp [lsearch -inline [stage_lines] XOPAMP*]
     list [lindex $opamp 3] [lindex $opamp 4] [lindex $opamp 7] [lindex $opamp end]
 } -result {outn outp vx1 ag2_opamp}
 
+test stage-netlist-6 {the opamp's vg2 stays inside the stage, and the stage's peq and peqb reach the opamp} -body {
+    set ports [lrange [lindex [stage_lines] 0] 2 end]
+    set opamp [lsearch -inline [stage_lines] XOPAMP*]
+    list [llength $opamp] [expr {[lindex $opamp 8] ni $ports}] [lrange $opamp 11 18]
+} -result {20 1 {p1 p1b p2 p2b peq peqb vdd vss}}
+
 # The phase table of the plan, for set 1: the net each plate meets and the
 # phase that closes the switch. CF1's inner plate shares C2's top net.
 set phase_table {
-    s1_c1_top {inn p1e_s1 inp p2_s1 vcmx rst_s1}
-    s1_c4_top {inp p1e_s1 inn p2_s1 vcmx rst_s1}
-    s1_c2_top {inn p1_s1 inn p2_s1 vcmx rst_s1}
-    s1_c3_top {inp p1_s1 inp p2_s1 vcmx rst_s1}
+    s1_c1_top {inn p1e_s1 inp p2e_s1 vcmx rst_s1}
+    s1_c4_top {inp p1e_s1 inn p2e_s1 vcmx rst_s1}
+    s1_c2_top {inn p1_s1 inn p2e_s1 vcmx rst_s1}
+    s1_c3_top {inp p1_s1 inp p2e_s1 vcmx rst_s1}
     s1_c1_bot {vinp p1_s1 outp p2_s1 vcm rst_s1}
     s1_c4_bot {vinn p1_s1 outn p2_s1 vcm rst_s1}
     s1_c2_bot {vinn p1_s1 vcm p1b_s1}
@@ -271,12 +313,13 @@ proc overlaps {stretch first second} {
 }
 
 test stage-clock-1 {the two sets never meet on the summing nodes, at the normal and the long window} -body {
-    list [overlaps 1 {p1e_s1 p1_s1 p2_s1} {p1e_s2 p1_s2 p2_s2}] [overlaps 10 {p1e_s1 p1_s1 p2_s1} {p1e_s2 p1_s2 p2_s2}]
+    list [overlaps 1 {p1e_s1 p1_s1 p2e_s1 p2_s1} {p1e_s2 p1_s2 p2e_s2 p2_s2}] \
+        [overlaps 10 {p1e_s1 p1_s1 p2e_s1 p2_s1} {p1e_s2 p1_s2 p2e_s2 p2_s2}]
 } -result {0 0}
 
 test stage-clock-2 {a set's reset never meets its sample or amplify phase, and p2 waits for p1} -body {
-    list [overlaps 1 rst_s1 {p1_s1 p2_s1}] [overlaps 1 rst_s2 {p1_s2 p2_s2}] [overlaps 1 p1_s1 p2_s1] \
-        [overlaps 10 rst_s2 {p1_s2 p2_s2}] [overlaps 1 p1 p2]
+    list [overlaps 1 rst_s1 {p1_s1 p2_s1 p2e_s1}] [overlaps 1 rst_s2 {p1_s2 p2_s2 p2e_s2}] [overlaps 1 p1_s1 p2_s1] \
+        [overlaps 10 rst_s2 {p1_s2 p2_s2 p2e_s2}] [overlaps 1 p1 p2]
 } -result {0 0 0 0 0}
 
 test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the first period} -body {
@@ -285,5 +328,40 @@ test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the 
         [pulse_level [dict get $sources p1_s1] 47.9e-9] [pulse_level [dict get $sources rst_s2] 1.3e-9] \
         [pulse_level [dict get $sources rst_s2] 98.9e-9] [pulse_level [dict get $sources rst_s2] 99.3e-9]
 } -result {1.8 0 1.8 1.8 1.8 0}
+
+test stage-clock-4 {peq is high for the first 8 ns of every period and never meets p2, at the normal and the long window} -body {
+    set timing [stage::timing 10e6 10]
+    set sources [phase_lines $timing]
+    set start [expr {2.0 * [dict get $timing period]}]
+    list [overlaps 1 peq p2] [overlaps 10 peq p2] \
+        [lmap offset {0.3e-9 7.7e-9 8.3e-9} {pulse_level [dict get $sources peq] [expr {$start + $offset}]}] \
+        [lmap offset {0.3e-9 7.7e-9 8.3e-9} {pulse_level [dict get $sources peqb] [expr {$start + $offset}]}]
+} -result {0 0 {1.8 1.8 0} {0 0 1.8}}
+
+test stage-clock-5 {p2e rises with p2 and falls 0.5 ns before it, at the normal and the long window} -body {
+    set result {}
+    foreach stretch {1 10} {
+        set timing [stage::timing 10e6 $stretch]
+        set sources [phase_lines $timing]
+        lassign [stage::amplify $timing 3] start stop
+        foreach time [list [expr {$start - 0.1e-9}] [expr {$start + 0.3e-9}] [expr {$stop - 0.6e-9}] [expr {$stop - 0.2e-9}]] {
+            lappend result [list [pulse_level [dict get $sources p2e_s1] $time] [pulse_level [dict get $sources p2_s1] $time]]
+        }
+    }
+    set result
+} -result {{0 0} {1.8 1.8} {1.8 1.8} {0 1.8} {0 0} {1.8 1.8} {1.8 1.8} {0 1.8}}
+
+# SAMPLES
+test stage-samples-1 {each measured output is read with the output that ended the period before} -body {
+    # a waveform that reads k throughout period k
+    set rows {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        lappend rows [list [expr {$index * 1e-9}] [expr {$index / 100 + 1}]]
+    }
+    set timing [stage::timing 10e6 1]
+    lmap sample [stage::samples $rows $timing [stage::schedule 10 3] 1] {
+        list [dict get $sample period] [format %g [dict get $sample vout]] [format %g [dict get $sample before]]
+    }
+} -result {{3 3 2} {4 4 3} {5 5 4} {6 6 5} {7 7 6} {8 8 7} {9 9 8} {10 10 9}}
 
 cleanupTests

@@ -362,4 +362,86 @@ test stage-math-cm-end-2 {no values or a garbled value fails} -body {
     list [error_of {stage::cm_end {}}] [error_of {stage::cm_end {0.001 x}}]
 } -result {{bench: no common-mode values to compare} {bench: common-mode value 'x' is not a number}}
 
+
+# RESIDUE
+# An ideal gain of two at vid 0.1 V, so the output before each period is 0.2 V
+# times its sign, and each output carries a share of it, by set and input sign.
+proc carried {shares} {
+    set carried {}
+    foreach sample [samples 0.1 2 2] {
+        set before [expr {0.2 * [dict get $sample previous]}]
+        set key "[dict get $sample set] [expr {[dict get $sample sign] > 0 ? "+" : "-"}]"
+        set share [expr {[dict exists $shares $key] ? [dict get $shares $key] : 0.0}]
+        set vout [expr {[dict get $sample vout] + $share * $before}]
+        lappend carried [dict replace $sample before $before vout $vout]
+    }
+    return $carried
+}
+
+test stage-math-residue-1 {a share of the previous output reads as that percentage, for its own set and sign} -body {
+    set result [stage::residue [carried {{s1 +} 0.0005}]]
+    list [percent [dict get $result pct]] [dict get $result worst] [percent [dict get $result s1 -]] \
+        [percent [dict get $result s2 +]]
+} -result {0.0500 {s1 +vid} 0.0000 0.0000}
+
+test stage-math-residue-2 {the step between the previous outputs is taken as it was, not as twice one of them} -body {
+    # s1 at +vid: period 3 follows +0.25 V and period 7 follows -0.15 V
+    set samples [altered [altered [carried {}] 3 before 0.25] 7 before -0.15]
+    set samples [altered [altered $samples 3 vout 0.2003] 7 vout 0.1999]
+    set result [stage::residue $samples]
+    list [percent [dict get $result pct]] [dict get $result worst]
+} -result {0.1000 {s1 +vid}}
+
+test stage-math-residue-3 {a larger residue in the second set beats the first, and the other way round} -body {
+    set second [stage::residue [carried {{s1 -} 0.0002 {s2 +} 0.0003}]]
+    set first [stage::residue [carried {{s1 -} 0.0003 {s2 +} 0.0002}]]
+    list [percent [dict get $second pct]] [dict get $second worst] [percent [dict get $first pct]] [dict get $first worst]
+} -result {0.0300 {s2 +vid} 0.0300 {s1 -vid}}
+
+test stage-math-residue-4 {within a set the larger of the two signs wins in either order} -body {
+    set minus [stage::residue [carried {{s2 +} 0.0001 {s2 -} 0.0004}]]
+    set plus [stage::residue [carried {{s2 +} 0.0004 {s2 -} -0.0001}]]
+    list [percent [dict get $minus pct]] [dict get $minus worst] [percent [dict get $plus pct]] [dict get $plus worst] \
+        [percent [dict get $plus s2 -]]
+} -result {0.0400 {s2 -vid} 0.0400 {s2 +vid} 0.0100}
+
+test stage-math-residue-fail-1 {a missing pairing or a missing set fails} -body {
+    list [error_of {stage::residue [without [carried {}] 7]}] [error_of {stage::residue [without [carried {}] 6]}] \
+        [error_of {stage::residue [without [carried {}] {4 6 8 10}]}] [error_of {stage::residue {}}]
+} -result {{bench: set s1 has no +vid sample after a - output} {bench: set s2 has no -vid sample after a - output} {bench: set s2 has no +vid sample after a + output} {bench: set s1 has no +vid sample after a + output}}
+
+test stage-math-residue-fail-2 {equal outputs before a pairing fail rather than divide by zero} -body {
+    error_of {stage::residue [altered [carried {}] 9 before 0.2]}
+} -result {bench: set s1 has equal outputs before its -vid samples, so no residue can be read}
+
+test stage-math-residue-fail-3 {a sample without an earlier output, a garbled one or a repeated pairing fails} -body {
+    set sample [dict remove [lindex [carried {}] 0] before]
+    list [string match {bench: sample * has no before} [error_of {stage::residue [list $sample]}]] \
+        [error_of {stage::residue [altered [carried {}] 5 before abc]}] \
+        [error_of {stage::residue [altered [carried {}] 8 vout nan]}] \
+        [error_of {stage::residue [altered [carried {}] 7 previous 1]}]
+} -result {1 {bench: the output before period 5 'abc' is not a number} {bench: the output of period 8 'nan' is not a number} {bench: set s1 has two +vid samples after a + output (period 7)}}
+
+# PREDICTION
+proc prediction_run {opamp} {
+    return [dict create corner tt expect [dict create stage {c_f 4e-12} opamp $opamp]]
+}
+
+test stage-math-expected-1 {a predicted figure is read from the corner's opamp entry} -body {
+    stage::expected [prediction_run {residue_pct 0.015 supply_ma 0.9}] residue_pct
+} -result 0.015
+
+test stage-math-expected-2 {a missing key, a missing opamp entry, or a garbled, zero or negative figure fails} -body {
+    list [error_of {stage::expected [prediction_run {supply_ma 0.9}] residue_pct}] \
+        [error_of {stage::expected [dict create corner ss_hot expect {stage {c_f 4e-12}}] supply_ma}] \
+        [error_of {stage::expected [prediction_run {supply_ma abc}] supply_ma}] \
+        [error_of {stage::expected [prediction_run {supply_ma 0}] supply_ma}] \
+        [error_of {stage::expected [prediction_run {supply_ma -0.9}] supply_ma}]
+} -result {{bench: the prediction for corner tt holds no opamp residue_pct} {bench: the prediction for corner ss_hot holds no opamp supply_ma} {bench: the predicted opamp supply_ma 'abc' is not a number} {bench: the predicted opamp supply_ma is 0, not a positive number} {bench: the predicted opamp supply_ma is -0.9, not a positive number}}
+
+test stage-math-ratio-1 {a ratio reads measured over predicted, and a zero or garbled prediction fails} -body {
+    list [format %.4f [stage::ratio 1.1 0.88]] [stage::ratio 0.0 0.015] [error_of {stage::ratio 1.1 0}] \
+        [error_of {stage::ratio 1.1 x}]
+} -result {1.2500 0.0 {bench: a measured value cannot be compared with a prediction of zero} {bench: predicted value 'x' is not a number}}
+
 cleanupTests
