@@ -117,22 +117,22 @@ The plan was changed after a review run put the sized opamp into a two-set stage
      - The header closes at p2 while the load-gate node already floats. The PMOS channel charge (66 to 77 fC per device) then comes off the node, and the output common mode ends amplify 76 mV low at tt and 79 mV low at ss_hot with 1 pF of Cs (41 mV with 2 pF). Turned on while the node is still tied, the same circuit ends within 5 mV.
      - risks gain_error
      - Header and foot are closed while p1 is low, and the holds and the tie of the node while p2 is low, so stage 2 turns on at 48 ns and is let go at 50 ns.
-     - Not built yet (opamp rework): the new power-down, own_cm_recovery with the new edges, and a turn-on case with the edges in the wrong order, kept as a listed miss. The stage bench prints cm_end_mv already. On the stage schematic with the present opamp it read 293 mV at tt, 228 mV at ss_hot and 355 mV at ff_cold.
+     - The opamp rework builds this order (doc/opamp.rst). The turn-on bench keeps own_cm_recovery with the new edges, and `tclsh benches/turnon.tcl wrong_order` closes the header 1 ns after the tie lets go. The wrong-order case is turnon-wrong-order-1 in tests/turnon.test, a listed miss. At tt it ended 147 mV under vcm against 84 mV for the right order in the same run, so the order is worth about 60 mV, as T1 predicts. The right order still misses the 10 mV band (91 to 99 mV under vcm at the end of the window in the sign-off run), which is O1 below.
    * - T2
      - The residue model left out the hold gate. With a 3.3 kOhm hold at ss_hot the output keeps 0.47% of the previous sample, and 0.19% with an equalizer closed to 30 ns. With 500 Ohm and an equalizer the error is 0.0014%. The error budget with the new item summed to 0.103%.
      - blocks own_gain_error_history and gain_error
      - An equalizer across the stage-1 outputs from 0 to 8 ns (peq), a hold gate of 1 ns or less at ss_hot, a residue prediction from the hold, the stage-1 slew and the loop time constant, and a budget rebalanced to 0.098%.
-     - own_gain_error_history is measured by the stage bench at three corners (see S1 for the figures). The equalizer, the hold sizing and the residue prediction with its comparison at one corner are not built yet (opamp rework).
+     - The equalizer (peq, 0 to 8 ns) and a hold sized for 1 ns at ss_hot are built, and the sizer writes residue_pct, which the stage bench prints beside residue_pct measured. tests/residue.test compares the prediction with a simulation of the opamp in sample with an ideal 6 ns hold at tt (model 0.106%, simulation 0.118%). In the sign-off run the stage read 0.015% to 0.020% of the previous output, and own_gain_error_history read 0.052% at tt, 0.103% at ss_hot and 0.152% at ff_cold.
    * - T3
      - Supply no longer closes. Stage 1 at 0.96 mA, stage 2 at 0.41 mA averaged and 0.1 mA of bias make 1.47 mA against the plan's 1.35 mA, and 1 pF of Cs needs about 16% more gm2, which gives about 1.54 mA.
      - risks supply_current
      - The supply table carries Cs and the replicas, and the current is re-split before re-sizing.
-     - supply_current is measured on the stage schematic at three corners. In the sign-off run of this change it read 1.182 mA at tt, 1.085 mA at ss_hot and 1.229 mA at ff_cold with the present opamp, against the sizer's 1.493 mA average. The opamp's own turn-on bench at tt on the schematic reads 0.950 mA in sample and 1.243 mA in amplify, so stage 2 draws about 0.29 mA of its planned 0.84 mA there, and in the stage the output common mode sits 228 to 355 mV above vcm at the end of amplify. The re-split and the sizer's predicted average beside the measured one come with the opamp rework.
+     - The error amplifier and its hold are gone, the folding branches carry half the tail, and the sizer's average carries Cs, the replica and stage 2 for 52% of the period (tests/switched.test). It predicts 1.476 mA, and the stage bench prints that beside idd_ma. The sign-off run read 1.284 mA at tt, 1.199 mA at ss_hot and 1.342 mA at ff_cold. The sample-phase cut of the folding branches was not needed and is not built.
    * - T4
      - The opamp AC bench has no DC path to a floating load-gate node. ngspice finds a singular matrix, and its fallback puts op at 0.417 V at tt. Tied through 1 TOhm the output sits 93 mV low at ss_hot.
      - blocks opamp_dc_gain, predict_gbw, predict_dc_gain
      - The bench sets the node's DC value through a DC-only loop and lets the AC see it floating on Cs.
-     - Not built yet (opamp rework). The present opamp has no floating node, and its AC bench already fails when the output common mode leaves vcm by more than 150 mV.
+     - The AC bench drives vg2 from the output common mode through a 1e15 H inductor, prints cm_offset_mv and fails beyond 10 mV (tests/opamp_bench.test and opamp-bench-5 to 7 in tests/opamp.test). The extracted opamp sat 0.25 to 0.30 mV from vcm in the sign-off run, with dc gain 92.8 to 104.1 dB, gbw_ratio 0.925 to 0.939 and dc_gain_delta 0.49 to 1.47 dB.
    * - T5
      - The area table summed to 96,000 um2, inside the 5% estimate tolerance of the row, and left out Cs, the decoupling MiMs, header, foot, replicas and equalizer.
      - risks area
@@ -169,3 +169,71 @@ These came from the stage bench on the stage schematic and from operating points
      - minor, concerns the release 2 models
      - The behavioural models take the gain of the fully differential stage, with the mismatch term as an offset proportional to the input common mode.
      - tests/stage.test runs both ideal opamps on the sizer's own stage netlist (stage-ideal-1 and stage-ideal-2).
+
+
+Fourth review
+-------------
+
+The opamp rework (doc/opamp.rst) and a new early amplify phase p2e were given with the requirements to one fresh reviewer, who worked them with decks of its own at plan-scale sizes. p2e held in every case tried. The three findings below are not mended in this change, and the rows they touch stay open with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - proposed fix
+     - covered by
+   * - O1
+     - The header's turn-on kick is still on vg2 when the tie lets go 2 ns later. The tied node and the vb2 MiM (about 6.7 pF) recover through a 20 uA diode with a time constant of 30 to 40 ns, so vg2 is released 16 to 19 mV high, and the output common mode keeps the offset for the whole window (-35 mV at tt, -42 mV at ss_hot, -30 mV at ff_cold against stage 2 held on). A node left floating through both header edges matched the always-on circuit within 0.1 mV, because the two kicks cancel.
+     - blocks own_cm_recovery
+     - Let vg2 float through both edges and refresh its charge with a small switched capacitor carrying vcm - vb2 each period, or cancel the kick with a dummy of the loads' gate area switched opposite to the header. A turn-on case against stage 2 held on, 5 mV at most.
+     - own_cm_recovery, missed at every corner (91 to 99 mV at the end of the window). The stage bench's cm_end_mv reads 66 to 84 mV under vcm.
+   * - O2
+     - vx1 is both the stage-1 reference and the net the CF plates charge. A step on it moves x1 within a few ns, and with vg2 floating the output common mode moves 2.7 to 3.4 times as far. A 20 mV x1 step decaying over 40 ns left the output common mode 40 mV off at 62 ns and 20 mV at 98 ns.
+     - blocks own_cm_recovery
+     - A quiet vx1 for the stage-1 loop and a separate decoupled net at the same level for the CF plates. Check the x1 common mode for 3 mV or less of movement from 50 to 98 ns.
+     - Not built. The stage bench's cm_end_mv and the settle bench's cm_recovery_ns show the sum of O1 and O2.
+   * - O3
+     - With every folding sink under the stage-1 loop at the same diode current, the loop's crossover rises and its mirror pole falls fourfold each. At plan-scale values an ideal-element model of the loop in sample had 8 to 17 degrees of margin.
+     - risks gain_error, own_gain_error_history
+     - A diode-to-sink ratio of 4 or less, or a fast quarter under the loop with a Vds-aware replica for the rest, and a sample-phase loop-gain run with 45 degrees at least.
+     - Not built. The sign-off stage runs show no ringing large enough to move the gain past 0.15%, but no loop-gain run was made.
+
+
+Findings of the rework runs
+---------------------------
+
+These came from stage benches of the reworked opamp on the stage schematic, outside the sign-off. Each changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The 48-finger feedback gates open on the same edge as the summing-node switches. Their channel charge, which follows the output level, stepped the outputs by 30 to 50 mV, and C1 and C4 carried the step onto the opamp inputs before the top-plate switches were off. About 45 mV per volt of the previous output stayed on the floating inputs into the next sample, 0.29% of the previous output at tt.
+     - blocked own_gain_error_history
+     - p2e: the summing-node switches of amplify open 0.5 ns before p2 (doc/stage.rst). Delaying only the opamp's hold by 0.5 ns did not help.
+     - The stage bench's residue_pct, 0.015% to 0.020% in the sign-off run.
+   * - V2
+     - The mirrors do not give their planned currents in this kit. The tail's 46-finger mirror gives 0.88 of its diode's current at 0.54 V (0.94 in the W = 5 um tables), and a 0.51 um cascode-bias diode sat 0.11 V off its table value. With a quarter of the sinks under the stage-1 loop, x1 sat 40 to 70 mV under vx1 and stage 2 starved.
+     - blocked gain_error
+     - Every folding sink under the loop, the sinks sized from the mirrored need, and a stacked PMOS cascode bias in place of the narrow diode.
+     - tests/opamp.test (opamp-mirror-1). The gain error fell from 2.1 to 3.0% to 0.046 to 0.142% in the sign-off run.
+   * - V3
+     - vx1 at 10 uA took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level and the history row read drift.
+     - blocked own_gain_error_history
+     - vx1 at 20 uA (time constant about 40 ns).
+     - The stage bench at three corners.
+   * - V4
+     - The first residue model added the steady offset at the fall of p1 to the release error decayed by the loop. With the hold's and the loop's time constants close, the loop's driven response is larger, and the model read 3.7 times under a simulation of the opamp in sample.
+     - minor
+     - The model solves the first-order loop driven by the decaying current.
+     - tests/residue.test (ratio 1.11 at tt with a 6 ns hold) and tests/switched.test.
+

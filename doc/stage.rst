@@ -32,15 +32,19 @@ Ports
      - phases of set N (1 or 2) and their complements
    * - p1e_sN
      - in
-     - early sample phase of set N; it closes nfet switches only, so it has no complement
+     - early sample phase of set N, falling at 47 ns; it closes nfet switches only, so it has no complement
+   * - p2e_sN
+     - in
+     - early amplify phase of set N, high from 50 to 97.5 ns; nfet switches only, no complement
    * - p1, p1b, p2, p2b
      - in
      - opamp phases, every period
+   * - peq, peqb
+     - in
+     - stage-1 output equalizer, high from 0 to 8 ns of every period
    * - vdd, vss
      - supply
      -
-
-The equalizer phase peq is not a port yet. It comes with the equalizer, which is part of the opamp rework.
 
 Switches
 --------
@@ -56,19 +60,19 @@ CF1's summing-node plate and C2's top plate move together in every phase, so the
      - reset
    * - sN_c1_top
      - inn on p1e
-     - inp on p2
+     - inp on p2e
      - vcmx on rst
    * - sN_c4_top
      - inp on p1e
-     - inn on p2
+     - inn on p2e
      - vcmx on rst
    * - sN_c2_top (with CF1)
      - inn on p1
-     - inn on p2
+     - inn on p2e
      - vcmx on rst
    * - sN_c3_top (with CF2)
      - inp on p1
-     - inp on p2
+     - inp on p2e
      - vcmx on rst
    * - sN_c1_bot
      - vinp on p1
@@ -87,7 +91,9 @@ CF1's summing-node plate and C2's top plate move together in every phase, so the
      - vx1 on p1b
      - vx1 on p1b
 
-Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. A set's summing-node switches are closed by its own p1e, p1 and p2 only, which never overlap the other set's. A switch closed by a reset phase would overlap by the 1 ns guards and share the finished set's charge with the fresh one. Between p1's fall and p2's rise the C2 and CF1 net floats for 2 ns and keeps its charge.
+Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. A set's summing-node switches are closed by its own p1e, p1 and p2e only, which never overlap the other set's.
+
+The summing-node switches let go of the opamp inputs on p2e, 0.5 ns before the feedback gates open on p2. When all of them opened on one edge, the channel charge of the 48-finger feedback gates, which follows the output level, stepped the outputs by 30 to 50 mV, and C1 and C4 carried that step onto the opamp inputs before their top-plate switches were off. The inputs float from then until the next set connects at p1, so about 45 mV per volt of the previous output stayed on the opamp's input capacitance and entered the next sample. In a tt run of the stage bench on the reworked opamp this was 0.29% of the previous output. With p2e the same run read under 0.02%. The output is still driven by the opamp between p2e and p2 with its inputs floating, so the next stage sees the settled value. A switch closed by a reset phase would overlap by the 1 ns guards and share the finished set's charge with the fresh one. Between p1's fall and p2's rise the C2 and CF1 net floats for 2 ns and keeps its charge.
 
 The sizer sizes the CF outer-plate positions like the others: the sample-phase switch to x1 for its share of the sample time constant, and the switch to vx1 for its share of the reset time constant, both loaded by CF and passing the stage-1 level (0.6 to 0.8 V in the specification). The sizer stops if the opamp's vx1 leaves that range at any corner.
 

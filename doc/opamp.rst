@@ -1,0 +1,59 @@
+The switched opamp
+==================
+
+ag2_opamp is a folded-cascode first stage with a PMOS input pair and a class-A NMOS second stage with Miller compensation and a triode nulling resistor. Stage 1 runs all the time. Stage 2 runs while p1 is low, from the sampling edge at 48 ns to the end of the period. The sizer writes both the schematic and the sizes that layout/ draws from.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - note
+   * - inp, inn, op, on
+     - inputs and outputs; the stage closes op to inn and on to inp
+   * - x1p, x1n
+     - stage-1 outputs, for the CF outer plates in sample
+   * - vx1
+     - stage-1 common-mode reference, for the CF outer plates in reset and amplify
+   * - vg2
+     - stage-2 load-gate node; no DC path in amplify, brought out for the AC testbench
+   * - vcm, ibias
+     - output common mode and the 20 uA bias current
+   * - p1, p1b
+     - header (pfet, gate p1) and foot (nfet, gate p1b) of stage 2, on while p1 is low
+   * - p2, p2b
+     - output holds and the tie of vg2 to vb2, on while p2 is low
+   * - peq, peqb
+     - equalizer across x1p and x1n, on from 0 to 8 ns
+   * - vdd, vss
+     - supply
+
+Stage 2 and its common-mode loop
+--------------------------------
+
+The header sits between vdd and the sources of both PMOS loads, and the foot between the NMOS sources and vss. No gate moves when stage 2 is switched, so the loads and drivers come back at their bias. The header and the foot are sized for 20 mV each at ss_hot with both halves' current.
+
+Two sense capacitors Cs run from op and on to vg2, the common gate of the loads. While p2 is low the outputs are held at vcm and vg2 is tied to vb2, so Cs stores vcm - vb2. In amplify vg2 floats and follows the output common mode through the divider of 2 Cs against the loads' gate capacitance, which the sizer sets to 0.6. Stage 2 turns on at p1's fall while vg2 is still tied and the outputs are still held, and both let go at p2's rise, 2 ns later.
+
+vb2 comes from a replica of stage 2 at 20 uA. Two nfets of the stage-2 driver family have their gates on x1p and x1n, so they carry the drivers' current scaled down at the stage-1 level of the moment. A diode of the load family takes that current through a replica of the header. vb2 is therefore the load gate that balances stage 2 at the stage-1 level of the sample phase, and a static stage-1 common-mode error does not reach the output common mode. A step of that level during amplify still does (finding O2 in doc/design_review.rst). A MiM from vb2 to vdd, equal to the capacitance of the vg2 node, halves the step the node brings back at the tie.
+
+Cs loads each output whole for differential signals, because vg2 is a virtual ground for them. The sizer carries Cs in the output load for the second pole, the phase margin and the current of stage 2.
+
+Stage 1 and its common-mode loop
+--------------------------------
+
+Two PMOS pairs compare x1p and x1n with vx1, and their vx1 halves feed the diode that sets every folding sink. The mirrors of the tail and the loads do not carry their nominal currents at their own Vds in this kit (the tail's 46-finger mirror gives 0.88 of the diode's current at 0.54 V, against 0.94 in the W = 5 um tables), so a loop acting on a quarter of the sinks left x1 40 to 70 mV below vx1 and starved stage 2. With every sink under the loop the stage-1 level stays within about 20 mV of vx1. The PMOS cascode gate comes from a stacked replica like the NMOS one, in place of a narrow diode whose Vgs the tables did not predict.
+
+vx1 is a diode of the stage-2 driver family at 20 uA, decoupled by 13.4 pF. At 10 uA it took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level. At 20 uA its time constant is about 40 ns.
+
+Sample phase
+------------
+
+At the start of sample the output holds pull op and on back to vcm from up to 0.5 V, and Cc carries that edge into x1. The equalizer shorts x1p and x1n until 8 ns, and the hold is sized for a time constant of 1 ns or less at ss_hot, so the edge is over before the equalizer opens. The sizer predicts the residue that reaches the next sample from the hold time constant, the stage-1 slew current and the sample-loop time constant, and writes it as residue_pct. The stage bench prints the measured residue beside it.
+
+Supply
+------
+
+The sizer's average is the always-on current of stage 1, the bias branches, the replica and the stage-1 loop, plus stage 2 for 52% of the period. The folding branches carry half the tail each, the least that keeps them from starving at the start of amplify. The stage bench prints the sizer's average beside its measured idd_ma.

@@ -43,9 +43,9 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 |---|---|---|
 | benches/cell.tcl mim_unit | ag2_mim_unit | unit_ff, unit_ratio |
 | benches/cell.tcl switch_n, switch_tg | ag2_switch_n, ag2_switch_tg | ron_ohm at the worst passed voltage, ron_ratio |
-| benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg, gbw_ratio, dc_gain_delta_db |
-| benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, idd_sample_ma, idd_amplify_ma |
-| benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, idd_ma, offset_mv, cm_end_mv, and each set's gain and history errors |
+| benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | cm_offset_mv at each servo target (the bench fails beyond 10 mV), dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg, gbw_ratio, dc_gain_delta_db |
+| benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
+| benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
 | benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns, slew_v_per_us, cm_recovery_ns |
 
 Until ag2_stage is drawn, the sign-off holds the stage rows on the schematic that the sizer writes. The stage, its switch table and the definition of every stage figure are described in doc/stage.rst.
