@@ -113,7 +113,7 @@ test switched-supply-4 {a design without the replica fails the supply sum} -body
 } -result 1
 
 # RESIDUE
-test switched-residue-1 {the residue follows a first-order loop driven by the decaying hold current, by hand at tt with a 6 ns hold} -body {
+test switched-residue-1 {the residue matches the closed-form first-order loop driven by the decaying hold current at tt with a 6 ns hold} -body {
     set r [opamp::residue $trial $result $design $devices tt $tables 6e-9]
     set cap [dict get $result cap tt]
     set cc [dict get $design corners tt cc]
