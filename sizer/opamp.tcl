@@ -489,10 +489,6 @@ proc opamp::quantize {spec design} {
     return $design
 }
 
-proc opamp::spec_drop {spec} {
-    return [dict get $spec opamp header_drop]
-}
-
 # The folding sinks carry the tail's half and the load's current as the
 # mirrors give them at their own Vds; the stage-1 loop trims the rest.
 proc opamp::sinks {spec design tables vcmx} {
@@ -671,17 +667,9 @@ proc opamp::triode_ohm {table w l vgs vsb} {
 # common-mode sense capacitor and the hold switch. The sense node is a virtual
 # ground for differential signals, so Cs loads each output whole.
 proc opamp::output_extra {spec result tables corner {part both} {cs 0.0}} {
-    set o [dict get $spec opamp]
-    set n [dict get $tables $corner nfet]
-    set p [dict get $tables $corner pfet]
-    set vdd [dict get $spec corners $corner vdd]
-    set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
-    set cn [dict get [gmid::at $n 0.3 $vcm 0 0.15] cdd_w]
-    set cp [dict get [gmid::at $p 0.3 [expr {$vdd - $vcm}] 0 0.15] cdd_w]
-    set tg [dict get $result switches tg fingers]
-    set hold [dict get $spec hold_fingers]
-    set outside [expr {[dict get $o output_wiring] + $tg * (4.0 * $cn + 8.0 * $cp)}]
-    set inside [expr {$cs + $hold * (4.0 * $cn + 8.0 * $cp)}]
+    set junction [tg_junction $spec $tables $corner]
+    set outside [expr {[dict get $spec opamp output_wiring] + [dict get $result switches tg fingers] * $junction}]
+    set inside [expr {$cs + [dict get $spec hold_fingers] * $junction}]
     switch -- $part {
         outside {return $outside}
         inside {return $inside}
@@ -797,7 +785,7 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     set high [figures $spec $design $high_op $load]
     set m7 [dict get $op devices m7]
     return [dict create beta [dict get $network beta] load [expr {$load + $extra}] \
-        cc [dict get $design cc_corner] vb2 [expr {$vdd - [spec_drop $spec] - [dict get $m7 vgs]}] \
+        cc [dict get $design cc_corner] vb2 [expr {$vdd - [dict get $spec opamp header_drop] - [dict get $m7 vgs]}] \
         replica_gm [expr {[dict get $m7 gm_id] * [dict get $design devices mr7 id]}] \
         bench_load [expr {$load + [output_extra $spec $result $tables $corner outside]}] rz [dict get $design rz] \
         gbw [dict get $figures gbw] gbw_ideal [dict get $figures gbw_ideal] \
@@ -849,7 +837,7 @@ proc opamp::hold_load {spec result tables design corner} {
 
 # Power-down, hold, tie and equalizer switches, and the replicas of the
 # header and foot in the vb2 branch.
-proc opamp::switches {spec design ron {result {}} {tables {}}} {
+proc opamp::switches {spec design ron result tables} {
     set o [dict get $spec opamp]
     set l [dict get $spec switch_l]
     set wn [ron::meta [dict get $ron tt] nfet_w_um]
@@ -873,10 +861,6 @@ proc opamp::switches {spec design ron {result {}} {tables {}}} {
         dict set design devices $name [dict create type [dict get $device type] l $l id $replica \
             w [expr {max(0.42, [dict get $device w] * $replica / $current)}]]
     }
-    if {![llength $result]} {
-        return $design
-    }
-
     # output hold and equalizer to their time constants at every corner
     set vcm {}
     set x1 {}
