@@ -3,7 +3,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TCLSH = tclsh
 
 SIZER = $(wildcard sizer/*.tcl) $(wildcard sizer/tables/*.txt)
-CELLS = ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp
+CELLS = ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp ag2_stage
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all sizes layout signoff test check-layout tables clean

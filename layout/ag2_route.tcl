@@ -20,8 +20,9 @@ namespace eval ag2::route {
 # Third metal runs north and south, fourth metal east and west. A net is a
 # set of groups of terminals; the members of a group are joined already, so
 # one of them is enough. A terminal is a dict: group, kind (m2 for a bar met
-# by via2, m3 for a third-metal tab, edge for a pin on the cell's side), lo
-# and hi (the range for the centre of a drop) and y (where the drop lands).
+# by via2, m3 for a third-metal tab, m4 for a fourth-metal bar met by via3,
+# edge for a pin on the cell's side), lo and hi (the range for the centre of
+# a drop) and y (where the drop lands).
 
 proc ag2::route::reset {bounds} {
     variable taken {}
@@ -213,6 +214,11 @@ proc ag2::route::draw_drop {net drop spine_y} {
         ag2::route::plan via2 [list [expr {$x - $via2_half}] [expr {$y - $via2_half}] \
             [expr {$x + $via2_half}] [expr {$y + $via2_half}]]
     }
+    if {[dict get $terminal kind] eq "m4"} {
+        set y [dict get $terminal y]
+        ag2::route::plan via3 [list [expr {$x - $via3_half}] [expr {$y - $via3_half}] \
+            [expr {$x + $via3_half}] [expr {$y + $via3_half}]]
+    }
     if {$spine_y ne {}} {
         ag2::route::plan via3 [list [expr {$x - $via3_half}] [expr {$spine_y - $via3_half}] \
             [expr {$x + $via3_half}] [expr {$spine_y + $via3_half}]]
@@ -232,7 +238,7 @@ proc ag2::route::drops {net groups ys prefer} {
     foreach group [dict keys $groups] {
         set best {}
         foreach terminal [dict get $groups $group] {
-            if {[dict get $terminal kind] eq "m3" && abs([dict get $terminal y] - $ys) < $landing} {
+            if {[dict get $terminal kind] in {m3 m4} && abs([dict get $terminal y] - $ys) < $landing} {
                 continue
             }
             lassign [ag2::route::span $terminal $ys] y0 y1

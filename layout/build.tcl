@@ -9,7 +9,7 @@ proc fail {message} {
 # SIZES
 
 # Old layouts go first, so a failed run cannot leave them to be judged.
-set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp ag2_opamp_half}
+set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp ag2_opamp_half ag2_stage}
 foreach cell $cells {
     file delete build/gds/$cell.gds build/mag/$cell.mag
 }
@@ -84,6 +84,7 @@ source $here/ag2_switch.tcl
 source $here/ag2_cap_array.tcl
 source $here/ag2_route.tcl
 source $here/ag2_opamp.tcl
+source $here/ag2_stage.tcl
 
 if {[catch {
     set unit [ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]]
@@ -91,6 +92,7 @@ if {[catch {
     ag2::switch_tg ag2_switch_tg [dict get $ag2 switch_tg]
     ag2::cap_array ag2_cap_array [dict get $ag2 array] $unit
     ag2::opamp::draw ag2_opamp $opamp $ports
+    ag2::stage::draw ag2_stage
 } message]} {
     fail $message
 }
