@@ -96,6 +96,9 @@ proc stage::deck {run sizes timing signs file} {
     append deck [phase_sources $timing $vdd]
     append deck [input_sources $timing [expr {$vdd / 2.0}] [need SIGNOFF_VID] $signs]
     append deck ".control\nset num_threads=1\nset wr_singlescale\noption numdgt=7\n"
+    # Only the nodes read back are kept, since an extracted stage has
+    # thousands and every one would be stored at every step.
+    append deck "save outp outn vcm vdd#branch\n"
     append deck [format "tran 0.1n %.6g 0 0.1n\n" $stop]
     append deck "let d = v(outp) - v(outn)\nlet cm = (v(outp) + v(outn)) / 2 - v(vcm)\nlet idd = -i(vdd)\n"
     append deck "wrdata $file d cm idd\nquit\n.endc\n.end\n"

@@ -15,6 +15,8 @@ namespace eval ag2::route {
     variable area {}
     variable paint {}
     variable stuck {}
+    variable guarded {}
+    variable aggressors {}
 }
 
 # Third metal runs north and south, fourth metal east and west. A net is a
@@ -24,11 +26,26 @@ namespace eval ag2::route {
 # edge for a pin on the cell's side), lo and hi (the range for the centre of
 # a drop) and y (where the drop lands).
 
-proc ag2::route::reset {bounds} {
+# A guarded net is kept at its own wider clearance from every aggressor.
+proc ag2::route::reset {bounds {guard {}} {against {}}} {
     variable taken {}
     variable index {}
     variable area $bounds
     variable paint {}
+    variable guarded $guard
+    variable aggressors $against
+}
+
+proc ag2::route::spacing {first second clearance} {
+    variable guarded
+    variable aggressors
+    if {[dict exists $guarded $first] && $second in $aggressors} {
+        return [expr {max($clearance, [dict get $guarded $first])}]
+    }
+    if {[dict exists $guarded $second] && $first in $aggressors} {
+        return [expr {max($clearance, [dict get $guarded $second])}]
+    }
+    return $clearance
 }
 
 # Routes are planned first and painted together, so that a plan can be
@@ -109,6 +126,7 @@ proc ag2::route::free_x {layer net y0 y1 lo hi prefer half} {
     set blocked {}
     foreach item [ag2::route::near $layer $lo $hi] {
         lassign $item l n c ix0 iy0 ix1 iy1 touch
+        set c [ag2::route::spacing $n $net $c]
         if {$l ne $layer || $iy0 - $c >= $y1 || $iy1 + $c <= $y0} {
             continue
         }
@@ -158,6 +176,7 @@ proc ag2::route::clear {layer net rect} {
         if {$l ne $layer} {
             continue
         }
+        set c [ag2::route::spacing $n $net $c]
         set near [expr {$ix0 - $c < $x1 && $ix1 + $c > $x0 && $iy0 - $c < $y1 && $iy1 + $c > $y0}]
         if {!$near} {
             continue

@@ -10,6 +10,7 @@ namespace eval ag2::stage {
     variable metal1_extra 12
     variable via3_extra 10
     variable corner_clear 160
+    variable guard 400
     variable metal2_space 28
     variable bar_inset 40
     variable strip_gap 200
@@ -623,7 +624,7 @@ proc ag2::stage::draw {name} {
         set area [ag2::grown $everything [expr {4 * $edge_margin}]]
 
         set shapes {}
-        ag2::route::reset $area
+        ag2::route::reset $area {*}[ag2::stage::guards [dict get $design instances]]
         ag2::route::take m3 "" [list $ax0 $ay0 $ax1 $ay1]
         ag2::route::take m4 "" [list $ax0 $ay0 $ax1 $ay1]
         ag2::route::take m3 "" $opamp_box
@@ -669,7 +670,7 @@ proc ag2::stage::draw {name} {
         }
         lappend terminals {*}[ag2::stage::escapes $far $opamp_box]
 
-        set order {}
+        set order [dict keys [lindex [ag2::stage::guards [dict get $design instances]] 0]]
         foreach terminal $terminals {
             set net [dict get $terminal net]
             if {([string match *_top $net] || [string match *_bot $net]) && $net ni $order} {
@@ -719,6 +720,27 @@ proc ag2::stage::draw {name} {
     set outline [ag2::grown [box values] $edge_margin]
     select clear
     ag2::write_cell $name $outline
+}
+
+# The summing nodes and the top plates keep the nets that carry signal
+# (outputs, stage-one outputs, inputs, bottom plates) at a wider spacing,
+# since a coupling between the two turns straight into gain error.
+proc ag2::stage::guards {instances} {
+    variable guard
+    set guards [dict create]
+    set aggressors {}
+    foreach instance $instances {
+        set cell [dict get $instance cell]
+        dict for {pin net} [dict get $instance nets] {
+            if {($cell eq "ag2_opamp" && $pin in {inp inn}) || [string match *_top $net]} {
+                dict set guards $net $guard
+            } elseif {($cell eq "ag2_opamp" && $pin in {op on x1p x1n vx1}) || [string match *_bot $net]
+                    || $net in {vinp vinn}} {
+                lappend aggressors $net
+            }
+        }
+    }
+    return [list $guards [lsort -unique $aggressors]]
 }
 
 # Top-plate switches in the order of their plates, then by position.

@@ -1,0 +1,15 @@
+# Parasitic netlist of the stage, flat, with its coupling capacitances,
+# from the layout as saved in build/mag.
+set cell ag2_stage
+file mkdir build/extract
+addpath build/mag
+load $cell
+select top cell
+extract path build/extract
+extract all
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -p build/extract -o build/extract/$cell.magic.spice $cell
+exit 0
