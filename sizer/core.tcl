@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout ag2_geometry.tcl]
+
 namespace eval sizer {
     variable boltzmann 1.380649e-23
     variable required {
@@ -5,7 +7,7 @@ namespace eval sizer {
         settling_error_share beta noise_uv noise_split vcm_fraction input_swing
         output_swing vcmx_range vcmx_margin stage1_level cin_placeholder cp_placeholder
         switch_tau_share switch_fingers_max switch_l switches
-        unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring
+        unit_side_max unit_side_min units_per_c_min unit_spacing dummy_ring strip_width
         area_max other_area supply_max
     }
 }
@@ -267,17 +269,21 @@ proc sizer::size_switches {spec tables cap vcmx} {
 }
 
 # AREA
-# Capacitor array with its dummy ring, plus the stated allowance for the
-# opamp and switches.
+# The array's outline comes from the layout's own geometry procedures; the
+# opamp and switches add the stated allowance.
 proc sizer::area {spec units_c units_cf side} {
     set units [expr {2 * (4 * $units_c + 2 * $units_cf)}]
     set columns [expr {int(ceil(sqrt($units)))}]
     set rows [expr {int(ceil(double($units) / $columns))}]
-    set ring [expr {2 * [dict get $spec dummy_ring]}]
-    set pitch [expr {$side + [dict get $spec unit_spacing]}]
-    set array [expr {($columns + $ring) * ($rows + $ring) * $pitch * $pitch}]
+    set unit [dict create w_um $side l_um $side]
+    set array [dict create columns $columns rows $rows spacing_um [dict get $spec unit_spacing] \
+        strip_um [dict get $spec strip_width] dummy_ring [dict get $spec dummy_ring]]
+    set outline [ag2::geometry::outline $unit $array]
+    set array_area [ag2::geometry::area_um2 $outline]
+    lassign $outline x0 y0 x1 y1
     return [dict create units $units columns $columns rows $rows \
-        array $array total [expr {$array + [dict get $spec other_area]}]]
+        width [ag2::geometry::microns [expr {$x1 - $x0}]] height [ag2::geometry::microns [expr {$y1 - $y0}]] \
+        array $array_area total [expr {$array_area + [dict get $spec other_area]}]]
 }
 
 # ARRAY ORDER
@@ -285,7 +291,7 @@ proc sizer::area {spec units_c units_cf side} {
 # capacitor of even unit count has its centroid on the centre. Pairs are handed
 # out from the centre outward: C1 and C4 of both sets first, alternating sets,
 # then C2 and C3, then CF1 and CF2, whose odd units pair across the two of
-# them. Positions left over are dummies, and a ring of dummies surrounds all.
+# them. Positions left over are dummies, and a ring of dummy strips surrounds all.
 proc sizer::array_map {units_c units_cf columns rows} {
     set positions {}
     for {set row 0} {$row < $rows} {incr row} {

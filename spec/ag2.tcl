@@ -62,6 +62,7 @@ dict set spec units_per_c_min 4
 dict set spec unit_side_min 5.0
 dict set spec unit_spacing 2.0
 dict set spec dummy_ring 1
+dict set spec strip_width 5.0
 
 # SUPPLY
 dict set spec supply_max 1.5e-3
