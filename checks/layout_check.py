@@ -114,6 +114,17 @@ def read_sizes(path):
             raise CheckError(f"{path}: ag2 array {key} is {array[key]!r}, not a whole number")
         if values[key] < 1:
             raise CheckError(f"{path}: ag2 array {key} is {values[key]}, not at least 1")
+    for key in ("spacing_um", "strip_um"):
+        if key not in array:
+            raise CheckError(f"{path}: ag2 array has no {key}")
+        try:
+            values[key] = float(array[key])
+        except ValueError:
+            raise CheckError(f"{path}: ag2 array {key} is {array[key]!r}, not a number")
+        if not values[key] > 0:
+            raise CheckError(f"{path}: ag2 array {key} is {values[key]}, not positive")
+    if values["dummy_ring"] != 1:
+        raise CheckError(f"{path}: ag2 array dummy_ring is {values['dummy_ring']}; the array has one ring of strips")
     return values
 
 
@@ -164,6 +175,41 @@ def nearest(centres, value, tolerance):
     return None
 
 
+# Edges of grid column or row index: the strip before the map, the units of
+# the map, then the strip after it.
+def grid_edges(unit_edges, spacing, strip):
+    first = unit_edges[0][0]
+    last = unit_edges[-1][1]
+    return ([(first - spacing - strip, first - spacing)] + unit_edges
+            + [(last + spacing, last + spacing + strip)])
+
+
+# A ring strip passes when its inner edges lie at the unit spacing from the
+# units it faces, it runs the length of those units, and it is at least as
+# wide as the strip of the sizes file.
+def judge_strip(box, expected, sides, strip, tolerance, dbu):
+    x0, y0, x1, y1 = expected
+    found = (box.left, box.bottom, box.right, box.top)
+    for side in sides:
+        index = {"west": 2, "east": 0, "south": 3, "north": 1}[side]
+        if abs(found[index] - expected[index]) > tolerance:
+            return "does not lie at the unit spacing from the units it faces"
+    if "west" not in sides and "east" not in sides:
+        if abs(box.left - x0) > tolerance or abs(box.right - x1) > tolerance:
+            return "does not run the length of the units it faces"
+    if "south" not in sides and "north" not in sides:
+        if abs(box.bottom - y0) > tolerance or abs(box.top - y1) > tolerance:
+            return "does not run the length of the units it faces"
+    widths = []
+    if "west" in sides or "east" in sides:
+        widths.append(box.width())
+    if "south" in sides or "north" in sides:
+        widths.append(box.height())
+    if min(widths) < strip - tolerance:
+        return f"is {min(widths) * dbu:.3f} um wide, under the {strip * dbu:.3f} um strip of the sizes file"
+    return None
+
+
 def check_units(db, layout, top, sizes):
     capm = region_of(db, layout, top, CAPM, "capm")
     boxes = [polygon.bbox() for polygon in capm.each()]
@@ -172,17 +218,18 @@ def check_units(db, layout, top, sizes):
         shapes[(box.width(), box.height())] = shapes.get((box.width(), box.height()), 0) + 1
     width, height = max(shapes, key=shapes.get)
     units = [box for box in boxes if (box.width(), box.height()) == (width, height)]
-    others = len(boxes) - len(units)
+    others = [box for box in boxes if (box.width(), box.height()) != (width, height)]
     dbu = layout.dbu
+    tolerance = round(0.01 / dbu)
+    spacing = round(sizes["spacing_um"] / dbu)
+    strip = round(sizes["strip_um"] / dbu)
 
-    columns = sizes["columns"] + 2 * sizes["dummy_ring"]
-    rows = sizes["rows"] + 2 * sizes["dummy_ring"]
+    columns = sizes["columns"]
+    rows = sizes["rows"]
     xs = groups([box.center().x for box in units], width / 2)
     ys = groups([box.center().y for box in units], height / 2)
     print(f"units: {len(units)} of {width * dbu:.2f} x {height * dbu:.2f} um on {len(xs)} columns"
           f" by {len(ys)} rows; the sizes give {columns} by {rows}")
-    if others:
-        print(f"capm shapes of another size: {others}")
     problems = []
     if len(xs) != columns or len(ys) != rows:
         problems.append(f"the units lie on {len(xs)} columns by {len(ys)} rows,"
@@ -191,28 +238,44 @@ def check_units(db, layout, top, sizes):
 
     placed = set()
     for box in units:
-        column = nearest(xs, box.center().x, width / 2)
-        row = nearest(ys, box.center().y, height / 2)
-        placed.add((row, column))
+        placed.add((nearest(ys, box.center().y, height / 2), nearest(xs, box.center().x, width / 2)))
+    if len(placed) != columns * rows:
+        problems.append(f"{columns * rows - len(placed)} units missing inside the ring")
 
-    ring = sizes["dummy_ring"]
-    expected = 0
+    x_edges = grid_edges([(round(x - width / 2), round(x + width / 2)) for x in xs], spacing, strip)
+    y_edges = grid_edges([(round(y - height / 2), round(y + height / 2)) for y in ys], spacing, strip)
+    last_row = rows + 1
+    last_column = columns + 1
+    expected_count = 0
     found = 0
-    for row in range(rows):
-        for column in range(columns):
-            if ring <= row < rows - ring and ring <= column < columns - ring:
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            sides = []
+            if column == 0:
+                sides.append("west")
+            if column == last_column:
+                sides.append("east")
+            if row == 0:
+                sides.append("south")
+            if row == last_row:
+                sides.append("north")
+            if not sides:
                 continue
-            expected += 1
-            if (row, column) in placed:
-                found += 1
-            else:
-                problems.append(f"ring dummy missing at grid row {row} column {column}"
-                                f" ({xs[column] * dbu:.2f}, {ys[row] * dbu:.2f}) um")
-    print(f"dummies: {found} found, {expected} expected in the ring")
-    inner = sum(1 for row, column in placed
-                if ring <= row < rows - ring and ring <= column < columns - ring)
-    if inner != (rows - 2 * ring) * (columns - 2 * ring):
-        problems.append(f"{(rows - 2 * ring) * (columns - 2 * ring) - inner} units missing inside the ring")
+            expected_count += 1
+            expected = (x_edges[column][0], y_edges[row][0], x_edges[column][1], y_edges[row][1])
+            area = db.Box(*expected)
+            place = f"({area.center().x * dbu:.2f}, {area.center().y * dbu:.2f}) um"
+            hits = [box for box in others if box.overlaps(area)]
+            if not hits:
+                problems.append(f"ring dummy missing at grid row {row} column {column} {place}")
+                continue
+            hit = max(hits, key=lambda box: (box & area).area())
+            fault = judge_strip(hit, expected, sides, strip, tolerance, dbu)
+            if fault:
+                problems.append(f"ring dummy at grid row {row} column {column} {place} {fault}")
+                continue
+            found += 1
+    print(f"dummies: {found} found, {expected_count} expected in the ring")
     return capm, problems
 
 

@@ -132,9 +132,60 @@ test layout-check-12 {a sizes file whose array lacks the ring fails} -body {
     list $status [string match "*has no dummy_ring*" $output]
 } -result {1 1}
 
+# STRIP SIZE AND PLACE
+# The check allows 10 nm, so a strip 20 nm narrower or 20 nm farther out fails
+# and one 10 nm narrower passes.
+test layout-check-13 {a ring strip 20 nm narrower than the sizes file fails} -body {
+    lassign [check [planted narrow-edge:0.02]] status output
+    list $status [regexp {ring dummy at grid row 0 column \d+ .* is 4\.980 um wide, under the 5\.000 um strip} $output]
+} -result {1 1}
+
+test layout-check-14 {a ring strip 10 nm narrower than the sizes file passes} -body {
+    lassign [check [planted narrow-edge:0.01]] status output
+    list $status [string match "*layout check: pass*" $output]
+} -result {0 1}
+
+test layout-check-15 {a ring strip 20 nm farther from the units fails} -body {
+    lassign [check [planted shift-edge:0.02]] status output
+    list $status [string match "*does not lie at the unit spacing*" $output]
+} -result {1 1}
+
+# A sizes file that asks for wider strips than drawn fails the built array,
+# and one that asks for narrower strips still fails a missing strip.
+proc strip_sizes {name strip} {
+    global ag2
+    set sizes $ag2
+    dict set sizes array strip_um $strip
+    set path [file join [scratch $name] ag2.tcl]
+    spit $path "set ag2 [list $sizes]\n"
+    return $path
+}
+
+test layout-check-16 {the built array fails against strips 0.1 um wider than drawn} -body {
+    set strip [expr {[dict get $ag2 array strip_um] + 0.1}]
+    lassign [check $built [strip_sizes wider $strip]] status output
+    list $status [regexp -all {under the [0-9.]+ um strip} $output]
+} -result [list 1 [ring_count]]
+
+test layout-check-17 {a missing strip fails against a sizes file with strips of half the width} -body {
+    set strip [expr {[dict get $ag2 array strip_um] / 2.0}]
+    set sizes [strip_sizes narrower $strip]
+    lassign [check $built $sizes] clean_status
+    lassign [check [planted drop-edge] $sizes] status output
+    list $clean_status $status [string match "*ring dummy missing at grid row 0 column*" $output]
+} -result {0 1 1}
+
+test layout-check-18 {a sizes file whose array lacks the strip width fails} -body {
+    set path [file join [scratch stripless] ag2.tcl]
+    spit $path "set ag2 {array {columns 8 rows 8 dummy_ring 1 spacing_um 2.00 map {}}}\n"
+    lassign [check $built $path] status output
+    list $status [string match "*has no strip_um*" $output]
+} -result {1 1}
+
 # COMMON CENTROID
 # Units are sorted by the pins their plates reach in the drawn layout, so
-# the centroids come from the placement as built.
+# the centroids come from the placement as built. Plates on vss are the
+# dummies and take no part.
 test layout-centroid-1 {C1 and C4 of each set share a centroid within one grid step} -body {
     lassign [python tests/trace_units.py $built] status output
     if {$status} {
@@ -142,7 +193,10 @@ test layout-centroid-1 {C1 and C4 of each set share a centroid within one grid s
     }
     set xs {}
     set ys {}
-    foreach {- x y top bottom} [regexp -all -inline -line {^unit (\S+) (\S+) (\S+) (\S+)$} $output] {
+    foreach {- x y - - top bottom} [regexp -all -inline -line {^unit (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $output] {
+        if {$top eq "vss"} {
+            continue
+        }
         lappend xs $x
         lappend ys $y
         dict lappend units $top [list $x $y $bottom]

@@ -8,24 +8,21 @@ PSDM = (94, 20)
 RING_LAYERS = [(65, 44), (94, 20), (66, 44), (67, 20), (67, 44), (68, 20)]
 
 
-def unit_instances(layout, top):
-    capm = layout.find_layer(*CAPM)
-    units = []
-    for instance in top.each_inst():
-        box = instance.bbox_per_layer(capm)
-        if not box.empty():
-            units.append((box.center().x, box.center().y, instance))
-    if not units:
-        sys.exit("plant_layout: no unit instances in the top cell")
-    return units
-
-
-# The south row of units, west to east.
+# The ring strips are the capm shapes of the top cell; the units are in
+# instances. Returns the south row of strips, west to east.
 def south_row(layout, top):
-    units = unit_instances(layout, top)
-    lowest = min(y for _, y, _ in units)
-    row = [unit for unit in units if abs(unit[1] - lowest) < 1000]
-    return sorted(row, key=lambda unit: unit[0])
+    shapes = top.shapes(layout.find_layer(*CAPM))
+    strips = [shape for shape in shapes.each() if shape.is_box()]
+    if not strips:
+        sys.exit("plant_layout: no ring strips in the top cell")
+    lowest = min(shape.box.center().y for shape in strips)
+    row = [shape for shape in strips if abs(shape.box.center().y - lowest) < 1000]
+    return shapes, sorted(row, key=lambda shape: shape.box.center().x)
+
+
+def middle_strip(layout, top):
+    shapes, row = south_row(layout, top)
+    return shapes, row[len(row) // 2]
 
 
 # Cuts 2 um out of every ring layer at the middle of the ring's east side.
@@ -49,19 +46,30 @@ def open_ring(layout, top):
 
 def main(arguments):
     if len(arguments) != 3:
-        sys.exit("usage: plant_layout.py IN.gds OUT.gds copy|drop-corner|drop-edge|open-ring")
+        sys.exit("usage: plant_layout.py IN.gds OUT.gds"
+                 " copy|drop-corner|drop-edge|narrow-edge:UM|shift-edge:UM|open-ring")
     source, target, action = arguments
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()
-    if action == "drop-corner":
-        south_row(layout, top)[0][2].delete()
-    elif action == "drop-edge":
-        row = south_row(layout, top)
-        row[len(row) // 2][2].delete()
-    elif action == "open-ring":
+    name, _, amount = action.partition(":")
+    if name == "drop-corner":
+        shapes, row = south_row(layout, top)
+        shapes.erase(row[0])
+    elif name == "drop-edge":
+        shapes, strip = middle_strip(layout, top)
+        shapes.erase(strip)
+    elif name in ("narrow-edge", "shift-edge"):
+        step = round(float(amount) / layout.dbu)
+        shapes, strip = middle_strip(layout, top)
+        box = strip.box
+        if name == "narrow-edge":
+            shapes.replace(strip, db.Box(box.left, box.bottom + step, box.right, box.top))
+        else:
+            shapes.replace(strip, box.moved(0, -step))
+    elif name == "open-ring":
         open_ring(layout, top)
-    elif action != "copy":
+    elif name != "copy":
         sys.exit(f"plant_layout: unknown action {action}")
     layout.write(target)
 

@@ -11,7 +11,7 @@ LAYERS = {
 LABELS = {(68, 5): "m1", (70, 5): "m3", (71, 5): "m4", (72, 5): "m5"}
 
 
-# Prints each MiM unit's centre in um with the pins its plates reach: the
+# Prints each MiM plate's centre and size in um with the pins its plates reach: the
 # top plate through the contacts on capm, the bottom plate through the third
 # metal under it. Via3 over capm is the top-plate contact, so it joins capm
 # to the fourth metal and not to the bottom plate.
@@ -74,10 +74,12 @@ def main(arguments):
     capm = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["capm"])))
     capm.merge()
     for polygon in capm.each():
-        centre = polygon.bbox().center()
+        box = polygon.bbox()
+        centre = box.center()
         top_net = extractor.probe_net(regions["capm"], centre)
         bottom_net = extractor.probe_net(regions["m3"], centre)
         print(f"unit {centre.x * layout.dbu:.3f} {centre.y * layout.dbu:.3f}"
+              f" {box.width() * layout.dbu:.3f} {box.height() * layout.dbu:.3f}"
               f" {name_of(top_net)} {name_of(bottom_net)}")
 
 
