@@ -157,33 +157,37 @@ test sizer-tau-1 {36 ns of linear settling to 0.02% gives a time constant of 4.2
 
 # AREA LIMIT
 # The least noise budget that the area row allows is found by bisection, then
-# specifications 1% either side of it are sized.
+# specifications 1% either side of it are sized. The switch finger limit is
+# lifted, because it binds before the area row does.
 proc fits {spec noise} {
     global mim tables
     expr {![catch {sizer::size [dict replace $spec noise_uv $noise] $mim $tables}]}
 }
 
 test sizer-area-1 {a noise budget 1% under what the area allows fails naming the row, 1% over passes} -body {
+    set lifted [dict replace $spec switch_fingers_max 100000]
     set lo 20.0
     set hi 120.0
     for {set step 0} {$step < 40} {incr step} {
         set mid [expr {($lo + $hi) / 2.0}]
-        if {[fits $spec $mid]} {
+        if {[fits $lifted $mid]} {
             set hi $mid
         } else {
             set lo $mid
         }
     }
-    set under [error_of {sizer::size [dict replace $spec noise_uv [expr {$hi * 0.99}]] $mim $tables}]
-    list [expr {$hi > 60 && $hi < 110}] [string match {*row area*} $under] [fits $spec [expr {$hi * 1.01}]]
+    set under [error_of {sizer::size [dict replace $lifted noise_uv [expr {$hi * 0.99}]] $mim $tables}]
+    list [expr {$hi > 60 && $hi < 110}] [string match {*row area*} $under] [fits $lifted [expr {$hi * 1.01}]]
 } -result {1 1 1}
 
-test sizer-area-2 {the area estimate of the array counts the units and the dummy ring} -body {
+test sizer-area-2 {the area estimate of the array counts the units, the strip ring, the guard ring and the pins} -body {
     set area [sizer::area $spec 4 7 20.0]
-    # 60 units in 8 x 8, with a ring: 10 x 10 pitches of 22 um
+    # Units of 20 um with 2 um gaps and 5 um strips at 2 um make 188 um a side.
+    # The guard ring adds 0.45 um on three sides and the east pins 1.84 um.
     list [dict get $area units] [dict get $area columns] [dict get $area rows] \
+        [format %.2f [dict get $area width]] [format %.2f [dict get $area height]] \
         [format %.0f [dict get $area array]]
-} -result {60 8 8 48400}
+} -result {60 8 8 190.29 188.90 35946}
 
 # ARRAY ORDER
 proc census {map} {

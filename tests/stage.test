@@ -2,10 +2,14 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 # The stage bench runs here on the sizer's own stage and array netlists, with
 # ideal switches, ideal 1 pF units and an ideal opamp, where the gain is known.
+# The array's ring strips are kit MiM devices with both plates on vss, so they
+# stand empty here.
 set ideal_cells {
 .model idealsw sw vt=0.9 vh=0.1 ron=1 roff=1e12
 .subckt ag2_mim_unit top bot
 C1 top bot 1p
+.ends
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
 .ends
 .subckt ag2_switch_n a b en vss
 S1 a b en vss idealsw
