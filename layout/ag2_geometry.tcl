@@ -154,6 +154,7 @@ proc ag2::geometry::unit {sizes} {
     variable edge_inset
     variable landing_half
     variable top_surround
+    variable contact_size
 
     require $sizes {w_um l_um} unit
     set drawn [generator [dict get $sizes w_um] [dict get $sizes l_um]]
@@ -163,7 +164,7 @@ proc ag2::geometry::unit {sizes} {
     set contacts [list [expr {$x0 + $cap_surround}] [expr {$y0 + $edge_inset}] \
         [expr {$x1 - $cap_surround}] [expr {$y1 - $edge_inset}]]
     lassign $contacts k0 ky0 k1 ky1
-    if {$middle - $landing_half - $ky0 < 64 || $ky1 - $middle - $landing_half < 64} {
+    if {$middle - $landing_half - $ky0 < $contact_size || $ky1 - $middle - $landing_half < $contact_size} {
         error "geometry: the unit is too short for its via4 landing band"
     }
     set mimcc [list [list $k0 $ky0 $k1 [expr {$middle - $landing_half}]] \
@@ -171,7 +172,7 @@ proc ag2::geometry::unit {sizes} {
     set plate [grown $capm $bottom_surround]
     return [dict create generator $drawn capm $capm plate $plate mimcc $mimcc \
         island [grown $contacts $top_surround] middle $middle \
-        clear [grown [dict get $drawn m3] 200] outline $plate]
+        clear [dict get $drawn m3] outline $plate]
 }
 
 # ARRAY FRAME
@@ -332,7 +333,6 @@ proc ag2::geometry::plan {unit array} {
     variable via3_offset
     variable stub_half
     variable frame_margin
-    variable ring_offset
     variable ring_metal_half
     variable tie_m1_half
     variable tie_m2_half
@@ -399,16 +399,20 @@ proc ag2::geometry::plan {unit array} {
             set cy [expr {($y0 + $y1) / 2}]
             if {$column == 0} {
                 set via [centred [expr {$x0 - $via3_offset - $via3_size / 2}] $cy [expr {$via3_size / 2}]]
-                set stub [list [expr {[lindex $via 0] - $top_surround}] [expr {$cy - $stub_half}] [expr {$i0 + $stub_half}] [expr {$cy + $stub_half}]]
+                set stub [list [expr {[lindex $via 0] - $top_surround}] [expr {$cy - $stub_half}] \
+                    [expr {$i0 + $stub_half}] [expr {$cy + $stub_half}]]
             } elseif {$column == $last_column} {
                 set via [centred [expr {$x1 + $via3_offset + $via3_size / 2}] $cy [expr {$via3_size / 2}]]
-                set stub [list [expr {$i1 - $stub_half}] [expr {$cy - $stub_half}] [expr {[lindex $via 2] + $top_surround}] [expr {$cy + $stub_half}]]
+                set stub [list [expr {$i1 - $stub_half}] [expr {$cy - $stub_half}] \
+                    [expr {[lindex $via 2] + $top_surround}] [expr {$cy + $stub_half}]]
             } elseif {$row == 0} {
                 set via [centred $cx [expr {$y0 - $via3_offset - $via3_size / 2}] [expr {$via3_size / 2}]]
-                set stub [list [expr {$cx - $stub_half}] [expr {[lindex $via 1] - $top_surround}] [expr {$cx + $stub_half}] [expr {$j0 + $stub_half}]]
+                set stub [list [expr {$cx - $stub_half}] [expr {[lindex $via 1] - $top_surround}] \
+                    [expr {$cx + $stub_half}] [expr {$j0 + $stub_half}]]
             } else {
                 set via [centred $cx [expr {$y1 + $via3_offset + $via3_size / 2}] [expr {$via3_size / 2}]]
-                set stub [list [expr {$cx - $stub_half}] [expr {$j1 - $stub_half}] [expr {$cx + $stub_half}] [expr {[lindex $via 3] + $top_surround}]]
+                set stub [list [expr {$cx - $stub_half}] [expr {$j1 - $stub_half}] \
+                    [expr {$cx + $stub_half}] [expr {[lindex $via 3] + $top_surround}]]
             }
             lappend strips [dict create row $row column $column capm $capm shapes [list \
                 [list mimcap {*}$capm] [list m4 {*}$island] [list m4 {*}$stub] \
@@ -419,12 +423,14 @@ proc ag2::geometry::plan {unit array} {
     # third-metal frame under the strips, with a margin outside for the ties
     lassign [plate_at $frame 0 0] west_x0 south_y0 west_x1 south_y1
     lassign [plate_at $frame $last_row $last_column] east_x0 north_y0 east_x1 north_y1
-    set outer $frame_margin
-    set inner $cap_surround
-    lappend shapes [list m3 [expr {$west_x0 - $outer}] [expr {$south_y0 - $outer}] [expr {$west_x1 + $inner}] [expr {$north_y1 + $outer}]]
-    lappend shapes [list m3 [expr {$east_x0 - $inner}] [expr {$south_y0 - $outer}] [expr {$east_x1 + $outer}] [expr {$north_y1 + $outer}]]
-    lappend shapes [list m3 [expr {$west_x0 - $outer}] [expr {$south_y0 - $outer}] [expr {$east_x1 + $outer}] [expr {$south_y1 + $inner}]]
-    lappend shapes [list m3 [expr {$west_x0 - $outer}] [expr {$north_y0 - $inner}] [expr {$east_x1 + $outer}] [expr {$north_y1 + $outer}]]
+    set fx0 [expr {$west_x0 - $frame_margin}]
+    set fy0 [expr {$south_y0 - $frame_margin}]
+    set fx1 [expr {$east_x1 + $frame_margin}]
+    set fy1 [expr {$north_y1 + $frame_margin}]
+    lappend shapes [list m3 $fx0 $fy0 [expr {$west_x1 + $cap_surround}] $fy1] \
+        [list m3 [expr {$east_x0 - $cap_surround}] $fy0 $fx1 $fy1] \
+        [list m3 $fx0 $fy0 $fx1 [expr {$south_y1 + $cap_surround}]] \
+        [list m3 $fx0 [expr {$north_y0 - $cap_surround}] $fx1 $fy1]
 
     # ties from the frame down to the guard ring's first metal, at every gap
     lassign [dict get $frame ring] rx0 ry0 rx1 ry1
@@ -459,11 +465,13 @@ proc ag2::geometry::plan {unit array} {
         if {$column == 1} {
             set bridge [list [expr {$x0 - $gap}] [expr {$y0 - $cap_surround}] $x0 [expr {$y1 + $cap_surround}]]
             set vx [expr {$x0 - $gap / 2}]
-            set stub [list [expr {$vx - $via3_size / 2 - $top_surround}] [expr {$cy - $stub_half}] [expr {$x0 + $side_inset + $stub_half}] [expr {$cy + $stub_half}]]
+            set stub [list [expr {$vx - $via3_size / 2 - $top_surround}] [expr {$cy - $stub_half}] \
+                [expr {$x0 + $side_inset + $stub_half}] [expr {$cy + $stub_half}]]
         } elseif {$column == $columns} {
             set bridge [list $x1 [expr {$y0 - $cap_surround}] [expr {$x1 + $gap}] [expr {$y1 + $cap_surround}]]
             set vx [expr {$x1 + $gap / 2}]
-            set stub [list [expr {$x1 - $side_inset - $stub_half}] [expr {$cy - $stub_half}] [expr {$vx + $via3_size / 2 + $top_surround}] [expr {$cy + $stub_half}]]
+            set stub [list [expr {$x1 - $side_inset - $stub_half}] [expr {$cy - $stub_half}] \
+                [expr {$vx + $via3_size / 2 + $top_surround}] [expr {$cy + $stub_half}]]
         } else {
             error "geometry: the dummy at map row [expr {$row - 1}] column [expr {$column - 1}] is not beside the east or west strips"
         }
@@ -607,7 +615,6 @@ proc ag2::geometry::plan {unit array} {
             dict set used $net $row [list $y $tabs]
         }
     }
-    set pin_track {}
     foreach net $nets {
         set sum 0.0
         set count 0
