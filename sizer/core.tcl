@@ -226,44 +226,89 @@ proc sizer::worst_case {tables kind cases} {
 
 # SWITCHES
 # Each position needs R C within its share of its phase's time constant at every
-# corner. A kind is drawn once, with the fingers of its most demanding position.
+# corner. Every position names the cell it is drawn as, and a cell takes the
+# fingers of the most demanding position it serves.
+proc sizer::switch_position {spec tables cap vcmx name position} {
+    foreach key {kind signal phase load cell} {
+        if {![dict exists $position $key]} {
+            return -code error -errorcode {SIZER spec} "sizer: switch position $name has no $key"
+        }
+    }
+    set kind [dict get $position kind]
+    if {$kind ni {n tg}} {
+        return -code error -errorcode {SIZER spec} "sizer: switch position $name has kind '$kind', expected n or tg"
+    }
+    set budget [tau_budget $spec [dict get $position phase]]
+    set need 0
+    foreach corner [dict keys [dict get $spec corners]] {
+        lassign [dict get [levels $spec $corner $vcmx] [dict get $position signal]] lo hi
+        lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
+        switch -- [dict get $position load] {
+            c {set load [dict get $cap $corner c]}
+            cf {set load [dict get $cap $corner cf]}
+            default {error "sizer: unknown switch load '[dict get $position load]'"}
+        }
+        set fingers [expr {int(ceil($ohms * $load / $budget - 1e-9))}]
+        if {$fingers > $need} {
+            set need $fingers
+            set binding [dict create corner $corner volts $volts ohms $ohms load $load]
+        }
+    }
+    return [dict merge $binding [dict create kind $kind cell [dict get $position cell] \
+        signal [dict get $position signal] fingers [expr {max($need, 1)}] tau_budget $budget]]
+}
+
 proc sizer::size_switches {spec tables cap vcmx} {
-    set result [dict create]
-    foreach kind {n tg} {
-        dict set result $kind fingers 0
-        dict set result $kind positions {}
-    }
+    set positions [dict create]
+    set cells [dict create]
     dict for {name position} [dict get $spec switches] {
-        set kind [dict get $position kind]
-        set budget [tau_budget $spec [dict get $position phase]]
-        set need 0
-        foreach corner [dict keys [dict get $spec corners]] {
-            lassign [dict get [levels $spec $corner $vcmx] [dict get $position signal]] lo hi
-            lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
-            switch -- [dict get $position load] {
-                c {set load [dict get $cap $corner c]}
-                cf {set load [dict get $cap $corner cf]}
-                default {error "sizer: unknown switch load '[dict get $position load]'"}
-            }
-            set fingers [expr {int(ceil($ohms * $load / $budget - 1e-9))}]
-            if {$fingers > $need} {
-                set need $fingers
-                set binding [dict create corner $corner volts $volts ohms $ohms load $load]
-            }
+        set sized [switch_position $spec $tables $cap $vcmx $name $position]
+        dict set positions $name $sized
+        set cell [dict get $sized cell]
+        set kind [dict get $sized kind]
+        if {![dict exists $cells $cell]} {
+            dict set cells $cell [dict create kind $kind fingers 0 binding {} positions {}]
         }
-        set need [expr {max($need, 1)}]
-        dict set result $kind positions $name [dict merge $binding [dict create fingers $need tau_budget $budget]]
-        if {$need > [dict get $result $kind fingers]} {
-            dict set result $kind fingers $need
-            dict set result $kind binding $name
+        if {[dict get $cells $cell kind] ne $kind} {
+            return -code error -errorcode {SIZER spec} \
+                "sizer: cell $cell serves both $kind and [dict get $cells $cell kind] positions"
+        }
+        dict set cells $cell positions [concat [dict get $cells $cell positions] [list $name]]
+        if {[dict get $sized fingers] > [dict get $cells $cell fingers]} {
+            dict set cells $cell fingers [dict get $sized fingers]
+            dict set cells $cell binding $name
         }
     }
-    foreach kind {n tg} {
-        if {[dict get $result $kind fingers] > [dict get $spec switch_fingers_max]} {
-            stop settling "the $kind switch needs [dict get $result $kind fingers] fingers, over the [dict get $spec switch_fingers_max] allowed"
+    dict for {cell data} $cells {
+        if {[dict get $data fingers] > [dict get $spec switch_fingers_max]} {
+            stop settling "$cell needs [dict get $data fingers] fingers for position [dict get $data binding], over the [dict get $spec switch_fingers_max] allowed"
         }
     }
-    return $result
+    return [dict create positions $positions cells $cells]
+}
+
+# Fingers of the cell drawn for a position.
+proc sizer::position_fingers {result name} {
+    set switches [dict get $result switches]
+    if {![dict exists $switches positions $name]} {
+        error "sizer: no switch position '$name'"
+    }
+    return [dict get $switches cells [dict get $switches positions $name cell] fingers]
+}
+
+# Gates on each output that the opamp load counts, from the positions that
+# pass the output level.
+proc sizer::output_fingers {result} {
+    set fingers 0
+    dict for {name position} [dict get $result switches positions] {
+        if {[dict get $position signal] eq "output"} {
+            incr fingers [position_fingers $result $name]
+        }
+    }
+    if {!$fingers} {
+        error "sizer: no switch position passes the output"
+    }
+    return $fingers
 }
 
 # AREA
@@ -489,21 +534,18 @@ proc sizer::predict {spec mim result tables} {
         set levels [levels $spec $corner [dict get $result vcmx]]
         set side [dict get $result unit side]
         set entry [dict create unit_f [unit_extracted $mim [dict get $spec corners $corner cap] $side]]
-        foreach kind {n tg} {
+        dict for {cell data} [dict get $result switches cells] {
             set lo Inf
             set hi -Inf
-            dict for {name position} [dict get $spec switches] {
-                if {[dict get $position kind] ne $kind} {
-                    continue
-                }
-                lassign [dict get $levels [dict get $position signal]] a b
+            foreach name [dict get $data positions] {
+                lassign [dict get $levels [dict get $spec switches $name signal]] a b
                 set lo [expr {min($lo, $a)}]
                 set hi [expr {max($hi, $b)}]
             }
+            set kind [dict get $data kind]
             lassign [worst_case $tables $kind [list [list $corner $lo $hi]]] - volts ohms
-            set fingers [dict get $result switches $kind fingers]
-            dict set entry $kind [dict create lo_v $lo hi_v $hi worst_v $volts \
-                ohm [expr {$ohms / $fingers}]]
+            dict set entry switches $cell [dict create kind $kind lo_v $lo hi_v $hi worst_v $volts \
+                ohm [expr {$ohms / [dict get $data fingers]}]]
         }
         dict set predict $corner $entry
     }

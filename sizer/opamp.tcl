@@ -668,7 +668,7 @@ proc opamp::triode_ohm {table w l vgs vsb} {
 # ground for differential signals, so Cs loads each output whole.
 proc opamp::output_extra {spec result tables corner {part both} {cs 0.0}} {
     set junction [tg_junction $spec $tables $corner]
-    set outside [expr {[dict get $spec opamp output_wiring] + [dict get $result switches tg fingers] * $junction}]
+    set outside [expr {[dict get $spec opamp output_wiring] + [sizer::output_fingers $result] * $junction}]
     set inside [expr {$cs + [dict get $spec hold_fingers] * $junction}]
     switch -- $part {
         outside {return $outside}

@@ -56,20 +56,20 @@ proc write::netlists {folder spec result tables} {
     append text ".ends\n"
     file [::file join $folder ag2_mim_unit.spice] $text
 
-    set n [dict get $result switches n fingers]
-    set text $head
-    append text ".subckt ag2_switch_n a b en vss\n"
-    append text "XM1 a en b vss sky130_fd_pr__nfet_01v8 L=$l W=[um [expr {$n * $wn}]] nf=$n\n"
-    append text ".ends\n"
-    file [::file join $folder ag2_switch_n.spice] $text
-
-    set tg [dict get $result switches tg fingers]
-    set text $head
-    append text ".subckt ag2_switch_tg a b en enb vdd vss\n"
-    append text "XMN a en b vss sky130_fd_pr__nfet_01v8 L=$l W=[um [expr {$tg * $wn}]] nf=$tg\n"
-    append text "XMP a enb b vdd sky130_fd_pr__pfet_01v8 L=$l W=[um [expr {$tg * $wp}]] nf=$tg\n"
-    append text ".ends\n"
-    file [::file join $folder ag2_switch_tg.spice] $text
+    dict for {cell data} [dict get $result switches cells] {
+        set fingers [dict get $data fingers]
+        set text $head
+        if {[dict get $data kind] eq "n"} {
+            append text ".subckt $cell a b en vss\n"
+            append text "XM1 a en b vss sky130_fd_pr__nfet_01v8 L=$l W=[um [expr {$fingers * $wn}]] nf=$fingers\n"
+        } else {
+            append text ".subckt $cell a b en enb vdd vss\n"
+            append text "XMN a en b vss sky130_fd_pr__nfet_01v8 L=$l W=[um [expr {$fingers * $wn}]] nf=$fingers\n"
+            append text "XMP a enb b vdd sky130_fd_pr__pfet_01v8 L=$l W=[um [expr {$fingers * $wp}]] nf=$fingers\n"
+        }
+        append text ".ends\n"
+        file [::file join $folder $cell.spice] $text
+    }
 
     array_netlist $folder $spec $result
 }
@@ -229,9 +229,18 @@ proc write::opamp_devices {spec result tables} {
 # SIZES FOR MAGIC
 proc write::sizes {path spec result tables} {
     set side [dict get $result unit side]
-    set n [dict get $result switches n fingers]
-    set tg [dict get $result switches tg fingers]
     set table [dict get $tables tt]
+    set switches [dict create]
+    dict for {cell data} [dict get $result switches cells] {
+        set entry [dict create kind [dict get $data kind] l_um [dict get $spec switch_l] fingers [dict get $data fingers]]
+        if {[dict get $data kind] eq "n"} {
+            dict set entry finger_w_um [ron::meta $table nfet_w_um]
+        } else {
+            dict set entry n_finger_w_um [ron::meta $table nfet_w_um]
+            dict set entry p_finger_w_um [ron::meta $table pfet_w_um]
+        }
+        dict set switches $cell $entry
+    }
     set sizes [dict create \
         kit [dict get $spec kit] \
         vcmx [dict get $result vcmx] \
@@ -241,10 +250,7 @@ proc write::sizes {path spec result tables} {
             columns [dict get $result area columns] rows [dict get $result area rows] \
             spacing_um [um [dict get $spec unit_spacing]] dummy_ring [dict get $spec dummy_ring] \
             map [dict get $result array_map]] \
-        switch_n [dict create l_um [dict get $spec switch_l] fingers $n \
-            finger_w_um [ron::meta $table nfet_w_um]] \
-        switch_tg [dict create l_um [dict get $spec switch_l] fingers $tg \
-            n_finger_w_um [ron::meta $table nfet_w_um] p_finger_w_um [ron::meta $table pfet_w_um]]]
+        switches $switches]
     if {[dict exists $result opamp]} {
         dict set sizes opamp [opamp_sizes [dict get $result spec] $result $tables]
     }
@@ -325,39 +331,39 @@ namespace eval write {
         p1 p1b p2 p2b peq peqb vdd vss
     }
 
-    # Switches of one set, each a plate net, the net it joins and the
-    # phase that closes it. C2 and CF1 share the inn-side top-plate net,
-    # C3 and CF2 the inp side, because they move together in every phase.
-    # op is the stage's outn and on its outp. The summing-node switches of
-    # amplify open on p2e, ahead of the feedback gates, so the gates' channel
-    # charge stays off the opamp inputs.
+    # Switches of one set, each with its position, a plate net, the net it
+    # joins and the phase that closes it. C2 and CF1 share the inn-side
+    # top-plate net, C3 and CF2 the inp side, because they move together in
+    # every phase. op is the stage's outn and on its outp. The summing-node
+    # switches of amplify open on p2e, ahead of the feedback gates, so the
+    # gates' channel charge stays off the opamp inputs.
     variable stage_switches {
-        n  c1_top  inn   p1e
-        n  c1_top  inp   p2e
-        n  c1_top  vcmx  rst
-        n  c4_top  inp   p1e
-        n  c4_top  inn   p2e
-        n  c4_top  vcmx  rst
-        n  c2_top  inn   p1
-        n  c2_top  inn   p2e
-        n  c2_top  vcmx  rst
-        n  c3_top  inp   p1
-        n  c3_top  inp   p2e
-        n  c3_top  vcmx  rst
-        tg c1_bot  vinp  p1
-        tg c1_bot  outp  p2
-        tg c1_bot  vcm   rst
-        tg c4_bot  vinn  p1
-        tg c4_bot  outn  p2
-        tg c4_bot  vcm   rst
-        tg c2_bot  vinn  p1
-        tg c2_bot  vcm   p1b
-        tg c3_bot  vinp  p1
-        tg c3_bot  vcm   p1b
-        tg cf1_bot x1n   p1
-        tg cf1_bot vx1   p1b
-        tg cf2_bot x1p   p1
-        tg cf2_bot vx1   p1b
+        sum          c1_top  inn   p1e
+        sum          c1_top  inp   p2e
+        reset        c1_top  vcmx  rst
+        sum          c4_top  inp   p1e
+        sum          c4_top  inn   p2e
+        reset        c4_top  vcmx  rst
+        sum          c2_top  inn   p1
+        sum          c2_top  inn   p2e
+        reset        c2_top  vcmx  rst
+        sum          c3_top  inp   p1
+        sum          c3_top  inp   p2e
+        reset        c3_top  vcmx  rst
+        input        c1_bot  vinp  p1
+        feedback     c1_bot  outp  p2
+        bottom_reset c1_bot  vcm   rst
+        input        c4_bot  vinn  p1
+        feedback     c4_bot  outn  p2
+        bottom_reset c4_bot  vcm   rst
+        input        c2_bot  vinn  p1
+        reference    c2_bot  vcm   p1b
+        input        c3_bot  vinp  p1
+        reference    c3_bot  vcm   p1b
+        error        cf1_bot x1n   p1
+        vx1          cf1_bot vx1   p1b
+        error        cf2_bot x1p   p1
+        vx1          cf2_bot vx1   p1b
     }
 }
 
@@ -391,13 +397,17 @@ proc write::stage_netlist {folder result} {
     # switches
     foreach set {s1 s2} {
         set count 0
-        foreach {kind plate net phase} $stage_switches {
+        foreach {position plate net phase} $stage_switches {
             incr count
             set name [string toupper "XS${set}_${plate}_$count"]
-            if {$kind eq "n"} {
-                append text "$name ${set}_$plate $net ${phase}_$set vss ag2_switch_n\n"
+            if {![dict exists $result switches positions $position]} {
+                error "write: the stage needs switch position '$position', which the specification lacks"
+            }
+            set cell [dict get $result switches positions $position cell]
+            if {[dict get $result switches positions $position kind] eq "n"} {
+                append text "$name ${set}_$plate $net ${phase}_$set vss $cell\n"
             } else {
-                append text "$name ${set}_$plate $net ${phase}_$set [complement $phase]_$set vdd vss ag2_switch_tg\n"
+                append text "$name ${set}_$plate $net ${phase}_$set [complement $phase]_$set vdd vss $cell\n"
             }
         }
     }
@@ -430,19 +440,19 @@ proc write::report {spec result} {
     apply $add "C1/C4 mismatch sigma  %.4f %%" [expr {[dict get $result mismatch_sigma] * 100}]
     apply $add "vcmx                  %.2f V" [dict get $result vcmx]
     apply $add "closed-loop tau       %.2f ns" [expr {[dict get $result tau_closed] * 1e9}]
-    foreach kind {n tg} {
-        set data [dict get $result switches $kind]
-        apply $add "switch %-3s            fingers %d, set by position %s" $kind [dict get $data fingers] [dict get $data binding]
-        dict for {name position} [dict get $data positions] {
-            apply $add "  %-10s          fingers %d, %.0f Ohm per finger at %.2f V at %s, load %.2f pF, tau budget %.3f ns" \
+    dict for {cell data} [dict get $result switches cells] {
+        apply $add "%-28s %s, fingers %d, set by position %s" $cell [dict get $data kind] \
+            [dict get $data fingers] [dict get $data binding]
+        foreach name [dict get $data positions] {
+            set position [dict get $result switches positions $name]
+            apply $add "  %-26s fingers %d, %.0f Ohm per finger at %.2f V at %s, load %.2f pF, tau budget %.3f ns" \
                 $name [dict get $position fingers] [dict get $position ohms] [dict get $position volts] \
                 [dict get $position corner] [expr {[dict get $position load] * 1e12}] [expr {[dict get $position tau_budget] * 1e9}]
         }
     }
     dict for {corner data} [dict get $result predict] {
-        foreach kind {n tg} {
-            set entry [dict get $data $kind]
-            apply $add "predicted %-7s %-3s  %.1f Ohm at %.2f V, range %.2f V to %.2f V" $corner $kind \
+        dict for {cell entry} [dict get $data switches] {
+            apply $add "predicted %-7s %-28s %.1f Ohm at %.2f V, range %.2f V to %.2f V" $corner $cell \
                 [dict get $entry ohm] [dict get $entry worst_v] [dict get $entry lo_v] [dict get $entry hi_v]
         }
     }

@@ -46,13 +46,14 @@ dict set spec switch_tau_share {amplify 0.1 sample 0.5 reset 0.5}
 dict set spec switch_fingers_max 64
 dict set spec switch_l 0.15
 dict set spec switches {
-    sum       {kind n  signal vcmx      phase amplify load c}
-    reset     {kind n  signal vcmx      phase reset   load c}
-    input     {kind tg signal input     phase sample  load c}
-    feedback  {kind tg signal output    phase amplify load c}
-    reference {kind tg signal vcm       phase amplify load c}
-    error     {kind tg signal x1        phase sample  load cf}
-    vx1       {kind tg signal x1        phase reset   load cf}
+    sum          {kind n  signal vcmx   phase amplify load c  cell ag2_switch_n}
+    reset        {kind n  signal vcmx   phase reset   load c  cell ag2_switch_n_reset}
+    input        {kind tg signal input  phase sample  load c  cell ag2_switch_tg_input}
+    feedback     {kind tg signal output phase amplify load c  cell ag2_switch_tg}
+    reference    {kind tg signal vcm    phase amplify load c  cell ag2_switch_tg_reference}
+    bottom_reset {kind tg signal vcm    phase reset   load c  cell ag2_switch_tg_bottom_reset}
+    error        {kind tg signal x1     phase sample  load cf cell ag2_switch_tg_error}
+    vx1          {kind tg signal x1     phase reset   load cf cell ag2_switch_tg_vx1}
 }
 dict set spec stage1_level {0.6 0.8}
 

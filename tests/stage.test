@@ -2,17 +2,19 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 # The stage bench runs here on the sizer's own stage and array netlists, with
 # ideal switches, ideal 1 pF units and an ideal opamp, where the gain is known.
-set ideal_cells {
-.model idealsw sw vt=0.9 vh=0.1 ron=1 roff=1e12
-.subckt ag2_mim_unit top bot
-C1 top bot 1p
-.ends
-.subckt ag2_switch_n a b en vss
-S1 a b en vss idealsw
-.ends
-.subckt ag2_switch_tg a b en enb vdd vss
-S1 a b en vss idealsw
-.ends
+proc switch_cells {} {
+    source build/sizes/ag2.tcl
+    return [dict get $ag2 switches]
+}
+
+set ideal_cells ".model idealsw sw vt=0.9 vh=0.1 ron=1 roff=1e12\n"
+append ideal_cells ".subckt ag2_mim_unit top bot\nC1 top bot 1p\n.ends\n"
+dict for {cell sizes} [switch_cells] {
+    if {[dict get $sizes kind] eq "n"} {
+        append ideal_cells ".subckt $cell a b en vss\nS1 a b en vss idealsw\n.ends\n"
+    } else {
+        append ideal_cells ".subckt $cell a b en enb vdd vss\nS1 a b en vss idealsw\n.ends\n"
+    }
 }
 
 # Each summing node is held at vx1 by its own half, as the closed form assumes:
@@ -254,13 +256,47 @@ test stage-netlist-4 {set 2 mirrors set 1 on its own phases, and CF1 shares C2's
 test stage-netlist-5 {the stage holds only the project's own cells, no ideal element} -body {
     set others {}
     foreach line [lrange [stage_lines] 1 end] {
-        if {[lindex $line end] ni {ag2_opamp ag2_cap_array ag2_switch_n ag2_switch_tg}} {
+        if {[lindex $line end] ni [concat ag2_opamp ag2_cap_array [dict keys [switch_cells]]]} {
             lappend others $line
         }
     }
     set body [regexp -all -line {^[^X*.+\s]} [slurp build/netlist/ag2_stage.spice]]
     list $others $body
 } -result {{} 0}
+
+test stage-netlist-7 {each switch of both sets is the cell of its own position} -body {
+    set count [dict create]
+    set wrong {}
+    foreach line [stage_lines] {
+        if {![regexp {^XSS[12]_} $line]} {
+            continue
+        }
+        set plate [regsub {^s[12]_} [lindex $line 1] {}]
+        set net [lindex $line 2]
+        set cell [lindex $line end]
+        dict incr count $cell
+        switch -glob -- $plate,$net {
+            *_top,vcmx {set want ag2_switch_n_reset}
+            *_top,* {set want ag2_switch_n}
+            *_bot,vin? {set want ag2_switch_tg_input}
+            *_bot,out? {set want ag2_switch_tg}
+            c1_bot,vcm - c4_bot,vcm {set want ag2_switch_tg_bottom_reset}
+            *_bot,vcm {set want ag2_switch_tg_reference}
+            cf?_bot,x1? {set want ag2_switch_tg_error}
+            cf?_bot,vx1 {set want ag2_switch_tg_vx1}
+            default {set want none}
+        }
+        if {$cell ne $want} {
+            lappend wrong [lrange $line 0 2]
+        }
+    }
+    list $wrong [lsort -stride 2 $count]
+} -result {{} {ag2_switch_n 16 ag2_switch_n_reset 8 ag2_switch_tg 4 ag2_switch_tg_bottom_reset 4 ag2_switch_tg_error 4 ag2_switch_tg_input 8 ag2_switch_tg_reference 4 ag2_switch_tg_vx1 4}}
+
+test stage-netlist-8 {a stage table position the specification lacks stops the stage netlist} -body {
+    set result [dict create source test switches {positions {} cells {}}]
+    error_of {write::stage_netlist [scratch lacking] $result}
+} -match glob -result {*position 'sum'*lacks*}
 
 # CLOCK
 # The pulse sources of the stage bench, read back and evaluated.
