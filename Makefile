@@ -3,7 +3,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TCLSH = tclsh
 
 SIZER = $(wildcard sizer/*.tcl) $(wildcard sizer/tables/*.txt)
-CELLS = ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp
+SWITCHES = ag2_switch_n ag2_switch_n_reset ag2_switch_tg ag2_switch_tg_input ag2_switch_tg_reference \
+	ag2_switch_tg_bottom_reset ag2_switch_tg_error ag2_switch_tg_vx1
+CELLS = ag2_mim_unit $(SWITCHES) ag2_cap_array ag2_opamp
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all sizes layout signoff test check-layout tables clean

@@ -9,9 +9,12 @@ proc fail {message} {
 # SIZES
 
 # Old layouts go first, so a failed run cannot leave them to be judged.
-set cells {ag2_mim_unit ag2_switch_n ag2_switch_tg ag2_cap_array ag2_opamp ag2_opamp_half}
+set cells {ag2_mim_unit ag2_cap_array ag2_opamp ag2_opamp_half}
 foreach cell $cells {
     file delete build/gds/$cell.gds build/mag/$cell.mag
+}
+foreach path [glob -nocomplain build/gds/ag2_switch_*.gds build/mag/ag2_switch_*.mag] {
+    file delete $path
 }
 
 if {![file readable $sizes_file]} {
@@ -24,28 +27,43 @@ if {![info exists ag2]} {
     fail "$sizes_file sets no ag2 dict"
 }
 
+proc check_positive {sizes_file where group keys} {
+    foreach key $keys {
+        if {[catch {dict get $group $key} value]} {
+            fail "$sizes_file: $where has no $key"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$sizes_file: $where $key is $value, not a positive number"
+        }
+    }
+}
+
 set wanted {
     unit {w_um l_um}
-    switch_n {l_um fingers finger_w_um}
-    switch_tg {l_um fingers n_finger_w_um p_finger_w_um}
     array {columns rows spacing_um dummy_ring}
 }
 dict for {group keys} $wanted {
     if {[catch {dict exists $ag2 $group} present] || !$present} {
         fail "$sizes_file: ag2 has no $group"
     }
-    foreach key $keys {
-        if {[catch {dict get $ag2 $group $key} value]} {
-            fail "$sizes_file: ag2 $group has no $key"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "$sizes_file: ag2 $group $key is $value, not a positive number"
-        }
-    }
+    check_positive $sizes_file "ag2 $group" [dict get $ag2 $group] $keys
 }
-foreach group {switch_n switch_tg} {
-    if {![string is integer -strict [dict get $ag2 $group fingers]]} {
-        fail "$sizes_file: ag2 $group fingers is not a whole number"
+
+# switch cells
+if {[catch {dict get $ag2 switches} switches] || ![dict size $switches]} {
+    fail "$sizes_file: ag2 has no switches"
+}
+dict for {cell sizes} $switches {
+    if {![regexp {^ag2_switch_[a-z0-9_]+$} $cell]} {
+        fail "$sizes_file: switch cell '$cell' is not named ag2_switch_..."
+    }
+    if {[catch {dict get $sizes kind} kind] || $kind ni {n tg}} {
+        fail "$sizes_file: switch cell $cell has no kind n or tg"
+    }
+    set keys [expr {$kind eq "n" ? {l_um fingers finger_w_um} : {l_um fingers n_finger_w_um p_finger_w_um}}]
+    check_positive $sizes_file "switch cell $cell" $sizes $keys
+    if {![string is integer -strict [dict get $sizes fingers]]} {
+        fail "$sizes_file: switch cell $cell fingers is not a whole number"
     }
 }
 foreach key {columns rows dummy_ring} {
@@ -87,8 +105,9 @@ source $here/ag2_opamp.tcl
 
 if {[catch {
     set unit [ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]]
-    ag2::switch_n ag2_switch_n [dict get $ag2 switch_n]
-    ag2::switch_tg ag2_switch_tg [dict get $ag2 switch_tg]
+    dict for {cell sizes} $switches {
+        ag2::switch_[dict get $sizes kind] $cell $sizes
+    }
     ag2::cap_array ag2_cap_array [dict get $ag2 array] $unit
     ag2::opamp::draw ag2_opamp $opamp $ports
 } message]} {
