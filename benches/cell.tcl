@@ -3,12 +3,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # SWITCH
 # On-resistance across the cell's signal range with 1 mV between its ends, the
 # gates fully on and the bodies at the rails; the worst point is reported.
-proc switch_bench {kind folder header netlist vdd expect} {
+proc switch_bench {cell folder header netlist vdd expect} {
+    if {![dict exists $expect switches $cell]} {
+        error "bench: the prediction holds no switch cell $cell"
+    }
+    set expect [dict get $expect switches $cell]
     set lo [dict get $expect lo_v]
     set hi [dict get $expect hi_v]
-    switch -- $kind {
-        n {set instance "X1 d s vdd 0 ag2_switch_n"}
-        tg {set instance "X1 d s vdd 0 vdd 0 ag2_switch_tg"}
+    switch -- [dict get $expect kind] {
+        n {set instance "X1 d s vdd 0 $cell"}
+        tg {set instance "X1 d s vdd 0 vdd 0 $cell"}
+        default {error "bench: switch cell $cell has kind '[dict get $expect kind]', expected n or tg"}
     }
     set step 0.005
     set points [expr {max(1, int(ceil(($hi - $lo) / $step - 1e-9)))}]
@@ -74,15 +79,17 @@ proc mim_bench {folder header netlist expect} {
 proc main {} {
     global argv
     if {[llength $argv] != 1} {
-        error "usage: tclsh benches/cell.tcl switch_n|switch_tg|mim_unit"
+        error "usage: tclsh benches/cell.tcl switch_NAME|mim_unit"
     }
     set run [context]
     dict with run {}
-    switch -- [lindex $argv 0] {
-        switch_n {switch_bench n $folder $header $netlist $vdd [dict get $expect n]}
-        switch_tg {switch_bench tg $folder $header $netlist $vdd [dict get $expect tg]}
-        mim_unit {mim_bench $folder $header $netlist $expect}
-        default {error "bench: unknown cell bench '[lindex $argv 0]'"}
+    set name [lindex $argv 0]
+    if {$name eq "mim_unit"} {
+        mim_bench $folder $header $netlist $expect
+    } elseif {[string match switch_* $name]} {
+        switch_bench ag2_$name $folder $header $netlist $vdd $expect
+    } else {
+        error "bench: unknown cell bench '$name'"
     }
 }
 

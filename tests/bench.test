@@ -32,9 +32,11 @@ proc run_bench {name cell netlist prediction {corner tt}} {
     return $figures
 }
 
-set switch_prediction {set prediction {tt {unit_f 500e-15
-    n {lo_v 0.3 hi_v 0.3 worst_v 0.3 ohm 1000.0}
-    tg {lo_v 0.4 hi_v 1.4 worst_v 0.9 ohm 2000.0}}}}
+set switch_prediction {set prediction {tt {unit_f 500e-15 switches {
+    ag2_switch_n {kind n lo_v 0.3 hi_v 0.3 worst_v 0.3 ohm 1000.0}
+    ag2_switch_tg {kind tg lo_v 0.4 hi_v 1.4 worst_v 0.9 ohm 2000.0}
+    ag2_switch_tg_vx1 {kind tg lo_v 0.6 hi_v 0.8 worst_v 0.8 ohm 4000.0}
+    ag2_switch_tg_garbled {kind p lo_v 0.6 hi_v 0.8 worst_v 0.8 ohm 4000.0}}}}}
 
 test bench-switch-1 {an ideal resistor reads as its value and ratio} -body {
     set out [run_bench ideal_n switch_n ".subckt ag2_switch_n a b en vss\nR1 a b 1234\n.ends\n" $switch_prediction]
@@ -59,6 +61,24 @@ test bench-switch-4 {a peak inside the range is found} -body {
     list [format %.2f [dict get $out worst_v]] [expr {abs([dict get $out ron_ohm] - 3000) < 5}] \
         [format %.2f [dict get $out ron_ratio]]
 } -result {0.90 1 1.50}
+
+test bench-switch-5 {a cell named by its position reads against its own prediction and range} -body {
+    set cell ".subckt ag2_switch_tg_vx1 a b en enb vdd vss\nB1 a b I = v(a,b) / (1000 + 1000 * v(b))\n.ends\n"
+    set out [run_bench position switch_tg_vx1 $cell $switch_prediction]
+    list [dict get $out status] [format %.2f [dict get $out worst_v]] [format %.3f [dict get $out ron_ratio]]
+} -result {0 0.80 0.450}
+
+test bench-switch-6 {a cell that the prediction does not hold fails} -body {
+    set cell ".subckt ag2_switch_tg_error a b en enb vdd vss\nR1 a b 1k\n.ends\n"
+    set out [run_bench unpredicted switch_tg_error $cell $switch_prediction]
+    list [dict get $out status] [string match {*no switch cell ag2_switch_tg_error*} [dict get $out output]]
+} -result {1 1}
+
+test bench-switch-7 {a cell of an unknown kind fails} -body {
+    set cell ".subckt ag2_switch_tg_garbled a b en enb vdd vss\nR1 a b 1k\n.ends\n"
+    set out [run_bench garbled switch_tg_garbled $cell $switch_prediction]
+    list [dict get $out status] [string match {*kind 'p'*} [dict get $out output]]
+} -result {1 1}
 
 test bench-mim-1 {plate-to-plate capacitance excludes each plate's capacitance to ground} -body {
     set cell ".subckt ag2_mim_unit top bot\nC1 top bot 600f\nC2 top 0 200f\nC3 bot 0 300f\n.ends\n"

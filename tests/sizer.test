@@ -111,28 +111,32 @@ test sizer-worst-3 {a switch that does not conduct in its range stops the sizer}
     error_of {sizer::worst_case $pick n {{a 0.0 1.5}}}
 } -match glob -result {*row settling*does not conduct*}
 
-test sizer-switch-1 {a kind takes the fingers of its most demanding position, in either order} -body {
+set switch_cap [dict create tt {c 3e-12 cf 5e-12} ss_hot {c 4e-12 cf 6e-12} ff_cold {c 3e-12 cf 5e-12}]
+
+test sizer-switch-1 {a cell takes the fingers of its most demanding position, in either order} -body {
     set first [dict replace $spec switches {
-        heavy {kind tg signal output phase amplify load c}
-        light {kind tg signal output phase sample load c}
-        node {kind n signal vcmx phase amplify load c}
+        heavy {kind tg signal output phase amplify load c cell ag2_switch_tg_shared}
+        light {kind tg signal output phase sample load c cell ag2_switch_tg_shared}
+        node {kind n signal vcmx phase amplify load c cell ag2_switch_n}
     }]
     set last [dict replace $spec switches {
-        light {kind tg signal output phase sample load c}
-        heavy {kind tg signal output phase amplify load c}
-        node {kind n signal vcmx phase amplify load c}
+        light {kind tg signal output phase sample load c cell ag2_switch_tg_shared}
+        heavy {kind tg signal output phase amplify load c cell ag2_switch_tg_shared}
+        node {kind n signal vcmx phase amplify load c cell ag2_switch_n}
     }]
-    set cap [dict create tt {c 3e-12} ss_hot {c 4e-12} ff_cold {c 3e-12}]
-    set one [sizer::size_switches $first $tables $cap 0.3]
-    set two [sizer::size_switches $last $tables $cap 0.3]
-    list [dict get $one tg binding] [dict get $two tg binding] \
-        [expr {[dict get $one tg fingers] == [dict get $two tg fingers]}] \
-        [expr {[dict get $one tg positions heavy fingers] > [dict get $one tg positions light fingers]}]
-} -result {heavy heavy 1 1}
+    set one [sizer::size_switches $first $tables $switch_cap 0.3]
+    set two [sizer::size_switches $last $tables $switch_cap 0.3]
+    set shared [dict get $one cells ag2_switch_tg_shared]
+    list [dict get $shared binding] [dict get $two cells ag2_switch_tg_shared binding] \
+        [expr {[dict get $shared fingers] == [dict get $two cells ag2_switch_tg_shared fingers]}] \
+        [expr {[dict get $shared fingers] == [dict get $one positions heavy fingers]}] \
+        [expr {[dict get $one positions heavy fingers] > [dict get $one positions light fingers]}] \
+        [lsort [dict get $shared positions]] [dict size [dict get $one cells]]
+} -result {heavy heavy 1 1 1 {heavy light} 2}
 
 test sizer-switch-2 {the binding corner of the feedback switch is ss_hot, where R and C are highest} -body {
     set result [sizer::size $spec $mim $tables]
-    dict get $result switches tg positions feedback corner
+    dict get $result switches positions feedback corner
 } -result ss_hot
 
 test sizer-switch-3 {switch R C meets its share of the closed-loop time constant at every corner} -body {
@@ -140,7 +144,7 @@ test sizer-switch-3 {switch R C meets its share of the closed-loop time constant
     set budget [sizer::tau_budget $spec amplify]
     set worst 0
     foreach corner {tt ss_hot ff_cold} {
-        set tau [expr {[dict get $result predict $corner tg ohm] * [dict get $result cap $corner c]}]
+        set tau [expr {[dict get $result predict $corner switches ag2_switch_tg ohm] * [dict get $result cap $corner c]}]
         set worst [expr {max($worst, $tau / $budget)}]
     }
     expr {$worst <= 1.0 && $worst > 0.9}
@@ -149,6 +153,115 @@ test sizer-switch-3 {switch R C meets its share of the closed-loop time constant
 test sizer-switch-4 {a switch over the finger limit stops the sizer naming the settling row} -body {
     error_of {sizer::size [dict replace $spec switch_fingers_max 10] $mim $tables}
 } -match glob -result {*row settling*fingers*}
+
+# Sized with the placeholder Cin, without the opamp.
+set placeholder [sizer::size $spec $mim $tables]
+
+test sizer-switch-5 {each position gets its own cell, and the feedback cell is the largest} -body {
+    set cells [dict get $placeholder switches cells]
+    set fingers {}
+    dict for {cell data} $cells {
+        lappend fingers [dict get $data fingers]
+    }
+    list [dict size $cells] [expr {[dict get $cells ag2_switch_tg fingers] == [tcl::mathfunc::max {*}$fingers]}] \
+        [expr {[dict get $cells ag2_switch_tg_bottom_reset fingers] < [dict get $cells ag2_switch_tg_reference fingers]}]
+} -result {8 1 1}
+
+test sizer-switch-6 {the finger limit holds at the largest cell's count and stops one under it} -body {
+    set cap [dict get $placeholder cap]
+    set vcmx [dict get $placeholder vcmx]
+    set most [dict get $placeholder switches cells ag2_switch_tg fingers]
+    set at [sizer::size_switches [dict replace $spec switch_fingers_max $most] $tables $cap $vcmx]
+    set under [error_of {sizer::size_switches [dict replace $spec switch_fingers_max [expr {$most - 1}]] $tables $cap $vcmx}]
+    list [expr {[dict get $at cells ag2_switch_tg fingers] == $most}] \
+        [string match "*row settling*ag2_switch_tg needs $most fingers for position feedback*" $under]
+} -result {1 1}
+
+test sizer-switch-7 {a position without a cell fails naming the position} -body {
+    set lacking [dict replace $spec switches {
+        feedback {kind tg signal output phase amplify load c}
+    }]
+    error_of {sizer::size_switches $lacking $tables $switch_cap 0.3}
+} -match glob -result {*position feedback has no cell*}
+
+test sizer-switch-8 {a position of an unknown kind fails} -body {
+    set garbled [dict replace $spec switches {
+        feedback {kind p signal output phase amplify load c cell ag2_switch_tg}
+    }]
+    error_of {sizer::size_switches $garbled $tables $switch_cap 0.3}
+} -match glob -result {*position feedback has kind 'p'*}
+
+test sizer-switch-9 {one cell cannot serve an nfet and a transmission-gate position, in either order} -body {
+    set first [dict replace $spec switches {
+        node {kind n signal vcmx phase amplify load c cell ag2_switch_mixed}
+        gate {kind tg signal vcm phase amplify load c cell ag2_switch_mixed}
+    }]
+    set last [dict replace $spec switches {
+        gate {kind tg signal vcm phase amplify load c cell ag2_switch_mixed}
+        node {kind n signal vcmx phase amplify load c cell ag2_switch_mixed}
+    }]
+    list [error_of {sizer::size_switches $first $tables $switch_cap 0.3}] \
+        [error_of {sizer::size_switches $last $tables $switch_cap 0.3}]
+} -match glob -result {{*ag2_switch_mixed serves both tg and n*} {*ag2_switch_mixed serves both n and tg*}}
+
+# The Makefile and the sign-off list their switch cells by hand.
+proc spec_cells {spec} {
+    set cells {}
+    dict for {name position} [dict get $spec switches] {
+        lappend cells [dict get $position cell]
+    }
+    return [lsort -unique $cells]
+}
+
+test sizer-cells-1 {the Makefile, the sign-off library, its benches and its own rows name exactly the specification's switch cells} -body {
+    set want [spec_cells $spec]
+    regexp {SWITCHES = ([^\n]*(?:\\\n[^\n]*)*)} [slurp Makefile] -> make
+    set make [lsort [regexp -all -inline {ag2_switch_\w+} $make]]
+    set toml [slurp signoff/ag2.toml]
+    regexp {cells = \[([^\]]*)\]} $toml -> library
+    set library [lsort [regexp -all -inline {ag2_switch_\w+} $library]]
+    set benches [lsort [lmap line [regexp -all -inline -line {^command = "tclsh benches/cell.tcl switch_\w+"} $toml] {
+        regsub {^command = "tclsh benches/cell.tcl (\w+)"$} $line {ag2_\1}
+    }]]
+    set rows [lsort [lmap row [regexp -all -inline -line {^name = "own_switch_\w+_ron"} $toml] {
+        regsub {^name = "own_(\w+)_ron"$} $row {ag2_\1}
+    }]]
+    list [expr {$make eq $want}] [expr {$library eq $want}] [expr {$benches eq $want}] [expr {$rows eq $want}]
+} -result {1 1 1 1}
+
+# Positions that pass the output level load it with their cells' gates.
+proc output_result {positions cells} {
+    return [dict create switches [dict create positions $positions cells $cells]]
+}
+
+test sizer-output-1 {the output load counts the cells of every position passing the output} -body {
+    set result [output_result {
+        feedback {signal output cell ag2_switch_tg}
+        spare {signal output cell ag2_switch_tg_spare}
+        reference {signal vcm cell ag2_switch_tg_reference}
+    } {
+        ag2_switch_tg {fingers 48}
+        ag2_switch_tg_spare {fingers 5}
+        ag2_switch_tg_reference {fingers 45}
+    }]
+    sizer::output_fingers $result
+} -result 53
+
+test sizer-output-2 {the sized design loads each output with the feedback cell} -body {
+    set fingers [dict get $placeholder switches cells ag2_switch_tg fingers]
+    list [expr {[sizer::output_fingers $placeholder] == $fingers}] \
+        [expr {[sizer::position_fingers $placeholder feedback] == $fingers}]
+} -result {1 1}
+
+test sizer-output-3 {a design with no position passing the output fails} -body {
+    set result [output_result {reference {signal vcm cell ag2_switch_tg_reference}} {ag2_switch_tg_reference {fingers 45}}]
+    error_of {sizer::output_fingers $result}
+} -match glob -result {*no switch position passes the output*}
+
+test sizer-output-4 {an unknown position has no fingers} -body {
+    set result [output_result {reference {signal vcm cell ag2_switch_tg_reference}} {ag2_switch_tg_reference {fingers 45}}]
+    error_of {sizer::position_fingers $result feedback}
+} -match glob -result {*no switch position 'feedback'*}
 
 # CLOSED-LOOP TIME CONSTANT
 test sizer-tau-1 {36 ns of linear settling to 0.02% gives a time constant of 4.23 ns} -body {
@@ -249,11 +362,14 @@ test sizer-run-1 {the sizer writes sizes, prediction and schematics for the defa
     exec [info nameofexecutable] sizer/size.tcl spec/ag2.tcl -out $folder
     set present {}
     foreach file {sizes/ag2.tcl sizes/prediction.tcl sizes/report.txt netlist/ag2_mim_unit.spice
-                  netlist/ag2_switch_n.spice netlist/ag2_switch_tg.spice} {
+                  netlist/ag2_switch_n.spice netlist/ag2_switch_n_reset.spice netlist/ag2_switch_tg.spice
+                  netlist/ag2_switch_tg_input.spice netlist/ag2_switch_tg_reference.spice
+                  netlist/ag2_switch_tg_bottom_reset.spice netlist/ag2_switch_tg_error.spice
+                  netlist/ag2_switch_tg_vx1.spice} {
         lappend present [file exists [file join $folder $file]]
     }
     set present
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test sizer-run-2 {every number in the report names its unit} -body {
     set folder [scratch units]
