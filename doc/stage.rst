@@ -1,7 +1,7 @@
 The gain-of-two stage
 =====================
 
-ag2_stage holds the opamp, the capacitor array with both sets, and the switches of the phase table. The sizer writes it as build/netlist/ag2_stage.spice from the same cells that are drawn: the array through its own schematic and unit map, every nfet position as an ag2_switch_n and every CMOS position as an ag2_switch_tg, each with the finger count of its cell. The stage contains no ideal element. The 2 pF load and the 1% mismatch belong to the benches.
+ag2_stage holds the opamp, the capacitor array with both sets, and the switches of the phase table. The sizer writes it as build/netlist/ag2_stage.spice from the same cells that are drawn: the array through its own schematic and unit map, and each switch as the cell of its position (table below). The stage contains no ideal element. The 2 pF load and the 1% mismatch belong to the benches.
 
 Ports
 -----
@@ -91,7 +91,104 @@ CF1's summing-node plate and C2's top plate move together in every phase, so the
      - vx1 on p1b
      - vx1 on p1b
 
-Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. A set's summing-node switches are closed by its own p1e, p1 and p2e only, which never overlap the other set's.
+Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. Each position in the specification names its cell, and the sizer gives a cell the fingers of the most demanding position it serves. Every cell has the ports of its kind (a and b on second metal, en, enb, vdd and vss on first metal), so any of them is placed the same way. The finger counts below are those of the present sizing at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - position
+     - switches of one set
+     - cell
+     - fingers
+     - sized for
+   * - sum
+     - top plates to inn and inp
+     - ag2_switch_n
+     - 6
+     - amplify
+   * - reset
+     - top plates to vcmx
+     - ag2_switch_n_reset
+     - 1
+     - reset
+   * - input
+     - bottom plates to vinp and vinn
+     - ag2_switch_tg_input
+     - 8
+     - sample
+   * - feedback
+     - C1 and C4 bottoms to outp and outn
+     - ag2_switch_tg
+     - 48
+     - amplify
+   * - reference
+     - C2 and C3 bottoms to vcm
+     - ag2_switch_tg_reference
+     - 45
+     - amplify
+   * - bottom_reset
+     - C1 and C4 bottoms to vcm
+     - ag2_switch_tg_bottom_reset
+     - 4
+     - reset
+   * - error
+     - CF outer plates to x1n and x1p
+     - ag2_switch_tg_error
+     - 12
+     - sample
+   * - vx1
+     - CF outer plates to vx1
+     - ag2_switch_tg_vx1
+     - 6
+     - reset
+
+The gate from a CF outer plate to vx1 also stays closed through amplify, where it sits in series with CF. It is sized for reset only, because the amplify share would need 74 fingers, over the 64-finger limit. In the stage bench at ff_cold, a 48-finger gate there changed the gain error by 0.01%.
+
+We ran the stage and settle benches on the schematic at all three corners without mismatch samples, once with every transmission gate at 48 fingers and every nfet at 6, and once with the cells above. The smaller gates help at tt and ss_hot, where the output is still above its settled value at the end of the window. At ff_cold they make things worse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain_error_pct, one cell of each kind
+     - 0.046
+     - 0.086
+     - 0.142
+   * - gain_error_pct, a cell for each position
+     - 0.022
+     - 0.045
+     - 0.385
+   * - settle_error_pct, one cell of each kind
+     - 0.102
+     - 0.107
+     - 0.057
+   * - settle_error_pct, a cell for each position
+     - 0.070
+     - 0.067
+     - 0.103
+   * - residue_pct, one cell of each kind
+     - 0.015
+     - 0.020
+     - 0.016
+   * - residue_pct, a cell for each position
+     - 0.030
+     - 0.018
+     - 0.040
+   * - idd_ma, one cell of each kind
+     - 1.284
+     - 1.199
+     - 1.342
+   * - idd_ma, a cell for each position
+     - 1.273
+     - 1.195
+     - 1.329
+
+At ff_cold the output read at the end of the ten-times window moves too, from a gain of 1.9971 to 1.9922, so most of the loss is not settling. Single positions were put back into the 48-finger cell in separate ff_cold runs of the stage bench. The input gates took the gain error from 0.385% to 0.181%, and the C1 and C4 input gates alone to 0.201%. The CF gates to x1 took it to 0.294%, the C1 and C4 reset gates to 0.325%, and the others moved it by less than 0.03%. A 0.26 pF capacitor from each C1 and C4 bottom plate to vss, about the junctions of the 40 input-gate fingers removed there, took it to 0.313%. Those plates sit on the outputs in amplify, and there the output common mode swings 150 to 170 mV under vcm in both versions. We suspect the ff_cold loss comes from that common-mode problem (finding O1 of the design review) rather than from the gates' resistance, but no run has shown it.
+
+A set's summing-node switches are closed by its own p1e, p1 and p2e only, which never overlap the other set's.
 
 The summing-node switches let go of the opamp inputs on p2e, 0.5 ns before the feedback gates open on p2. When all of them opened on one edge, the channel charge of the 48-finger feedback gates, which follows the output level, stepped the outputs by 30 to 50 mV, and C1 and C4 carried that step onto the opamp inputs before their top-plate switches were off. The inputs float from then until the next set connects at p1, so about 45 mV per volt of the previous output stayed on the opamp's input capacitance and entered the next sample. In a tt run of the stage bench on the reworked opamp this was 0.29% of the previous output. With p2e the same run read under 0.02%. The output is still driven by the opamp between p2e and p2 with its inputs floating, so the next stage sees the settled value. A switch closed by a reset phase would overlap by the 1 ns guards and share the finished set's charge with the fresh one. Between p1's fall and p2's rise the C2 and CF1 net floats for 2 ns and keeps its charge.
 

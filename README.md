@@ -42,7 +42,7 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 | bench | cell | figures |
 |---|---|---|
 | benches/cell.tcl mim_unit | ag2_mim_unit | unit_ff, unit_ratio |
-| benches/cell.tcl switch_n, switch_tg | ag2_switch_n, ag2_switch_tg | ron_ohm at the worst passed voltage, ron_ratio |
+| benches/cell.tcl switch_NAME | ag2_switch_NAME, one bench for each switch cell | ron_ohm at the worst passed voltage over the range of the positions the cell serves, ron_ratio |
 | benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | cm_offset_mv at each servo target (the bench fails beyond 10 mV), dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg, gbw_ratio, dc_gain_delta_db |
 | benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
 | benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
@@ -52,4 +52,4 @@ Until ag2_stage is drawn, the sign-off holds the stage rows on the schematic tha
 
 ## Sizer
 
-The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance and gm/Id tables from sizer/tables/, and sizes the capacitors from the noise budget, the switches from their share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current.
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance and gm/Id tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current.
