@@ -91,7 +91,7 @@ CF1's summing-node plate and C2's top plate move together in every phase, so the
      - vx1 on p1b
      - vx1 on p1b
 
-Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. Each position in the specification names its cell, and the sizer gives a cell the fingers of the most demanding position it serves. Every cell has the ports of its kind (a and b on second metal, en, enb, vdd and vss on first metal), so any of them is placed the same way. The finger counts below are those of the present sizing at ss_hot.
+Every top-plate switch is an nfet and every bottom-plate and CF outer-plate switch a transmission gate. Each position in the specification names its cell, and the sizer gives a cell the fingers of the most demanding position it serves. Every cell has the ports of its kind (a and b on second metal, en, enb, vdd and vss on first metal), so any of them is placed the same way. The finger counts below are those of the present sizing.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,8 @@ We ran the stage and settle benches on the schematic at all three corners withou
      - 1.273
      - 1.195
      - 1.329
+
+Over the 40 mismatch samples at tt, 2 read over 0.1% with a cell for each position (0.007% to 0.111%, worst sample 18). The open list records 4 with one cell of each kind (up to 0.50%, also sample 18).
 
 At ff_cold the output read at the end of the ten-times window moves too, from a gain of 1.9971 to 1.9922, so most of the loss is not settling. Single positions were put back into the 48-finger cell in separate ff_cold runs of the stage bench. The input gates took the gain error from 0.385% to 0.181%, and the C1 and C4 input gates alone to 0.201%. The CF gates to x1 took it to 0.294%, the C1 and C4 reset gates to 0.325%, and the others moved it by less than 0.03%. A 0.26 pF capacitor from each C1 and C4 bottom plate to vss, about the junctions of the 40 input-gate fingers removed there, took it to 0.313%. Those plates sit on the outputs in amplify, and there the output common mode swings 150 to 170 mV under vcm in both versions. We suspect the ff_cold loss comes from that common-mode problem (finding O1 of the design review) rather than from the gates' resistance, but no run has shown it.
 
