@@ -11,6 +11,9 @@ namespace eval ag2::stage {
     variable via3_extra 10
     variable corner_clear 160
     variable guard 400
+    variable lane_gap 400
+    variable mim_clear 300
+    variable metal4_space 60
     variable metal2_space 28
     variable bar_inset 40
     variable strip_gap 200
@@ -175,6 +178,16 @@ proc ag2::stage::stack {members views x y} {
         set last_well $well
     }
     return $placed
+}
+
+proc ag2::stage::column_height {members views} {
+    set placed [ag2::stage::stack $members $views 0 0]
+    lassign [dict get [lindex $placed end] outline] - - - top
+    return $top
+}
+
+proc ag2::stage::column_foot {members} {
+    return [lindex [dict get [lindex $members 0] outline] 1]
 }
 
 # Range of x over which a line can drop onto the a and b bars of every
@@ -406,25 +419,18 @@ proc ag2::stage::edge_terminal {net rect outline} {
     return [dict create net $net kind edge group opamp:$net lo $x hi $x y $y rect $rect]
 }
 
-# Pins on the opamp's south side leave it by nested L routes, down, then
-# out to the nearer side, then up to the channel, where a tab is met by
-# the router. The pin nearest each side takes the innermost track.
+# Pins on the opamp's far side leave it by nested L routes, down, then out
+# to the west, since the bottom-plate column may stand on the east, then up
+# to the channel, where a tab is met by the router. The westmost pin takes
+# the innermost track.
 proc ag2::stage::escapes {pins box} {
     variable line_width
     variable line_pitch
     variable via3_half
     lassign $box bx0 by0 bx1 by1
-    set centre [expr {($bx0 + $bx1) / 2}]
     set half [expr {$line_width / 2}]
-    set west {}
+    set west [lsort -command ag2::stage::by_x $pins]
     set east {}
-    foreach pin [lsort -command ag2::stage::by_x $pins] {
-        if {[dict get $pin lo] < $centre} {
-            lappend west $pin
-        } else {
-            set east [linsert $east 0 $pin]
-        }
-    }
     set tabs {}
     foreach side {west east} {
         set k 0
@@ -456,6 +462,9 @@ proc ag2::stage::by_x {first second} {
 # DRAWING
 
 proc ag2::stage::draw {name} {
+    variable lane_gap
+    variable mim_clear
+    variable metal4_space
     variable shapes
     variable line_pitch
     variable strip_gap
@@ -529,10 +538,12 @@ proc ag2::stage::draw {name} {
     lassign [dict get $array_view outline] ax0 ay0 ax1 ay1
     set array_at [list 0 0 1 1]
 
-    set west_lane [list [expr {$ax0 - $strip_gap - $west_pins * $line_pitch}] [expr {$ax0 - $strip_gap}]]
-    set east_lane [list [expr {$ax1 + $strip_gap}] [expr {$ax1 + $strip_gap + $east_pins * $line_pitch}]]
+    set west_lane [list [expr {$ax0 - $lane_gap - $west_pins * $line_pitch}] [expr {$ax0 - $lane_gap}]]
+    set east_lane [list [expr {$ax1 + $lane_gap}] [expr {$ax1 + $lane_gap + $east_pins * $line_pitch}]]
 
-    # columns start level with the array's foot
+    # The top-plate column stands beside the middle of the array, the
+    # bottom-plate column from the array's head down, past the opamp if it
+    # is the taller.
     set column_y $ay0
     set width_top 0
     foreach member $tops {
@@ -540,7 +551,9 @@ proc ag2::stage::draw {name} {
         set width_top [expr {max($width_top, $ox1 - $ox0)}]
     }
     set top_east [expr {[lindex $west_lane 0] - $strip_gap}]
-    set tops [ag2::stage::stack $tops $views [expr {$top_east - $width_top}] $column_y]
+    set height [ag2::stage::column_height $tops $views]
+    set tops [ag2::stage::stack $tops $views [expr {$top_east - $width_top}] \
+        [expr {max($ay0, ($ay0 + $ay1 - $height) / 2)}]]
     set top_gates [dict get $gates(tops) en]
     set top_strip_east [expr {$top_east - $width_top - $strip_gap}]
     set gate_lines [dict create]
@@ -559,7 +572,9 @@ proc ag2::stage::draw {name} {
     set bottom_complements [dict get $gates(bottoms) enb]
     set strip_west [expr {[lindex $east_lane 1] + $strip_gap}]
     set bottom_west [expr {$strip_west + [llength $bottom_gates] * $line_pitch + $strip_gap}]
-    set bottoms [ag2::stage::stack $bottoms $views $bottom_west $column_y]
+    set height [ag2::stage::column_height $bottoms $views]
+    set bottoms [ag2::stage::stack $bottoms $views $bottom_west [expr {$ay1 - $height}]]
+    set foot [ag2::stage::column_foot $bottoms]
     set bottom_gate_lines [dict create]
     set k 0
     foreach net $bottom_gates {
@@ -592,8 +607,9 @@ proc ag2::stage::draw {name} {
     }
     # the side with more pins faces the channel
     set opamp_sy [expr {$north >= $south ? 1 : -1}]
-    set centre [expr {($ax0 + $ax1) / 2}]
-    set opamp_x [expr {$centre - ($px0 + $px1) / 2}]
+    # the opamp's east side stands under the array's, clear of the
+    # bottom-plate column
+    set opamp_x [expr {$ax1 - $px1}]
 
     # The router paints each net as soon as all are routed, so the cell and
     # its fixed parts come first.
@@ -625,8 +641,9 @@ proc ag2::stage::draw {name} {
 
         set shapes {}
         ag2::route::reset $area {*}[ag2::stage::guards [dict get $design instances]]
-        ag2::route::take m3 "" [list $ax0 $ay0 $ax1 $ay1]
-        ag2::route::take m4 "" [list $ax0 $ay0 $ax1 $ay1]
+        # third metal keeps the MiM spacing from the array's plates
+        ag2::route::take m3 "" [ag2::grown [list $ax0 $ay0 $ax1 $ay1] $mim_clear]
+        ag2::route::take m4 "" [ag2::grown [list $ax0 $ay0 $ax1 $ay1] $metal4_space]
         ag2::route::take m3 "" $opamp_box
         ag2::route::take m4 "" $opamp_box
 
@@ -637,7 +654,7 @@ proc ag2::stage::draw {name} {
             lappend terminals [ag2::stage::line_terminal $line]
         }
         set lines [ag2::stage::wire_column $bottoms $views $bottom_track_map \
-            [dict create en $bottom_gate_lines enb $complement_lines] [expr {$column_y - $line_pitch}]]
+            [dict create en $bottom_gate_lines enb $complement_lines] [expr {min($foot, $column_y) - $line_pitch}]]
         foreach line $lines {
             lappend terminals [ag2::stage::line_terminal $line]
         }
@@ -717,7 +734,7 @@ proc ag2::stage::draw {name} {
     }
 
     select top cell
-    set outline [ag2::grown [box values] $edge_margin]
+    set outline [box values]
     select clear
     ag2::write_cell $name $outline
 }
@@ -774,7 +791,7 @@ proc ag2::stage::ring_tap {net rect floor} {
     variable line_width
     lassign $rect x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
-    set y [expr {$floor - $pin_reach}]
+    set y [expr {$floor - 2 * $pin_reach}]
     ag2::stage::plan m1 [list [expr {$x - $via1_half - $metal1_extra}] [expr {$y - $via1_half - $metal1_extra}] \
         [expr {$x + $via1_half + $metal1_extra}] $y1]
     ag2::stage::square via1 $x $y $via1_half
