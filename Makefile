@@ -7,6 +7,7 @@ SWITCHES = ag2_switch_n ag2_switch_n_reset ag2_switch_tg ag2_switch_tg_input ag2
 	ag2_switch_tg_bottom_reset ag2_switch_tg_error ag2_switch_tg_vx1
 CELLS = ag2_mim_unit $(SWITCHES) ag2_cap_array ag2_opamp ag2_stage
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = build/extract/ag2_stage.spice
 
 .PHONY: all sizes layout signoff test check-layout tables clean
 
@@ -19,10 +20,16 @@ build/sizes/ag2.tcl: $(SPEC) $(SIZER)
 	$(TCLSH) sizer/size.tcl $(SPEC)
 
 # LAYOUT
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 $(LAYOUTS) &: build/sizes/ag2.tcl $(wildcard layout/*.tcl)
 	$(MAGIC) layout/build.tcl < /dev/null
+
+# The stage is simulated on its own extraction, with each transistor's
+# fingers gathered into one device.
+$(EXTRACTED): $(LAYOUTS) layout/extract.tcl layout/fingers.tcl
+	$(MAGIC) layout/extract.tcl < /dev/null
+	$(TCLSH) layout/fingers.tcl build/extract/ag2_stage.magic.spice $@
 
 # SIGN-OFF
 signoff: layout
