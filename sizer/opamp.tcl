@@ -354,7 +354,7 @@ proc opamp::size {spec result tables vcmx cin} {
     dict set design cin [dict get [bias [dict get $tables $sizing pfet] [dict get $design devices m1 w] \
         [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
     dict set design supply [supply $spec $design]
-    dict set design cx1 [vx1_decoupling $spec $result]
+    dict set design decoupling [vx1_decoupling $spec $result $tables $design]
     headroom $spec $design
     gain_check $spec $design
     supply_check $spec $design
@@ -980,17 +980,48 @@ proc opamp::residue {spec result design tables corner ron {tau_hold {}}} {
 
 # The CF outer plates of both sets meet on vx1, so their differential charges
 # cancel there, but each period still moves the common-mode charge of the
-# stage-1 output offset and of the summing-node shift in amplify. The MiM holds
-# the step this charge makes to vx1_step at the low MiM corner.
-proc opamp::vx1_decoupling {spec result} {
+# stage-1 output offset and of the summing-node shift in amplify. An nfet
+# with its gate on vdd and its source and drain on vx1 holds the step this
+# charge makes to vx1_step. Its gate capacitance is read at each corner's vx1
+# moved up by one step, where it is least, and the fingers are counted at
+# the weakest corner. The tables start at 0.05 V of Vds, the nearest point to
+# the capacitor's zero.
+proc opamp::vx1_decoupling {spec result tables design} {
     set o [dict get $spec opamp]
     set cf 0.0
     dict for {corner cap} [dict get $result cap] {
         set cf [expr {max($cf, [dict get $cap cf])}]
     }
+    set step [dict get $o vx1_step]
     set charge [expr {2.0 * $cf * ([dict get $o x1_offset] + [dict get $o sum_cm_shift])}]
-    set low [sizer::mim_scale [dict get $result mim] low]
-    return [expr {$charge / [dict get $o vx1_step] / $low}]
+    set need [expr {$charge / $step}]
+
+    # longest length of the tables, widest finger of the opamp
+    set sizing [dict get $tables [dict get $o sizing_corner] nfet]
+    set l [lindex [gmid::axis $sizing l] end]
+    set finger [dict get $o finger_max]
+    set weakest Inf
+    set per_finger {}
+    dict for {corner figures} [dict get $design corners] {
+        set table [dict get $tables $corner nfet]
+        set level [dict get $figures nodes vref1]
+        if {![string is double -strict $level]} {
+            error "opamp: the vx1 level at $corner is '$level', not a number"
+        }
+        set vx1 [expr {$level + $step}]
+        set vgs [expr {[dict get $spec corners $corner vdd] - $vx1}]
+        set point [gmid::at $table $vgs [lindex [gmid::axis $table vds] 0] $vx1 $l cgg_w]
+        set farad [expr {[dict get $point cgg_w] * $finger}]
+        dict set per_finger $corner [dict create vgs $vgs farad $farad]
+        set weakest [expr {min($weakest, $farad)}]
+    }
+    set fingers [expr {int(ceil($need / $weakest - 1e-9))}]
+    set corners [dict map {corner entry} $per_finger {
+        dict create vgs [dict get $entry vgs] c [expr {$fingers * [dict get $entry farad]}] \
+            per_um2 [expr {[dict get $entry farad] / ($finger * $l)}]
+    }]
+    return [dict create need $need type n l $l finger $finger fingers $fingers \
+        w [expr {$fingers * $finger}] corners $corners]
 }
 
 # MiM side for a capacitance at the nominal corner.

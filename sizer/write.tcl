@@ -172,6 +172,7 @@ namespace eval write {
         mhpa {op p2 vcm vdd}
         mhnb {on p2b vcm vss}
         mhpb {on p2 vcm vdd}
+        mx1 {vx1 vdd vx1 vss}
     }
 }
 
@@ -209,6 +210,7 @@ proc write::opamp_devices {spec result tables} {
     set rz [dict create type n l [dict get $design rz_l] w [dict get $design rz_w]]
     dict set sized mza $rz
     dict set sized mzb $rz
+    dict set sized mx1 [dict get $design decoupling]
 
     # fingers: mirror families carry theirs from the sizing
     dict for {name device} $sized {
@@ -283,8 +285,7 @@ proc write::opamp_capacitors {spec result} {
         ccb [dict get $design cc] {zb on} \
         csa [dict get $design cs] {vg2 op} \
         csb [dict get $design cs] {vg2 on} \
-        cb2 [dict get $design cb2] {vb2 vdd} \
-        cx1 [dict get $design cx1] {vx1 vss}] {
+        cb2 [dict get $design cb2] {vb2 vdd}] {
         set pieces [expr {int(ceil($farad / $largest))}]
         dict set out $name [dict create side_um [opamp::mim_side $mim [expr {$farad / $pieces}]] \
             pieces $pieces pins $pins]
@@ -465,6 +466,15 @@ proc write::report {spec result} {
         apply $add "tail current          %.1f uA" [expr {[dict get $design tail_current] * 1e6}]
         apply $add "folding branch        %.1f uA" [expr {[dict get $design branch_current] * 1e6}]
         apply $add "second stage          %.1f uA each side" [expr {[dict get $design devices m6 id] * 1e6}]
+        set decoupling [dict get $design decoupling]
+        apply $add "vx1 decoupling        %sfet, fingers %d of %.2f um by %.2f um, %.2f pF needed" \
+            [dict get $decoupling type] [dict get $decoupling fingers] [dict get $decoupling finger] [dict get $decoupling l] \
+            [expr {[dict get $decoupling need] * 1e12}]
+        dict for {corner entry} [dict get $decoupling corners] {
+            apply $add "  %-8s            %.2f pF at Vgs %.2f V, %.2f fF per um2" $corner \
+                [expr {[dict get $entry c] * 1e12}] [dict get $entry vgs] \
+                [expr {[dict get $entry per_um2] * 1e15}]
+        }
         set supply [dict get $design supply]
         apply $add "supply current        %.3f mA average, %.3f mA in sample, %.3f mA in amplify" \
             [expr {[dict get $supply average] * 1e3}] [expr {[dict get $supply always] * 1e3}] \

@@ -77,17 +77,73 @@ test opamp-model-2 {the model's DC gain is gm1 r1 gm2 r2} -body {
 } -result 1
 
 # VX1
-test opamp-vx1-1 {the vx1 MiM holds the step of both sets' CF charge to vx1_step at the low MiM corner} -body {
+test opamp-vx1-1 {the vx1 capacitor holds the step of both sets' CF charge to vx1_step at its weakest corner} -body {
     # ss_hot has the largest CF; 9.54 pF moved by 10 mV of offset and 21 mV of
-    # summing-node shift, twice, is 0.59 pC, which makes 50 mV on 11.8 pF, the
-    # drawn value at the low MiM corner.
+    # summing-node shift, twice, is 0.59 pC, which makes 50 mV on 11.8 pF.
     set cf [dict get $stage cap ss_hot cf]
-    set charge [expr {2.0 * $cf * (0.01 + 0.021)}]
-    set low [expr {[sizer::unit_c $mim low 20.0] / [sizer::unit_c $mim nom 20.0]}]
-    set want [expr {$charge / 0.05 / $low}]
-    list [expr {abs([dict get $design cx1] / $want - 1.0) < 1e-9}] [expr {$cf > [dict get $stage cap tt cf]}] \
-        [expr {[dict get $design cx1] > 10e-12 && [dict get $design cx1] < 20e-12}]
-} -result {1 1 1}
+    set need [expr {2.0 * $cf * (0.01 + 0.021) / 0.05}]
+    set decoupling [dict get $design decoupling]
+    set short {}
+    set least Inf
+    dict for {corner figures} [dict get $design corners] {
+        set vx1 [expr {[dict get $figures nodes vref1] + 0.05}]
+        set vgs [expr {[dict get $spec corners $corner vdd] - $vx1}]
+        set cgg [dict get [gmid::at [dict get $devices $corner nfet] $vgs 0.05 $vx1 2.0 cgg_w] cgg_w]
+        set least [expr {min($least, $cgg * 5.0)}]
+    }
+    set fingers [dict get $decoupling fingers]
+    list [expr {abs([dict get $decoupling need] / $need - 1.0) < 1e-9}] [expr {$cf > [dict get $stage cap tt cf]}] \
+        [expr {$fingers * $least >= $need && ($fingers - 1) * $least < $need}] \
+        [dict get $decoupling type] [dict get $decoupling l] [dict get $decoupling finger]
+} -result {1 1 1 n 2.0 5.0}
+
+proc decoupling_design {first second {order {tt ss_hot}}} {
+    set levels [dict create tt $first ss_hot $second]
+    set corners {}
+    foreach corner $order {
+        dict set corners $corner [dict create nodes [dict create vref1 [dict get $levels $corner]]]
+    }
+    return [dict create corners $corners]
+}
+
+proc weakest_corner {decoupling} {
+    set least Inf
+    set name {}
+    dict for {corner entry} [dict get $decoupling corners] {
+        if {[dict get $entry c] < $least} {
+            set least [dict get $entry c]
+            set name $corner
+        }
+    }
+    return $name
+}
+
+test opamp-vx1-3 {the vx1 capacitor is counted at the corner of least gate capacitance, in either order} -body {
+    # At one vx1 ss_hot's lower vdd leaves less Vgs, so it is the weaker
+    # corner; a tt vdd of 1.45 V makes tt the weaker one.
+    set low_tt [dict replace $base corners [dict replace [dict get $base corners] tt \
+        [dict replace [dict get $base corners tt] vdd 1.45]]]
+    set found {}
+    foreach order {{tt ss_hot} {ss_hot tt}} {
+        foreach case [list $base $low_tt] {
+            set decoupling [opamp::vx1_decoupling $case $stage $devices [decoupling_design 0.70 0.70 $order]]
+            set corner [weakest_corner $decoupling]
+            set least [dict get $decoupling corners $corner c]
+            set per_finger [expr {$least / [dict get $decoupling fingers]}]
+            lappend found $corner [expr {$least >= [dict get $decoupling need] &&
+                $least - $per_finger < [dict get $decoupling need]}]
+        }
+    }
+    set found
+} -result {ss_hot 1 tt 1 ss_hot 1 tt 1}
+
+test opamp-vx1-4 {a missing, garbled or out-of-table vx1 level stops the vx1 capacitor's sizing} -body {
+    set missing [dict create corners [dict create tt [dict create nodes {}]]]
+    list [error_of {opamp::vx1_decoupling $base $stage $devices $missing}] \
+        [error_of {opamp::vx1_decoupling $base $stage $devices [decoupling_design 0.70 abc]}] \
+        [error_of {opamp::vx1_decoupling $base $stage $devices [decoupling_design 0.70 0.76]}] \
+        [error_of {opamp::vx1_decoupling $base $stage $devices [decoupling_design 0.70 0.74]}]
+} -match glob -result {{*vref1*} {*ss_hot*'abc'*} {*vsb 0.81 is outside*ss_hot*} {no error}}
 
 proc level_design {first second} {
     return [dict create corners [dict create tt [dict create nodes [dict create vref1 $first]] \
