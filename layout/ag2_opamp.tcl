@@ -108,7 +108,7 @@ proc ag2::opamp::plain {opamp name {dummies 0}} {
     return [dict create name $name type [dict get $device type] \
         w [dict get $device finger_w_um] l [dict get $device l] \
         gates [lrepeat $fingers $gate] columns $columns dummies $dummies \
-        body $body buses [list $drain $source]]
+        body $body buses [expr {$drain eq $source ? [list $drain] : [list $drain $source]}]]
 }
 
 # A device in rows of at most the longest row, fingers shared out evenly.
@@ -132,6 +132,25 @@ proc ag2::opamp::parts {opamp name {dummies 0}} {
         lappend parts $part
     }
     return $parts
+}
+
+# A gate capacitor in rows about as long as the given span: as many rows as
+# the span goes into its length, to the nearest whole number, its fingers
+# shared out evenly. The rows are devices in parallel.
+proc ag2::opamp::strip_rows {prefix opamp name span} {
+    set whole [ag2::opamp::plain $opamp $name]
+    set fingers [llength [dict get $whole gates]]
+    set rows [expr {max(1, min($fingers, round(double([ag2::opamp::estimate $whole]) / $span)))}]
+    set device [ag2::opamp::device $opamp $name]
+    set items {}
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set device fingers [expr {$fingers / $rows + ($row < $fingers % $rows ? 1 : 0)}]
+        set spec [ag2::opamp::plain [dict create devices [dict create $name $device]] $name]
+        dict set spec name $name$row
+        lappend items [list $prefix$row [ag2::opamp::row $prefix$row [dict get $spec type] \
+            [dict get $spec body] [list $spec]]]
+    }
+    return $items
 }
 
 # COMMON CENTROID
@@ -1094,6 +1113,15 @@ proc ag2::opamp::draw {name opamp ports} {
             lappend shared $device
         }
     }
+    # gate capacitors, drain and source on one net
+    set gate_capacitors {}
+    foreach device $shared {
+        lassign [dict get [ag2::opamp::device $opamp $device] pins] drain - source
+        if {$drain eq $source} {
+            lappend gate_capacitors $device
+        }
+    }
+    set shared [lmap device $shared {expr {$device in $gate_capacitors ? [continue] : $device}}]
     set shared_capacitors {}
     foreach capacitor [lsort -dictionary [dict keys [dict get $opamp capacitors]]] {
         if {$capacitor ni $half_capacitors && $capacitor ni [lmap c $half_capacitors {ag2::opamp::twin $c}]} {
@@ -1215,7 +1243,32 @@ proc ag2::opamp::draw {name opamp ports} {
     set b_outline [list [expr {$east - $hx1}] $hy0 [expr {$east - $hx0}] $hy1]
     set bottom [expr {min($cy0, $hy0)}]
 
-    set x1 [expr {[lindex $a_outline 0] - $column_gap}]
+    # GATE CAPACITORS
+    # Rows under the halves and the centre, on the east edge of the b half.
+    # Where they are longer, the west block moves out of their way.
+    set strip {}
+    foreach device $gate_capacitors {
+        lappend strip {*}[ag2::opamp::strip_rows ${name}_$device $opamp $device \
+            [expr {[lindex $b_outline 2] - [lindex $a_outline 0]}]]
+    }
+    load ${name}_build
+    snap internal
+    set y [expr {$bottom - $row_gap}]
+    set above {}
+    set strip_x0 [lindex $a_outline 0]
+    foreach item $strip {
+        if {$above ne {}} {
+            set y [expr {$y - [ag2::opamp::gap $above [lindex $item 1]]}]
+        }
+        set geometry [ag2::opamp::place $item [lindex $b_outline 2] $y ne]
+        lappend placed $geometry
+        lassign [dict get $geometry outline] gx0 y
+        set strip_x0 [expr {min($strip_x0, $gx0)}]
+        set above [lindex $item 1]
+    }
+    set bottom [expr {min($bottom, $y)}]
+
+    set x1 [expr {$strip_x0 - $column_gap}]
     set x $x1
     set cap_bottom 0
     foreach item $caps {
@@ -1268,6 +1321,7 @@ proc ag2::opamp::draw {name opamp ports} {
         set x [expr {$gx1 + $column_gap}]
         set next [expr {min($next, $gy0 - $line_gap)}]
     }
+
     set inside [ag2::union [list [ag2::opamp::extent_of $placed] $a_outline $b_outline]]
 
     # GUARD RING
@@ -1287,7 +1341,7 @@ proc ag2::opamp::draw {name opamp ports} {
     }
     set outline [ag2::grown $ring 42]
 
-    set parts [lmap item [concat $items $caps $band] {lindex $item 0}]
+    set parts [lmap item [concat $items $caps $band $strip] {lindex $item 0}]
     ag2::flatten_into $name ${name}_build $parts
     getcell ${name}_half child 0 0 parent $west 0
     getcell ${name}_half child 0 0 parent $east 0 h
@@ -1308,13 +1362,16 @@ proc ag2::opamp::draw {name opamp ports} {
             $clearance $touch
     }
 
-    # pins, each on the north or the south side, whichever is nearer
+    # pins: the signal nets on the north side, the rest on the south
+    set north [list $in_a $in_b $out_a $out_b $stage_a $stage_b]
+    foreach device $gate_capacitors {
+        lappend north [lindex [dict get [ag2::opamp::device $opamp $device] pins] 0]
+    }
     lassign $outline ox0 oy0 ox1 oy1
     foreach net $ports {
-        foreach y [list $oy0 $oy1] {
-            lappend terminals [dict create net $net kind edge group pin:$net \
-                lo [expr {$ox0 + 200}] hi [expr {$ox1 - 200}] y $y rect {}]
-        }
+        set y [expr {$net in $north ? $oy1 : $oy0}]
+        lappend terminals [dict create net $net kind edge group pin:$net \
+            lo [expr {$ox0 + 200}] hi [expr {$ox1 - 200}] y $y rect {}]
     }
     set order [list $fold_a $fold_b $in_a $in_b $stage_a $stage_b $out_a $out_b $tail $foot $vdd $vss]
     lassign [ag2::opamp::route_all $terminals $order [list $vdd $vss]] - drops
