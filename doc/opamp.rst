@@ -10,25 +10,37 @@ Ports
    :header-rows: 1
 
    * - port
+     - edge
      - note
    * - inp, inn, op, on
+     - north
      - inputs and outputs; the stage closes op to inn and on to inp
    * - x1p, x1n
+     - north
      - stage-1 outputs, for the CF outer plates in sample
    * - vx1
+     - north
      - stage-1 common-mode reference, for the CF outer plates in reset and amplify
    * - vg2
+     - south
      - stage-2 load-gate node; no DC path in amplify, brought out for the AC testbench
    * - vcm, ibias
+     - south
      - output common mode and the 20 uA bias current
    * - p1, p1b
+     - south
      - header (pfet, gate p1) and foot (nfet, gate p1b) of stage 2, on while p1 is low
    * - p2, p2b
+     - south
      - output holds and the tie of vg2 to vb2, on while p2 is low
    * - peq, peqb
+     - south
      - equalizer across x1p and x1n, on from 0 to 8 ns
    * - vdd, vss
+     - south
      - supply
+
+Every port is a third-metal pin on the cell's north or south edge.
 
 Stage 2 and its common-mode loop
 --------------------------------
@@ -46,7 +58,11 @@ Stage 1 and its common-mode loop
 
 Two PMOS pairs compare x1p and x1n with vx1, and their vx1 halves feed the diode that sets every folding sink. The mirrors of the tail and the loads do not carry their nominal currents at their own Vds in this kit (the tail's 46-finger mirror gives 0.88 of the diode's current at 0.54 V, against 0.94 in the W = 5 um tables), so a loop acting on a quarter of the sinks left x1 40 to 70 mV below vx1 and starved stage 2. With every sink under the loop the stage-1 level stays within about 20 mV of vx1. The PMOS cascode gate comes from a stacked replica like the NMOS one, in place of a narrow diode whose Vgs the tables did not predict.
 
-vx1 is a diode of the stage-2 driver family at 20 uA, decoupled by 13.4 pF. At 10 uA it took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level. At 20 uA its time constant is about 40 ns.
+vx1 is a diode of the stage-2 driver family at 20 uA. At 10 uA it took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level. At 20 uA its time constant is about 40 ns.
+
+The decoupling on vx1 must hold the common-mode charge that both sets' CF outer plates bring each period to a step of 50 mV, which takes 11.8 pF. It is the gate of an nfet (mx1, L = 2 um), with the gate on vdd and source and drain on vx1. A MiM of that value took 14,860 um2, more than half of the opamp. The gate oxide stores about 3.5 times the charge per area, and with 0.9 to 1.2 V across it the channel is in strong inversion at every corner. A pfet with its gate on vx1 would see the same voltage against a threshold of about 1 V in this kit, and would sit in moderate inversion with less and more voltage-dependent capacitance. The sizer reads the gate capacitance from its nfet tables at each corner's vx1 raised by one step, where it is least, and counts the fingers for the weakest corner (ss_hot, 11.9 pF). The report lists the capacitance at each corner.
+
+Note that vx1 is now decoupled to vdd, not to vss, so supply noise reaches the CF outer plates as common mode. The benches run on ideal supplies and do not show it.
 
 Sample phase
 ------------
@@ -57,3 +73,8 @@ Supply
 ------
 
 The sizer's average is the always-on current of stage 1, the bias branches, the replica and the stage-1 loop, plus stage 2 for 52% of the period. The folding branches carry half the tail each, the least that keeps them from starving at the start of amplify. The stage bench prints the sizer's average beside its measured idd_ma.
+
+Layout
+------
+
+The two halves are one drawn cell and its mirror image, either side of a centre column that holds the input pair and the folding sinks in common centroid, the stage-1 loop's sensing devices and the tail. Each half carries its own Cc and Cs over its devices. West of the halves, the vb2 MiM stands over lines of the other shared devices. The vx1 capacitor is a strip of two rows under the halves and the centre, and the west block steps aside where the rows are longer.
