@@ -707,6 +707,47 @@ proc ag2::opamp::packed {specs width} {
     return $rows
 }
 
+# Rows of cells put in lines, widest first, each into the first line with
+# room. Returns the lines, the width they use and their height with the
+# gaps between them.
+proc ag2::opamp::filled {items width} {
+    variable column_gap
+    variable line_gap
+    set sized [lmap item $items {
+        lassign [dict get [lindex $item 1] outline] x0 y0 x1 y1
+        list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $item
+    }]
+    set lines {}
+    set room {}
+    set tall {}
+    foreach entry [lsort -integer -decreasing -index 0 $sized] {
+        lassign $entry w h item
+        set k 0
+        while {$k < [llength $lines] && [lindex $room $k] < $w} {
+            incr k
+        }
+        if {$k == [llength $lines]} {
+            lappend lines {}
+            lappend room [expr {max($width, $w)}]
+            lappend tall 0
+        }
+        lset lines $k [concat [lindex $lines $k] [list $item]]
+        lset room $k [expr {[lindex $room $k] - $w - $column_gap}]
+        lset tall $k [expr {max([lindex $tall $k], $h)}]
+    }
+    set used 0
+    foreach line $lines {
+        set sum [expr {-$column_gap}]
+        foreach item $line {
+            lassign [dict get [lindex $item 1] outline] x0 - x1 -
+            incr sum [expr {$x1 - $x0 + $column_gap}]
+        }
+        set used [expr {max($used, $sum)}]
+    }
+    set height [expr {[tcl::mathop::+ 0 {*}$tall] + $line_gap * max(0, [llength $lines] - 1)}]
+    return [list $lines $used $height]
+}
+
 # Drawn width of a device, in internal units. The generator's finger pitch
 # is the gate length, stretched to 0.185 um at the least, plus 0.29 um for
 # the contact between gates; the ends take about 0.6 um more.
@@ -1287,39 +1328,56 @@ proc ag2::opamp::draw {name opamp ports} {
         }
     }
 
-    # lines of small rows under the capacitors, as many as give the least area
+    # LINES OF SMALL ROWS
+    # Under the capacitors. The rows are built for each line width that one
+    # to twelve lines would need, and the width that gives the least area
+    # is kept.
     set caps_width [expr {$x1 - $x - $column_gap}]
+    set east_edge [lindex [ag2::union [list [ag2::opamp::extent_of $placed] $b_outline]] 2]
     set best {}
+    set tried {}
     for {set lines 1} {$lines <= 12} {incr lines} {
-        set line_width [expr {max($caps_width, $length / $lines + $small_row)}]
-        set height [expr {max(-$bottom, -$top + $lines * ($small_row + $line_gap))}]
-        set area [expr {double($east - $west + $line_width) * $height}]
+        set width [expr {max($caps_width, $length / $lines + $small_row)}]
+        if {$width in $tried} {
+            continue
+        }
+        lappend tried $width
+        set band {}
+        foreach type {n p} {
+            lappend band {*}[ag2::opamp::rows_of ${name}_${lines}$type $opamp $rest($type) $width]
+        }
+        lassign [ag2::opamp::filled $band $width] filled used height
+        set low [expr {min($bottom, $top - $height)}]
+        set area [expr {double($east_edge - $x1 + max($used, $caps_width)) * -$low}]
         if {$best eq {} || $area < [lindex $best 0]} {
-            set best [list $area $line_width]
+            if {$best ne {}} {
+                foreach item [lindex $best 1] {
+                    cellname delete [lindex $item 0]
+                }
+            }
+            set best [list $area $band $filled $used]
+        } else {
+            foreach item $band {
+                cellname delete [lindex $item 0]
+            }
         }
     }
-    set width [lindex $best 1]
-    set band {}
-    foreach type {n p} {
-        lappend band {*}[ag2::opamp::rows_of ${name}_$type $opamp $rest($type) $width]
-    }
+    lassign $best - band filled used
     load ${name}_build
     snap internal
-    set x0 [expr {$x1 - $width}]
-    set x $x0
+    set x0 [expr {$x1 - $used}]
     set y $top
-    set next $y
-    foreach item $band {
-        lassign [dict get [lindex $item 1] outline] ox0 - ox1 -
-        if {$x > $x0 && $x + $ox1 - $ox0 > $x1} {
-            set x $x0
-            set y $next
+    foreach line $filled {
+        set x $x0
+        set next $y
+        foreach item $line {
+            set geometry [ag2::opamp::place $item $x $y nw]
+            lappend placed $geometry
+            lassign [dict get $geometry outline] - gy0 gx1 -
+            set x [expr {$gx1 + $column_gap}]
+            set next [expr {min($next, $gy0 - $line_gap)}]
         }
-        set geometry [ag2::opamp::place $item $x $y nw]
-        lappend placed $geometry
-        lassign [dict get $geometry outline] - gy0 gx1 -
-        set x [expr {$gx1 + $column_gap}]
-        set next [expr {min($next, $gy0 - $line_gap)}]
+        set y $next
     }
 
     set inside [ag2::union [list [ag2::opamp::extent_of $placed] $a_outline $b_outline]]
