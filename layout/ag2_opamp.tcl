@@ -1089,9 +1089,11 @@ proc ag2::opamp::gathered {placed} {
 
 # The a half and its mirror image either side of the centre column, which
 # holds the input pair and the folding sinks in common centroid, the first
-# loop's sensing devices and the tail source; the other shared devices and
-# capacitors stand west of the a half. Each port leaves on the north or
-# the south side, whichever its route finds nearer.
+# loop's sensing devices and the tail source. Gate capacitors, with drain
+# and source on one net, lie in a strip under them; the other shared
+# devices and capacitors stand west of the a half. The inputs, outputs,
+# stage one's outputs and the nets of the gate capacitors leave on the
+# north side, every other port on the south.
 proc ag2::opamp::draw {name opamp ports} {
     variable device_gap
     variable line_gap
@@ -1261,8 +1263,8 @@ proc ag2::opamp::draw {name opamp ports} {
 
     # PLACEMENT
     # The centre column with a half either side of it, hung from one top
-    # line, and west of them a block of the shared capacitors over the rows
-    # of the other shared devices, as tall as the halves or the centre.
+    # line, the gate capacitors under them, and west of them a block of the
+    # shared capacitors over the rows of the other shared devices.
     ag2::new_cell ${name}_build
     set placed {}
     set y 0
@@ -1285,8 +1287,8 @@ proc ag2::opamp::draw {name opamp ports} {
     set bottom [expr {min($cy0, $hy0)}]
 
     # GATE CAPACITORS
-    # Rows under the halves and the centre, on the east edge of the b half.
-    # Where they are longer, the west block moves out of their way.
+    # Rows under the halves, centred on the centre column. Where they are
+    # longer, the west block moves out of their way.
     set strip {}
     foreach device $gate_capacitors {
         lappend strip {*}[ag2::opamp::strip_rows ${name}_$device $opamp $device \
@@ -1301,7 +1303,7 @@ proc ag2::opamp::draw {name opamp ports} {
         if {$above ne {}} {
             set y [expr {$y - [ag2::opamp::gap $above [lindex $item 1]]}]
         }
-        set geometry [ag2::opamp::place $item [lindex $b_outline 2] $y ne]
+        set geometry [ag2::opamp::place $item [expr {($cx0 + $cx1) / 2}] $y n]
         lappend placed $geometry
         lassign [dict get $geometry outline] gx0 y
         set strip_x0 [expr {min($strip_x0, $gx0)}]
