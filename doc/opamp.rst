@@ -60,9 +60,9 @@ Two PMOS pairs compare x1p and x1n with vx1, and their vx1 halves feed the diode
 
 vx1 is a diode of the stage-2 driver family at 20 uA. At 10 uA it took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level. At 20 uA its time constant is about 40 ns.
 
-The decoupling on vx1 must hold the common-mode charge that both sets' CF outer plates bring each period to a step of 50 mV, which takes 11.8 pF. It is the gate of an nfet (mx1, L = 2 um), with the gate on vdd and source and drain on vx1. A MiM of that value took 14,860 um2, more than half of the opamp. The gate oxide stores about 3.5 times the charge per area, and with 0.9 to 1.2 V across it the channel is in strong inversion at every corner. A pfet with its gate on vx1 would see the same voltage against a threshold of about 1 V in this kit, and would sit in moderate inversion with less and more voltage-dependent capacitance. The sizer reads the gate capacitance from its nfet tables at each corner's vx1 raised by one step, where it is least, and counts the fingers for the weakest corner (ss_hot, 11.9 pF). The report lists the capacitance at each corner.
+The decoupling on vx1 must hold the common-mode charge that both sets' CF outer plates bring each period to a step of 50 mV, which takes 11.8 pF. It is the gate of an nfet (mx1, L = 2 um), with the gate on vdd and source and drain on vx1. A MiM of that value needs eight pieces of 28.8 um, about 14,900 um2 with their spacing and tabs, which is as much as the rest of the opamp. The gate oxide stores about 3.5 times the charge per area, and with 0.9 to 1.2 V across it the channel is in strong inversion at every corner. A pfet with its gate on vx1 would see the same voltage against a threshold of about 1 V in this kit, and would sit in moderate inversion with less and more voltage-dependent capacitance. The sizer reads the gate capacitance from its nfet tables at each corner's vx1 raised by one step, where it is least, and counts the fingers for the weakest corner (ss_hot, 11.9 pF). The report lists the capacitance at each corner.
 
-Note that vx1 is now decoupled to vdd, not to vss, so supply noise reaches the CF outer plates as common mode. The benches run on ideal supplies and do not show it.
+Note that the capacitor ties vx1 to vdd, not to vss, so supply noise on vdd reaches the CF outer plates as common mode. The benches run on ideal supplies and do not show it.
 
 Sample phase
 ------------
