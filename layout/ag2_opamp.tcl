@@ -108,7 +108,7 @@ proc ag2::opamp::plain {opamp name {dummies 0}} {
     return [dict create name $name type [dict get $device type] \
         w [dict get $device finger_w_um] l [dict get $device l] \
         gates [lrepeat $fingers $gate] columns $columns dummies $dummies \
-        body $body buses [list $drain $source]]
+        body $body buses [expr {$drain eq $source ? [list $drain] : [list $drain $source]}]]
 }
 
 # A device in rows of at most the longest row, fingers shared out evenly.
@@ -132,6 +132,25 @@ proc ag2::opamp::parts {opamp name {dummies 0}} {
         lappend parts $part
     }
     return $parts
+}
+
+# A gate capacitor in rows about as long as the given span: as many rows as
+# the span goes into its length, to the nearest whole number, its fingers
+# shared out evenly. The rows are devices in parallel.
+proc ag2::opamp::strip_rows {prefix opamp name span} {
+    set whole [ag2::opamp::plain $opamp $name]
+    set fingers [llength [dict get $whole gates]]
+    set rows [expr {max(1, min($fingers, round(double([ag2::opamp::estimate $whole]) / $span)))}]
+    set device [ag2::opamp::device $opamp $name]
+    set items {}
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set device fingers [expr {$fingers / $rows + ($row < $fingers % $rows ? 1 : 0)}]
+        set spec [ag2::opamp::plain [dict create devices [dict create $name $device]] $name]
+        dict set spec name $name$row
+        lappend items [list $prefix$row [ag2::opamp::row $prefix$row [dict get $spec type] \
+            [dict get $spec body] [list $spec]]]
+    }
+    return $items
 }
 
 # COMMON CENTROID
@@ -688,6 +707,47 @@ proc ag2::opamp::packed {specs width} {
     return $rows
 }
 
+# Rows of cells put in lines, widest first, each into the first line with
+# room. Returns the lines, the width they use and their height with the
+# gaps between them.
+proc ag2::opamp::filled {items width} {
+    variable column_gap
+    variable line_gap
+    set sized [lmap item $items {
+        lassign [dict get [lindex $item 1] outline] x0 y0 x1 y1
+        list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $item
+    }]
+    set lines {}
+    set room {}
+    set tall {}
+    foreach entry [lsort -integer -decreasing -index 0 $sized] {
+        lassign $entry w h item
+        set k 0
+        while {$k < [llength $lines] && [lindex $room $k] < $w} {
+            incr k
+        }
+        if {$k == [llength $lines]} {
+            lappend lines {}
+            lappend room [expr {max($width, $w)}]
+            lappend tall 0
+        }
+        lset lines $k [concat [lindex $lines $k] [list $item]]
+        lset room $k [expr {[lindex $room $k] - $w - $column_gap}]
+        lset tall $k [expr {max([lindex $tall $k], $h)}]
+    }
+    set used 0
+    foreach line $lines {
+        set sum [expr {-$column_gap}]
+        foreach item $line {
+            lassign [dict get [lindex $item 1] outline] x0 - x1 -
+            incr sum [expr {$x1 - $x0 + $column_gap}]
+        }
+        set used [expr {max($used, $sum)}]
+    }
+    set height [expr {[tcl::mathop::+ 0 {*}$tall] + $line_gap * max(0, [llength $lines] - 1)}]
+    return [list $lines $used $height]
+}
+
 # Drawn width of a device, in internal units. The generator's finger pitch
 # is the gate length, stretched to 0.185 um at the least, plus 0.29 um for
 # the contact between gates; the ends take about 0.6 um more.
@@ -1029,9 +1089,11 @@ proc ag2::opamp::gathered {placed} {
 
 # The a half and its mirror image either side of the centre column, which
 # holds the input pair and the folding sinks in common centroid, the first
-# loop's sensing devices and the tail source; the other shared devices and
-# capacitors stand west of the a half. Each port leaves on the north or
-# the south side, whichever its route finds nearer.
+# loop's sensing devices and the tail source. Gate capacitors, with drain
+# and source on one net, lie in a strip under them; the other shared
+# devices and capacitors stand west of the a half. The inputs, outputs,
+# stage one's outputs and the nets of the gate capacitors leave on the
+# north side, every other port on the south.
 proc ag2::opamp::draw {name opamp ports} {
     variable device_gap
     variable line_gap
@@ -1094,6 +1156,15 @@ proc ag2::opamp::draw {name opamp ports} {
             lappend shared $device
         }
     }
+    # gate capacitors, drain and source on one net
+    set gate_capacitors {}
+    foreach device $shared {
+        lassign [dict get [ag2::opamp::device $opamp $device] pins] drain - source
+        if {$drain eq $source} {
+            lappend gate_capacitors $device
+        }
+    }
+    set shared [lmap device $shared {expr {$device in $gate_capacitors ? [continue] : $device}}]
     set shared_capacitors {}
     foreach capacitor [lsort -dictionary [dict keys [dict get $opamp capacitors]]] {
         if {$capacitor ni $half_capacitors && $capacitor ni [lmap c $half_capacitors {ag2::opamp::twin $c}]} {
@@ -1192,8 +1263,8 @@ proc ag2::opamp::draw {name opamp ports} {
 
     # PLACEMENT
     # The centre column with a half either side of it, hung from one top
-    # line, and west of them a block of the shared capacitors over the rows
-    # of the other shared devices, as tall as the halves or the centre.
+    # line, the gate capacitors under them, and west of them a block of the
+    # shared capacitors over the rows of the other shared devices.
     ag2::new_cell ${name}_build
     set placed {}
     set y 0
@@ -1215,7 +1286,32 @@ proc ag2::opamp::draw {name opamp ports} {
     set b_outline [list [expr {$east - $hx1}] $hy0 [expr {$east - $hx0}] $hy1]
     set bottom [expr {min($cy0, $hy0)}]
 
-    set x1 [expr {[lindex $a_outline 0] - $column_gap}]
+    # GATE CAPACITORS
+    # Rows under the halves, centred on the centre column. Where they are
+    # longer, the west block moves out of their way.
+    set strip {}
+    foreach device $gate_capacitors {
+        lappend strip {*}[ag2::opamp::strip_rows ${name}_$device $opamp $device \
+            [expr {[lindex $b_outline 2] - [lindex $a_outline 0]}]]
+    }
+    load ${name}_build
+    snap internal
+    set y [expr {$bottom - $row_gap}]
+    set above {}
+    set strip_x0 [lindex $a_outline 0]
+    foreach item $strip {
+        if {$above ne {}} {
+            set y [expr {$y - [ag2::opamp::gap $above [lindex $item 1]]}]
+        }
+        set geometry [ag2::opamp::place $item [expr {($cx0 + $cx1) / 2}] $y n]
+        lappend placed $geometry
+        lassign [dict get $geometry outline] gx0 y
+        set strip_x0 [expr {min($strip_x0, $gx0)}]
+        set above [lindex $item 1]
+    }
+    set bottom [expr {min($bottom, $y)}]
+
+    set x1 [expr {$strip_x0 - $column_gap}]
     set x $x1
     set cap_bottom 0
     foreach item $caps {
@@ -1234,40 +1330,58 @@ proc ag2::opamp::draw {name opamp ports} {
         }
     }
 
-    # lines of small rows under the capacitors, as many as give the least area
+    # LINES OF SMALL ROWS
+    # Under the capacitors. The rows are built for each line width that one
+    # to twelve lines would need, and the width that gives the least area
+    # is kept.
     set caps_width [expr {$x1 - $x - $column_gap}]
+    set east_edge [lindex [ag2::union [list [ag2::opamp::extent_of $placed] $b_outline]] 2]
     set best {}
+    set tried {}
     for {set lines 1} {$lines <= 12} {incr lines} {
-        set line_width [expr {max($caps_width, $length / $lines + $small_row)}]
-        set height [expr {max(-$bottom, -$top + $lines * ($small_row + $line_gap))}]
-        set area [expr {double($east - $west + $line_width) * $height}]
+        set width [expr {max($caps_width, $length / $lines + $small_row)}]
+        if {$width in $tried} {
+            continue
+        }
+        lappend tried $width
+        set band {}
+        foreach type {n p} {
+            lappend band {*}[ag2::opamp::rows_of ${name}_${lines}$type $opamp $rest($type) $width]
+        }
+        lassign [ag2::opamp::filled $band $width] filled used height
+        set low [expr {min($bottom, $top - $height)}]
+        set area [expr {double($east_edge - $x1 + max($used, $caps_width)) * -$low}]
         if {$best eq {} || $area < [lindex $best 0]} {
-            set best [list $area $line_width]
+            if {$best ne {}} {
+                foreach item [lindex $best 1] {
+                    cellname delete [lindex $item 0]
+                }
+            }
+            set best [list $area $band $filled $used]
+        } else {
+            foreach item $band {
+                cellname delete [lindex $item 0]
+            }
         }
     }
-    set width [lindex $best 1]
-    set band {}
-    foreach type {n p} {
-        lappend band {*}[ag2::opamp::rows_of ${name}_$type $opamp $rest($type) $width]
-    }
+    lassign $best - band filled used
     load ${name}_build
     snap internal
-    set x0 [expr {$x1 - $width}]
-    set x $x0
+    set x0 [expr {$x1 - $used}]
     set y $top
-    set next $y
-    foreach item $band {
-        lassign [dict get [lindex $item 1] outline] ox0 - ox1 -
-        if {$x > $x0 && $x + $ox1 - $ox0 > $x1} {
-            set x $x0
-            set y $next
+    foreach line $filled {
+        set x $x0
+        set next $y
+        foreach item $line {
+            set geometry [ag2::opamp::place $item $x $y nw]
+            lappend placed $geometry
+            lassign [dict get $geometry outline] - gy0 gx1 -
+            set x [expr {$gx1 + $column_gap}]
+            set next [expr {min($next, $gy0 - $line_gap)}]
         }
-        set geometry [ag2::opamp::place $item $x $y nw]
-        lappend placed $geometry
-        lassign [dict get $geometry outline] - gy0 gx1 -
-        set x [expr {$gx1 + $column_gap}]
-        set next [expr {min($next, $gy0 - $line_gap)}]
+        set y $next
     }
+
     set inside [ag2::union [list [ag2::opamp::extent_of $placed] $a_outline $b_outline]]
 
     # GUARD RING
@@ -1287,7 +1401,7 @@ proc ag2::opamp::draw {name opamp ports} {
     }
     set outline [ag2::grown $ring 42]
 
-    set parts [lmap item [concat $items $caps $band] {lindex $item 0}]
+    set parts [lmap item [concat $items $caps $band $strip] {lindex $item 0}]
     ag2::flatten_into $name ${name}_build $parts
     getcell ${name}_half child 0 0 parent $west 0
     getcell ${name}_half child 0 0 parent $east 0 h
@@ -1308,13 +1422,16 @@ proc ag2::opamp::draw {name opamp ports} {
             $clearance $touch
     }
 
-    # pins, each on the north or the south side, whichever is nearer
+    # pins: the signal nets on the north side, the rest on the south
+    set north [list $in_a $in_b $out_a $out_b $stage_a $stage_b]
+    foreach device $gate_capacitors {
+        lappend north [lindex [dict get [ag2::opamp::device $opamp $device] pins] 0]
+    }
     lassign $outline ox0 oy0 ox1 oy1
     foreach net $ports {
-        foreach y [list $oy0 $oy1] {
-            lappend terminals [dict create net $net kind edge group pin:$net \
-                lo [expr {$ox0 + 200}] hi [expr {$ox1 - 200}] y $y rect {}]
-        }
+        set y [expr {$net in $north ? $oy1 : $oy0}]
+        lappend terminals [dict create net $net kind edge group pin:$net \
+            lo [expr {$ox0 + 200}] hi [expr {$ox1 - 200}] y $y rect {}]
     }
     set order [list $fold_a $fold_b $in_a $in_b $stage_a $stage_b $out_a $out_b $tail $foot $vdd $vss]
     lassign [ag2::opamp::route_all $terminals $order [list $vdd $vss]] - drops
