@@ -12,12 +12,16 @@ namespace eval ag2::stage {
     variable corner_clear 160
     variable guard 400
     variable lane_gap 400
+    variable lane_tracks 8
     variable mim_clear 300
     variable metal4_space 60
     variable metal2_space 28
     variable bar_inset 40
     variable strip_gap 200
     variable well_gap 260
+    variable merged_gap 80
+    variable ring_half 23
+    variable well_reach 53
     variable tap_gap 80
     variable block_gap 400
     variable edge_margin 400
@@ -155,12 +159,15 @@ proc ag2::stage::square {layer x y half} {
 
 # SWITCH COLUMNS
 
-# Stacks the switches from y upwards with their west outlines on x. Cells
-# keep their own tap rings; two n-well rings must stand a well spacing
-# apart, two substrate rings only a tap spacing.
-proc ag2::stage::stack {members views x y} {
+# Stacks the switches from y upwards, their west outlines on x, or their
+# east outlines where align is e. Cells keep their own tap rings. East-aligned
+# transmission gates have their pfet rings one above the other, so the n-wells
+# of neighbours are joined by a fill and need only a tap spacing; otherwise two
+# n-well rings must stand a well spacing apart.
+proc ag2::stage::stack {members views x y {align w}} {
     variable well_gap
     variable tap_gap
+    variable merged_gap
     set placed {}
     set last_well 0
     foreach member $members {
@@ -168,9 +175,16 @@ proc ag2::stage::stack {members views x y} {
         lassign [dict get $view outline] ox0 oy0 ox1 oy1
         set well [dict exists $view ports vdd]
         if {[llength $placed]} {
-            set y [expr {$y + ($well || $last_well ? $well_gap : $tap_gap)}]
+            if {$well && $last_well && $align eq "e"} {
+                set gap $merged_gap
+            } elseif {$well || $last_well} {
+                set gap $well_gap
+            } else {
+                set gap $tap_gap
+            }
+            set y [expr {$y + $gap}]
         }
-        set at [list [expr {$x - $ox0}] [expr {$y - $oy0}] 1 1]
+        set at [list [expr {$align eq "e" ? $x - $ox1 : $x - $ox0}] [expr {$y - $oy0}] 1 1]
         dict set member at $at
         dict set member outline [ag2::stage::moved [dict get $view outline] $at]
         lappend placed $member
@@ -180,8 +194,43 @@ proc ag2::stage::stack {members views x y} {
     return $placed
 }
 
-proc ag2::stage::column_height {members views} {
-    set placed [ag2::stage::stack $members $views 0 0]
+# The n-well of a transmission gate's pfet ring, from its vdd pin on the
+# ring's south side; the ring is centred on the cell's origin.
+proc ag2::stage::well {view at} {
+    variable ring_half
+    variable well_reach
+    lassign [lindex [dict get $view ports vdd] 1] x0 y0 x1 y1
+    set south [expr {($y0 + $y1) / 2}]
+    set ring [list [expr {$x0 - $ring_half - $well_reach}] [expr {$south - $well_reach}] \
+        [expr {$x1 + $ring_half + $well_reach}] [expr {-$south + $well_reach}]]
+    return [ag2::stage::moved $ring $at]
+}
+
+# N-well fills between neighbours whose wells face each other.
+proc ag2::stage::well_fills {members views} {
+    set last {}
+    foreach member $members {
+        set view [dict get $views [dict get $member cell]]
+        set well {}
+        if {[dict exists $view ports vdd]} {
+            set well [ag2::stage::well $view [dict get $member at]]
+        }
+        if {$well ne {} && $last ne {}} {
+            lassign $last - - lx1 ly1
+            lassign $last lx0
+            lassign $well wx0 wy0 wx1
+            set x0 [expr {max($lx0, $wx0)}]
+            set x1 [expr {min($lx1, $wx1)}]
+            if {$x1 > $x0 && $wy0 > $ly1 && $wy0 - $ly1 < 254} {
+                ag2::stage::plan nwell [list $x0 $ly1 $x1 $wy0]
+            }
+        }
+        set last $well
+    }
+}
+
+proc ag2::stage::column_height {members views {align w}} {
+    set placed [ag2::stage::stack $members $views 0 0 $align]
     lassign [dict get [lindex $placed end] outline] - - - top
     return $top
 }
@@ -191,22 +240,11 @@ proc ag2::stage::column_foot {members} {
 }
 
 # Range of x over which a line can drop onto the a and b bars of every
-# member once each bar is carried east to the column's widest outline.
+# member once each bar is carried across the column.
 proc ag2::stage::bar_range {members views} {
     variable bar_inset
-    set x0 {}
-    set x1 {}
-    foreach member $members {
-        set view [dict get $views [dict get $member cell]]
-        set at [dict get $member at]
-        foreach pin {a b} {
-            lassign [lindex [ag2::stage::port_rect $view $at $pin] 1] bx0
-            set x0 [expr {$x0 eq {} ? $bx0 : max($x0, $bx0)}]
-        }
-        lassign [dict get $member outline] - - ox1
-        set x1 [expr {$x1 eq {} ? $ox1 : max($x1, $ox1)}]
-    }
-    return [list [expr {$x0 + $bar_inset}] [expr {$x1 - $bar_inset}]]
+    lassign [ag2::stage::column_east $members] east west
+    return [list [expr {$west + $bar_inset}] [expr {$east - $bar_inset}]]
 }
 
 # Line tracks over a column, from the west end of its bar range.
@@ -270,7 +308,7 @@ proc ag2::stage::wire_column {members views tracks gate_lines bottom} {
     variable corner_clear
     variable line_width
     set half [expr {$line_width / 2}]
-    lassign [ag2::stage::column_east $members] east
+    lassign [ag2::stage::column_east $members] east west
     set reach [dict create]
 
     foreach member $members {
@@ -282,7 +320,7 @@ proc ag2::stage::wire_column {members views tracks gate_lines bottom} {
         foreach pin {a b} {
             lassign [ag2::stage::port_rect $view $at $pin] layer rect
             lassign $rect x0 y0 x1 y1
-            ag2::stage::plan m2 [list $x0 $y0 $east $y1]
+            ag2::stage::plan m2 [list [expr {min($x0, $west)}] $y0 [expr {max($x1, $east)}] $y1]
             set net [dict get $nets $pin]
             set x [dict get $tracks [expr {$pin eq "a" ? "a" : $net}]]
             ag2::stage::landing $x [expr {($y0 + $y1) / 2}]
@@ -339,11 +377,13 @@ proc ag2::stage::wire_column {members views tracks gate_lines bottom} {
 
 proc ag2::stage::column_east {members} {
     set east {}
+    set west {}
     foreach member $members {
-        lassign [dict get $member outline] - - x1
+        lassign [dict get $member outline] x0 - x1
         set east [expr {$east eq {} ? $x1 : max($east, $x1)}]
+        set west [expr {$west eq {} ? $x0 : min($west, $x0)}]
     }
-    return [list $east]
+    return [list $east $west]
 }
 
 proc ag2::stage::reach {name net x y} {
@@ -420,10 +460,10 @@ proc ag2::stage::edge_terminal {net rect outline} {
 }
 
 # Pins on the opamp's far side leave it by nested L routes, down, then out
-# to the west, since the bottom-plate column may stand on the east, then up
-# to the channel, where a tab is met by the router. The westmost pin takes
-# the innermost track.
-proc ag2::stage::escapes {pins box} {
+# to the west of the opamp and of the top-plate column's lines, since the
+# bottom-plate column may stand on the east, then up to the channel, where a
+# tab is met by the router. The westmost pin takes the innermost track.
+proc ag2::stage::escapes {pins box west_edge} {
     variable line_width
     variable line_pitch
     variable via3_half
@@ -439,7 +479,7 @@ proc ag2::stage::escapes {pins box} {
             set net [dict get $pin net]
             set x [dict get $pin lo]
             set y [expr {$by0 - $k * $line_pitch}]
-            set riser [expr {$side eq "west" ? $bx0 - $k * $line_pitch : $bx1 + $k * $line_pitch}]
+            set riser [expr {$side eq "west" ? min($bx0, $west_edge) - $k * $line_pitch : $bx1 + $k * $line_pitch}]
             set top [expr {$by1 + $line_pitch}]
             ag2::stage::planned m3 $net [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $by0]
             ag2::stage::planned m4 $net [list [expr {min($x, $riser) - $half}] [expr {$y - $half}] \
@@ -462,6 +502,7 @@ proc ag2::stage::by_x {first second} {
 # DRAWING
 
 proc ag2::stage::draw {name} {
+    variable lane_tracks
     variable lane_gap
     variable mim_clear
     variable metal4_space
@@ -538,8 +579,8 @@ proc ag2::stage::draw {name} {
     lassign [dict get $array_view outline] ax0 ay0 ax1 ay1
     set array_at [list 0 0 1 1]
 
-    set west_lane [list [expr {$ax0 - $lane_gap - $west_pins * $line_pitch}] [expr {$ax0 - $lane_gap}]]
-    set east_lane [list [expr {$ax1 + $lane_gap}] [expr {$ax1 + $lane_gap + $east_pins * $line_pitch}]]
+    set west_lane [list [expr {$ax0 - $lane_gap - min($west_pins, $lane_tracks) * $line_pitch}] [expr {$ax0 - $lane_gap}]]
+    set east_lane [list [expr {$ax1 + $lane_gap}] [expr {$ax1 + $lane_gap + min($east_pins, $lane_tracks) * $line_pitch}]]
 
     # The top-plate column stands beside the middle of the array, the
     # bottom-plate column from the array's head down, past the opamp if it
@@ -572,8 +613,14 @@ proc ag2::stage::draw {name} {
     set bottom_complements [dict get $gates(bottoms) enb]
     set strip_west [expr {[lindex $east_lane 1] + $strip_gap}]
     set bottom_west [expr {$strip_west + [llength $bottom_gates] * $line_pitch + $strip_gap}]
-    set height [ag2::stage::column_height $bottoms $views]
-    set bottoms [ag2::stage::stack $bottoms $views $bottom_west [expr {$ay1 - $height}]]
+    set width_bottom 0
+    foreach member $bottoms {
+        lassign [dict get [dict get $views [dict get $member cell]] outline] ox0 - ox1
+        set width_bottom [expr {max($width_bottom, $ox1 - $ox0)}]
+    }
+    set height [ag2::stage::column_height $bottoms $views e]
+    set bottoms [ag2::stage::stack $bottoms $views [expr {$bottom_west + $width_bottom}] \
+        [expr {$ay1 - $height}] e]
     set foot [ag2::stage::column_foot $bottoms]
     set bottom_gate_lines [dict create]
     set k 0
@@ -598,15 +645,11 @@ proc ag2::stage::draw {name} {
     # ROUTING ATTEMPTS
     # The opamp goes under the array, a channel below the columns; the
     # channel grows until every net finds a route.
+    # the side with the opamp's inputs faces the channel, so the summing
+    # nodes stay short
     lassign [dict get $opamp_view outline] px0 py0 px1 py1
-    set north 0
-    set south 0
-    foreach port [dict keys [dict get $opamp_view ports]] {
-        lassign [lindex [dict get $opamp_view ports $port] 1] - y0 - y1
-        if {$y1 >= $py1} {incr north} else {incr south}
-    }
-    # the side with more pins faces the channel
-    set opamp_sy [expr {$north >= $south ? 1 : -1}]
+    lassign [lindex [dict get $opamp_view ports inp] 1] - - - input_top
+    set opamp_sy [expr {$input_top >= $py1 ? 1 : -1}]
     # the opamp's east side stands under the array's, clear of the
     # bottom-plate column
     set opamp_x [expr {$ax1 - $px1}]
@@ -624,7 +667,7 @@ proc ag2::stage::draw {name} {
     snap internal
 
     for {set attempt 0} {$attempt < $channel_most} {incr attempt} {
-        set channel [expr {($attempt + 4) * $channel_step}]
+        set channel [expr {($attempt + 2) * $channel_step}]
         set opamp_top [expr {$column_y - $channel}]
         if {$opamp_sy > 0} {
             set opamp_at [list $opamp_x [expr {$opamp_top - $py1}] 1 1]
@@ -648,6 +691,7 @@ proc ag2::stage::draw {name} {
         ag2::route::take m4 "" $opamp_box
 
         set terminals {}
+        ag2::stage::well_fills $bottoms $views
         set lines [ag2::stage::wire_column $tops $views $tracks [dict create en $gate_lines] \
             [expr {$column_y - $line_pitch}]]
         foreach line $lines {
@@ -685,7 +729,8 @@ proc ag2::stage::draw {name} {
                 lappend far $terminal
             }
         }
-        lappend terminals {*}[ag2::stage::escapes $far $opamp_box]
+        lappend terminals {*}[ag2::stage::escapes $far $opamp_box \
+            [expr {$top_strip_east - [llength $top_gates] * $line_pitch - $strip_gap}]]
 
         set order [dict keys [lindex [ag2::stage::guards [dict get $design instances]] 0]]
         foreach terminal $terminals {
@@ -727,9 +772,11 @@ proc ag2::stage::draw {name} {
         }
         ag2::stage::mark $net [dict get $labelled $net] 1
     }
-    foreach set {s1 s2} {
-        foreach plate {c1_top c1_bot c4_top c4_bot} {
-            ag2::stage::mark ${set}_$plate [dict get $labelled ${set}_$plate] 0
+    # Every plate net and the summing nodes are named too, so the extracted
+    # netlist carries the names the parasitic figures are read by.
+    dict for {net terminal} $labelled {
+        if {$net ni [dict get $design ports] && ([string match s?_c* $net] || $net in {inp inn})} {
+            ag2::stage::mark $net $terminal 0
         }
     }
 
@@ -780,8 +827,8 @@ proc ag2::stage::place {cell instance at} {
     identify $instance
 }
 
-# A first-metal tap from the array's ring down out of its outline, with
-# vias up to a third-metal tab met by a drop.
+# A first-metal tap from the west end of the array ring's south side down
+# out of its outline, with vias up to a third-metal tab met by a drop.
 proc ag2::stage::ring_tap {net rect floor} {
     variable metal1_extra
     variable via1_half
@@ -790,7 +837,7 @@ proc ag2::stage::ring_tap {net rect floor} {
     variable pin_reach
     variable line_width
     lassign $rect x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
+    set x [expr {$x0 + 2 * $pin_reach}]
     set y [expr {$floor - 2 * $pin_reach}]
     ag2::stage::plan m1 [list [expr {$x - $via1_half - $metal1_extra}] [expr {$y - $via1_half - $metal1_extra}] \
         [expr {$x + $via1_half + $metal1_extra}] $y1]
