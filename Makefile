@@ -9,7 +9,7 @@ CELLS = ag2_mim_unit $(SWITCHES) ag2_cap_array ag2_opamp ag2_stage
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = build/extract/ag2_stage.spice
 
-.PHONY: all sizes layout signoff test check-layout tables clean
+.PHONY: all sizes layout signoff test check-layout tables parasitics clean
 
 all: signoff
 
@@ -30,6 +30,12 @@ $(LAYOUTS) &: build/sizes/ag2.tcl $(wildcard layout/*.tcl)
 $(EXTRACTED): $(LAYOUTS) layout/extract.tcl layout/fingers.tcl
 	$(MAGIC) layout/extract.tcl < /dev/null
 	$(TCLSH) layout/fingers.tcl build/extract/ag2_stage.magic.spice $@
+
+# DRAWN PARASITICS
+# Written from the extraction and committed; the sizer reads them next time.
+parasitics: $(EXTRACTED)
+	$(TCLSH) sizer/parasitics.tcl $(EXTRACTED) spec/ag2_parasitics.tcl \
+		"layout of commit $$(git describe --always --dirty)"
 
 # SIGN-OFF
 signoff: layout

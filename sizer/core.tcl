@@ -58,9 +58,55 @@ proc sizer::cin {spec} {
     return [dict get $spec cin_placeholder]
 }
 
+# Cp is the drawn stage's once its figures are committed, the stated
+# placeholder before.
+proc sizer::cp {spec} {
+    if {[dict exists $spec cp]} {
+        return [dict get $spec cp]
+    }
+    return [dict get $spec cp_placeholder]
+}
+
+# Wiring of the amplify summing nodes of the drawn stage, the mean over both
+# sets and sides, with the junctions of the nfet switches on them at vcmx.
+proc sizer::drawn_cp {spec devices} {
+    set drawn [dict get $spec drawn]
+    set wiring 0.0
+    set width 0.0
+    set count 0
+    dict for {node figure} [dict get $drawn summing] {
+        set wiring [expr {$wiring + $figure}]
+        set width [expr {$width + [dict get $drawn junction_w $node]}]
+        incr count
+    }
+    if {!$count} {
+        stop settling "the drawn parasitics name no summing node"
+    }
+    set vcmx [lindex [dict get $spec vcmx_range] 0]
+    set junction [dict get [gmid::at [dict get $devices tt nfet] 0.3 $vcmx 0 [dict get $spec switch_l]] cdd_w]
+    return [expr {($wiring + $width * $junction) / $count}]
+}
+
+# Beta of set 1's amplify phase from the drawn network: the extracted MiM
+# devices at the corner's MiM figures, the wiring between each capacitor's
+# own plates and the drawn Cp, whichever Cp the sizing took.
+proc sizer::drawn_beta {spec mim corner cin} {
+    set spec [dict replace $spec cp [dict get $spec drawn_cp]]
+    set drawn [dict get $spec drawn]
+    foreach name {c4 c2 cf1} {
+        set value 0.0
+        foreach device [dict get $drawn mim s1_$name] {
+            lassign $device w l
+            set value [expr {$value + [unit_c $mim $corner [expr {sqrt($w * $l)}]]}]
+        }
+        set $name [expr {$value + [dict get $drawn plates s1_$name]}]
+    }
+    return [beta $c4 $c2 $cf1 $cin [cp $spec]]
+}
+
 proc sizer::cf_for {spec c} {
     set beta [dict get $spec beta]
-    set parasitic [expr {[cin $spec] + [dict get $spec cp_placeholder]}]
+    set parasitic [expr {[cin $spec] + [cp $spec]}]
     set cf [expr {$c * (1.0 / $beta - 2.0) - $parasitic}]
     return [expr {max($cf, $c / 2.0)}]
 }
@@ -489,7 +535,7 @@ proc sizer::size_stage {spec mim tables} {
     set side [dict get $capacitors side]
     set cf_units [dict get $capacitors cf_units]
     set cin [cin $spec]
-    set cp [dict get $spec cp_placeholder]
+    set cp [cp $spec]
     dict set result cin $cin
     dict set result c_required [dict get $capacitors c_required]
     dict set result unit [dict create units $units side $side]

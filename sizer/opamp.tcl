@@ -86,7 +86,7 @@ proc opamp::network {spec result cin corner} {
     set cap [dict get $result cap $corner]
     set c [dict get $cap c]
     set cf [dict get $cap cf]
-    set cp [dict get $spec cp_placeholder]
+    set cp [sizer::cp $spec]
     set beta [sizer::beta $c $c $cf $cin $cp]
 
     # C4 in series with the rest of the summing node loads each output.
@@ -874,7 +874,7 @@ proc opamp::switches {spec design ron result tables} {
         dict set hold $corner [hold_load $spec $result $tables $design $corner]
         set junction [expr {max($junction, [tg_junction $spec $tables $corner])}]
         set cap [dict get $result cap $corner]
-        set summing [expr {2.0 * [dict get $cap c] + [dict get $design cin] + [dict get $spec cp_placeholder]}]
+        set summing [expr {2.0 * [dict get $cap c] + [dict get $design cin] + [sizer::cp $spec]}]
         set cf [dict get $cap cf]
         set x1_load [expr {[dict get $design corners $corner cc] + $cf * $summing / ($cf + $summing)}]
         dict set node $corner [expr {$x1_load / 2.0}]
@@ -960,7 +960,7 @@ proc opamp::residue {spec result design tables corner ron {tau_hold {}}} {
     set cap [dict get $result cap $corner]
     set c [dict get $cap c]
     set cf [dict get $cap cf]
-    set summing [expr {2.0 * $c + [dict get $design cin] + [dict get $spec cp_placeholder]}]
+    set summing [expr {2.0 * $c + [dict get $design cin] + [sizer::cp $spec]}]
     set beta [expr {$cf / ($cf + $summing)}]
     set gm1 [dict get $figures model gm1]
     set load [expr {$cc + $cf * (1.0 - $beta) + [dict get $figures model c1]}]

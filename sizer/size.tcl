@@ -29,6 +29,31 @@ proc load_spec {path} {
     }
 }
 
+# Parasitic figures of the drawn stage, written by sizer/parasitics.tcl.
+proc load_drawn {path} {
+    if {![file readable $path]} {
+        error "sizer: drawn parasitics $path are missing"
+    }
+    set interp [interp create -safe]
+    try {
+        $interp invokehidden source $path
+        if {![$interp eval {info exists drawn}]} {
+            error "sizer: $path does not set the variable drawn"
+        }
+        set drawn [$interp eval {set drawn}]
+    } on error message {
+        error "sizer: cannot read $path: $message"
+    } finally {
+        interp delete $interp
+    }
+    foreach key {summing junction_w plates mim source} {
+        if {![dict exists $drawn $key]} {
+            error "sizer: $path has no $key"
+        }
+    }
+    return $drawn
+}
+
 proc load_tables {folder spec} {
     set tables [dict create]
     foreach corner [dict keys [dict get $spec corners]] {
@@ -73,6 +98,16 @@ proc main {argv} {
     set mim [kit::mim [dict get $spec kit]]
     set tables [load_tables $table_folder $spec]
     set devices [load_devices $table_folder $spec]
+    if {[dict exists $spec drawn_parasitics]} {
+        set path [file join [file dirname $spec_path] [dict get $spec drawn_parasitics]]
+        dict set spec drawn [load_drawn $path]
+        dict set spec drawn_cp [sizer::drawn_cp $spec $devices]
+        switch -- [dict get $spec cp_source] {
+            drawn {dict set spec cp [dict get $spec drawn_cp]}
+            placeholder {}
+            default {error "sizer: cp_source is [dict get $spec cp_source], not drawn or placeholder"}
+        }
+    }
     set result [sizer::size $spec $mim $tables $devices]
     dict set result source $spec_path
     dict set result mim $mim

@@ -438,9 +438,17 @@ proc write::report {spec result} {
         apply $add "  %-8s            unit %.1f fF, C %.3f pF, CF %.3f pF" $corner \
             [expr {[dict get $data unit] * 1e15}] [expr {[dict get $data c] * 1e12}] [expr {[dict get $data cf] * 1e12}]
     }
-    apply $add "Cin, Cp placeholders  %.2f pF, %.2f pF" [expr {[dict get $spec cin_placeholder] * 1e12}] \
-        [expr {[dict get $spec cp_placeholder] * 1e12}]
+    apply $add "Cin placeholder       %.2f pF" [expr {[dict get $spec cin_placeholder] * 1e12}]
+    apply $add "Cp sized with         %.3f pF" [expr {[sizer::cp $spec] * 1e12}]
+    if {[dict exists $spec drawn]} {
+        apply $add "Cp of the drawn stage %.3f pF, from %s" [expr {[dict get $spec drawn_cp] * 1e12}] \
+            [dict get $spec drawn source]
+    }
     apply $add "beta from network     %.4f V/V at tt, specified %.4f V/V" [dict get $result beta] [dict get $spec beta]
+    if {[dict exists $spec drawn] && [dict exists $result opamp]} {
+        apply $add "beta from extraction  %.4f V/V at tt" [sizer::drawn_beta $spec [dict get $result mim] \
+            [dict get $spec corners tt cap] [dict get $result opamp cin]]
+    }
     set noise [dict get $result noise]
     foreach term {sampling reset opamp_sample opamp_amplify} {
         apply $add "noise %-15s %.1f uV rms" $term [expr {sqrt([dict get $noise $term]) * 1e6}]

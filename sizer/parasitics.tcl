@@ -1,0 +1,195 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. layout fingers.tcl]
+
+namespace eval parasitics {
+    variable capacitors {
+        c1  {c1_top c1_bot}
+        c2  {c2_top c2_bot}
+        c3  {c3_top c3_bot}
+        c4  {c4_top c4_bot}
+        cf1 {c2_top cf1_bot}
+        cf2 {c3_top cf2_bot}
+    }
+    # Amplify-phase summing nodes: the opamp input and the top plates on it
+    variable summing {
+        inn {inn c2_top c4_top}
+        inp {inp c3_top c1_top}
+    }
+    variable transistors {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+    variable mim sky130_fd_pr__cap_mim_m3_1
+}
+
+# Wiring capacitance, MiM devices and transistor terminals of a gathered
+# extraction, by net.
+proc parasitics::parse {text} {
+    variable transistors
+    variable mim
+    set wiring [dict create]
+    set mims {}
+    set terminals {}
+    foreach line [fingers::lines $text] {
+        set word [string tolower [lindex $line 0]]
+        switch -- [string index $word 0] {
+            c {
+                if {[llength $line] != 4} {
+                    error "parasitics: cannot read '$line'"
+                }
+                lassign $line - a b value
+                set key [lsort [list $a $b]]
+                dict set wiring $key [expr {([dict exists $wiring $key] ? [dict get $wiring $key] : 0.0) \
+                    + [fingers::value $value]}]
+            }
+            x {
+                set parameters [dict create]
+                set nodes {}
+                foreach token [lrange $line 1 end] {
+                    if {[string first = $token] > 0} {
+                        lassign [split $token =] key value
+                        dict set parameters [string tolower $key] [fingers::value $value]
+                    } else {
+                        lappend nodes $token
+                    }
+                }
+                set model [lindex $nodes end]
+                if {$model eq $mim} {
+                    foreach key {w l} {
+                        if {![dict exists $parameters $key]} {
+                            error "parasitics: '$line' has no $key"
+                        }
+                    }
+                    lappend mims [list {*}[lrange $nodes 0 1] [dict get $parameters w] [dict get $parameters l]]
+                } elseif {$model in $transistors} {
+                    if {![dict exists $parameters w]} {
+                        error "parasitics: '$line' has no w"
+                    }
+                    lassign $nodes drain - source
+                    lappend terminals [list $model $drain $source [dict get $parameters w]]
+                }
+            }
+        }
+    }
+    if {![dict size $wiring] || ![llength $mims]} {
+        error "parasitics: the netlist holds no wiring capacitance or no MiM device"
+    }
+    return [dict create wiring $wiring mims $mims terminals $terminals]
+}
+
+# Wiring from a group of nets to every net outside it, less what lies
+# between a capacitor's own plates.
+proc parasitics::outward {wiring group exclude} {
+    set total 0.0
+    dict for {pair value} $wiring {
+        lassign $pair a b
+        set inside [expr {($a in $group) + ($b in $group)}]
+        if {$inside != 1} {
+            continue
+        }
+        set other [expr {$a in $group ? $b : $a}]
+        if {$other ni $exclude && $other ne ""} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+proc parasitics::figures {netlist} {
+    variable capacitors
+    variable summing
+    variable transistors
+    set wiring [dict get $netlist wiring]
+    set nets {}
+    dict for {pair -} $wiring {
+        lappend nets {*}$pair
+    }
+    set nets [lsort -unique $nets]
+    set result [dict create summing {} junction_w {} plates {} mim {}]
+    foreach set {s1 s2} {
+        dict for {name plates} $capacitors {
+            lassign $plates top bottom
+            set top ${set}_$top
+            set bottom ${set}_$bottom
+            foreach net [list $top $bottom] {
+                if {$net ni $nets} {
+                    error "parasitics: the extraction has no net $net; the stage must label its plates"
+                }
+            }
+            set key [lsort [list $top $bottom]]
+            dict set result plates ${set}_$name [expr {[dict exists $wiring $key] ? [dict get $wiring $key] : 0.0}]
+            set devices {}
+            foreach device [dict get $netlist mims] {
+                lassign $device a b w l
+                if {[lsort [list $a $b]] eq $key} {
+                    lappend devices [list $w $l]
+                }
+            }
+            if {![llength $devices]} {
+                error "parasitics: no MiM device joins $top and $bottom"
+            }
+            dict set result mim ${set}_$name $devices
+        }
+        dict for {side members} $summing {
+            set group {}
+            foreach member $members {
+                lappend group [expr {$member in {inn inp} ? $member : "${set}_$member"}]
+            }
+            foreach net $group {
+                if {$net ni $nets} {
+                    error "parasitics: the extraction has no net $net"
+                }
+            }
+            set bottoms {}
+            dict for {name plates} $capacitors {
+                lassign $plates top bottom
+                if {"${set}_$top" in $group} {
+                    lappend bottoms ${set}_$bottom
+                }
+            }
+            dict set result summing ${set}_$side [parasitics::outward $wiring $group $bottoms]
+            set width 0.0
+            foreach terminal [dict get $netlist terminals] {
+                lassign $terminal model drain source w
+                if {$model ne [lindex $transistors 0]} {
+                    continue
+                }
+                set width [expr {$width + (($drain in $group) + ($source in $group)) * $w}]
+            }
+            dict set result junction_w ${set}_$side $width
+        }
+    }
+    return $result
+}
+
+proc parasitics::main {input output source} {
+    if {[catch {open $input} channel]} {
+        error "parasitics: $input is missing; build the layout first"
+    }
+    set text [read $channel]
+    close $channel
+    set figures [parasitics::figures [parasitics::parse $text]]
+    dict set figures source $source
+    set lines [list "# Generated by sizer/parasitics.tcl from the extracted stage ($source)"]
+    lappend lines "set drawn {"
+    dict for {key value} $figures {
+        if {$key eq "source"} {
+            lappend lines "    source [list $value]"
+            continue
+        }
+        lappend lines "    $key {"
+        dict for {name figure} $value {
+            lappend lines "        $name [list $figure]"
+        }
+        lappend lines "    }"
+    }
+    lappend lines "}"
+    set channel [open $output.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $output.tmp $output
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3 || [catch {parasitics::main {*}$argv} message]} {
+        puts stderr [expr {[info exists message] ? $message : "usage: tclsh sizer/parasitics.tcl NETLIST OUTPUT SOURCE"}]
+        exit 1
+    }
+}
