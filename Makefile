@@ -2,7 +2,7 @@ SPEC ?= spec/ag2.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH = tclsh
 
-SIZER = $(wildcard sizer/*.tcl) $(wildcard sizer/tables/*.txt) layout/ag2_geometry.tcl
+SIZER = $(wildcard sizer/*.tcl) $(wildcard sizer/tables/*.txt) layout/ag2_geometry.tcl spec/ag2_parasitics.tcl
 SWITCHES = ag2_switch_n ag2_switch_n_reset ag2_switch_tg ag2_switch_tg_input ag2_switch_tg_reference \
 	ag2_switch_tg_bottom_reset ag2_switch_tg_error ag2_switch_tg_vx1
 CELLS = ag2_mim_unit $(SWITCHES) ag2_cap_array ag2_opamp ag2_stage
