@@ -32,9 +32,10 @@ $(EXTRACTED): $(LAYOUTS) layout/extract.tcl layout/fingers.tcl
 	$(TCLSH) layout/fingers.tcl build/extract/ag2_stage.magic.spice $@
 
 # DRAWN PARASITICS
-# Written from the extraction and committed; the sizer reads them next time.
+# Written from the extraction and the stage plan and committed; the sizer
+# reads them next time.
 parasitics: $(EXTRACTED)
-	$(TCLSH) sizer/parasitics.tcl $(EXTRACTED) spec/ag2_parasitics.tcl \
+	$(TCLSH) sizer/parasitics.tcl $(EXTRACTED) build/extract/ag2_stage_plan.tcl spec/ag2_parasitics.tcl \
 		"layout of commit $$(git describe --always --dirty)"
 
 # SIGN-OFF

@@ -11,6 +11,7 @@ namespace eval ag2::stage {
     variable via3_extra 10
     variable corner_clear 160
     variable guard 400
+    variable size_slack 10
     variable lane_gap 400
     variable lane_tracks 8
     variable mim_clear 300
@@ -69,6 +70,17 @@ proc ag2::stage::cell_view {cell} {
         error "$path has no outline"
     }
     return [dict create outline $outline ports $ports]
+}
+
+# A drawn switch cell must have the size the plan gives it, since the sizer
+# plans the stage's area from that.
+proc ag2::stage::check_switch {cell sizes} {
+    variable size_slack
+    lassign [dict get [ag2::stage::cell_view $cell] outline] x0 y0 x1 y1
+    lassign [ag2::plan::switch_size $sizes] width height
+    if {abs($x1 - $x0 - $width) > $size_slack || abs($y1 - $y0 - $height) > $size_slack} {
+        error "$cell is drawn [expr {$x1 - $x0}] by [expr {$y1 - $y0}] and planned $width by $height, in units of 5 nm"
+    }
 }
 
 # Ports of a subcircuit, from the schematic the sizer wrote for its cell.
@@ -159,39 +171,28 @@ proc ag2::stage::square {layer x y half} {
 
 # SWITCH COLUMNS
 
-# Stacks the switches from y upwards, their west outlines on x, or their
-# east outlines where align is e. Cells keep their own tap rings. East-aligned
-# transmission gates have their pfet rings one above the other, so the n-wells
-# of neighbours are joined by a fill and need only a tap spacing; otherwise two
-# n-well rings must stand a well spacing apart.
+# Stacks the switches as ag2::plan::stack places their outlines.
 proc ag2::stage::stack {members views x y {align w}} {
-    variable well_gap
-    variable tap_gap
-    variable merged_gap
+    set outlines [ag2::plan::stack [ag2::stage::cells $members $views] $align $x $y]
     set placed {}
-    set last_well 0
-    foreach member $members {
-        set view [dict get $views [dict get $member cell]]
-        lassign [dict get $view outline] ox0 oy0 ox1 oy1
-        set well [dict exists $view ports vdd]
-        if {[llength $placed]} {
-            if {$well && $last_well && $align eq "e"} {
-                set gap $merged_gap
-            } elseif {$well || $last_well} {
-                set gap $well_gap
-            } else {
-                set gap $tap_gap
-            }
-            set y [expr {$y + $gap}]
-        }
-        set at [list [expr {$align eq "e" ? $x - $ox1 : $x - $ox0}] [expr {$y - $oy0}] 1 1]
+    foreach member $members outline $outlines {
+        lassign [dict get [dict get $views [dict get $member cell]] outline] ox0 oy0
+        lassign $outline x0 y0
+        set at [list [expr {$x0 - $ox0}] [expr {$y0 - $oy0}] 1 1]
         dict set member at $at
-        dict set member outline [ag2::stage::moved [dict get $view outline] $at]
+        dict set member outline [ag2::stage::moved [dict get [dict get $views [dict get $member cell]] outline] $at]
         lappend placed $member
-        set y [expr {$y + $oy1 - $oy0}]
-        set last_well $well
     }
     return $placed
+}
+
+# Width, height and n-well of each member's cell, as the plan takes them.
+proc ag2::stage::cells {members views} {
+    lmap member $members {
+        set view [dict get $views [dict get $member cell]]
+        lassign [dict get $view outline] x0 y0 x1 y1
+        list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [dict exists $view ports vdd]
+    }
 }
 
 # The n-well of a transmission gate's pfet ring, from its vdd pin on the
@@ -227,12 +228,6 @@ proc ag2::stage::well_fills {members views} {
         }
         set last $well
     }
-}
-
-proc ag2::stage::column_height {members views {align w}} {
-    set placed [ag2::stage::stack $members $views 0 0 $align]
-    lassign [dict get [lindex $placed end] outline] - - - top
-    return $top
 }
 
 proc ag2::stage::column_foot {members} {
@@ -579,29 +574,45 @@ proc ag2::stage::draw {name} {
     lassign [dict get $array_view outline] ax0 ay0 ax1 ay1
     set array_at [list 0 0 1 1]
 
-    set west_lane [list [expr {$ax0 - $lane_gap - min($west_pins, $lane_tracks) * $line_pitch}] [expr {$ax0 - $lane_gap}]]
-    set east_lane [list [expr {$ax1 + $lane_gap}] [expr {$ax1 + $lane_gap + min($east_pins, $lane_tracks) * $line_pitch}]]
-
-    # The top-plate column stands beside the middle of the array, the
-    # bottom-plate column from the array's head down, past the opamp if it
-    # is the taller.
-    set column_y $ay0
-    set width_top 0
-    foreach member $tops {
-        lassign [dict get [dict get $views [dict get $member cell]] outline] ox0 - ox1
-        set width_top [expr {max($width_top, $ox1 - $ox0)}]
+    # Pins of the opamp's far side that other parts use escape round it.
+    # The side with the opamp's inputs faces the channel, so the summing
+    # nodes stay short.
+    lassign [dict get $opamp_view outline] px0 py0 px1 py1
+    lassign [lindex [dict get $opamp_view ports inp] 1] - - - input_top
+    set opamp_sy [expr {$input_top >= $py1 ? 1 : -1}]
+    set used {}
+    foreach instance [dict get $design instances] {
+        if {$instance ne $opamp} {
+            lappend used {*}[dict values [dict get $instance nets]]
+        }
     }
-    set top_east [expr {[lindex $west_lane 0] - $strip_gap}]
-    set height [ag2::stage::column_height $tops $views]
-    set tops [ag2::stage::stack $tops $views [expr {$top_east - $width_top}] \
-        [expr {max($ay0, ($ay0 + $ay1 - $height) / 2)}]]
+    set escapes 0
+    dict for {port net} [dict get $opamp nets] {
+        lassign [lindex [dict get $opamp_view ports $port] 1] - y0 - y1
+        set far [expr {$opamp_sy > 0 ? $y1 < $py1 : $y0 > $py0}]
+        if {$far && $net in $used} {
+            incr escapes
+        }
+    }
+
     set top_gates [dict get $gates(tops) en]
-    set top_strip_east [expr {$top_east - $width_top - $strip_gap}]
+    set bottom_gates [dict get $gates(bottoms) en]
+    set bottom_complements [dict get $gates(bottoms) enb]
+    set parts [dict create array [list $ax0 $ay0 $ax1 $ay1] \
+        tops [ag2::stage::cells $tops $views] bottoms [ag2::stage::cells $bottoms $views] \
+        opamp [list [expr {$px1 - $px0}] [expr {$py1 - $py0}]] west_pins $west_pins east_pins $east_pins \
+        top_gates [llength $top_gates] bottom_gates [llength $bottom_gates] \
+        complements [llength $bottom_complements] escapes $escapes channel 0]
+    set plan [ag2::plan::stage $parts]
+    set west_lane [dict get $plan west_lane]
+    set east_lane [dict get $plan east_lane]
+
+    # columns
+    set column_y $ay0
+    set tops [ag2::stage::stack $tops $views [dict get $plan top_west] [dict get $plan top_y]]
     set gate_lines [dict create]
-    set k 0
-    foreach net $top_gates {
-        dict set gate_lines $net [expr {$top_strip_east - $k * $line_pitch}]
-        incr k
+    foreach net $top_gates x [dict get $plan top_lines] {
+        dict set gate_lines $net $x
     }
     set top_tracks [ag2::stage::tracks [ag2::stage::bar_range $tops $views] [expr {2 + [llength $line_nets(tops)]}]]
     set tracks [dict create a [lindex $top_tracks 0] vss [lindex $top_tracks end]]
@@ -609,31 +620,15 @@ proc ag2::stage::draw {name} {
         dict set tracks $net $x
     }
 
-    set bottom_gates [dict get $gates(bottoms) en]
-    set bottom_complements [dict get $gates(bottoms) enb]
-    set strip_west [expr {[lindex $east_lane 1] + $strip_gap}]
-    set bottom_west [expr {$strip_west + [llength $bottom_gates] * $line_pitch + $strip_gap}]
-    set width_bottom 0
-    foreach member $bottoms {
-        lassign [dict get [dict get $views [dict get $member cell]] outline] ox0 - ox1
-        set width_bottom [expr {max($width_bottom, $ox1 - $ox0)}]
-    }
-    set height [ag2::stage::column_height $bottoms $views e]
-    set bottoms [ag2::stage::stack $bottoms $views [expr {$bottom_west + $width_bottom}] \
-        [expr {$ay1 - $height}] e]
+    set bottoms [ag2::stage::stack $bottoms $views [dict get $plan bottom_east] [dict get $plan bottom_y] e]
     set foot [ag2::stage::column_foot $bottoms]
     set bottom_gate_lines [dict create]
-    set k 0
-    foreach net $bottom_gates {
-        dict set bottom_gate_lines $net [expr {$strip_west + $k * $line_pitch}]
-        incr k
+    foreach net $bottom_gates x [dict get $plan bottom_lines] {
+        dict set bottom_gate_lines $net $x
     }
-    lassign [ag2::stage::column_east $bottoms] bottom_east
     set complement_lines [dict create]
-    set k 0
-    foreach net $bottom_complements {
-        dict set complement_lines $net [expr {$bottom_east + $strip_gap + $k * $line_pitch}]
-        incr k
+    foreach net $bottom_complements x [dict get $plan complement_lines] {
+        dict set complement_lines $net $x
     }
     set bottom_tracks [ag2::stage::tracks [ag2::stage::bar_range $bottoms $views] [expr {3 + [llength $line_nets(bottoms)]}]]
     set bottom_track_map [dict create a [lindex $bottom_tracks 0] vss [lindex $bottom_tracks end-1] \
@@ -641,18 +636,6 @@ proc ag2::stage::draw {name} {
     foreach net $line_nets(bottoms) x [lrange $bottom_tracks 1 end-2] {
         dict set bottom_track_map $net $x
     }
-
-    # ROUTING ATTEMPTS
-    # The opamp goes under the array, a channel below the columns; the
-    # channel grows until every net finds a route.
-    # the side with the opamp's inputs faces the channel, so the summing
-    # nodes stay short
-    lassign [dict get $opamp_view outline] px0 py0 px1 py1
-    lassign [lindex [dict get $opamp_view ports inp] 1] - - - input_top
-    set opamp_sy [expr {$input_top >= $py1 ? 1 : -1}]
-    # the opamp's east side stands under the array's, clear of the
-    # bottom-plate column
-    set opamp_x [expr {$ax1 - $px1}]
 
     # The router paints each net as soon as all are routed, so the cell and
     # its fixed parts come first.
@@ -668,19 +651,15 @@ proc ag2::stage::draw {name} {
 
     for {set attempt 0} {$attempt < $channel_most} {incr attempt} {
         set channel [expr {($attempt + 2) * $channel_step}]
-        set opamp_top [expr {$column_y - $channel}]
+        set plan [ag2::plan::stage [dict replace $parts channel $channel]]
+        lassign [dict get $plan opamp_box] bx0 - - opamp_top
         if {$opamp_sy > 0} {
-            set opamp_at [list $opamp_x [expr {$opamp_top - $py1}] 1 1]
+            set opamp_at [list [expr {$bx0 - $px0}] [expr {$opamp_top - $py1}] 1 1]
         } else {
-            set opamp_at [list $opamp_x [expr {$opamp_top + $py0}] 1 -1]
+            set opamp_at [list [expr {$bx0 - $px0}] [expr {$opamp_top + $py0}] 1 -1]
         }
         set opamp_box [ag2::stage::moved [dict get $opamp_view outline] $opamp_at]
-
-        set everything [ag2::union [concat [list [list $ax0 $ay0 $ax1 $ay1] $opamp_box] \
-            [lmap member [concat $tops $bottoms] {dict get $member outline}] \
-            [list [list [expr {$top_strip_east - [llength $top_gates] * $line_pitch}] $ay0 \
-                [expr {$bottom_east + $strip_gap + [llength $bottom_complements] * $line_pitch}] $ay1]]]]
-        set area [ag2::grown $everything [expr {4 * $edge_margin}]]
+        set area [ag2::grown [dict get $plan outline] [expr {4 * $edge_margin}]]
 
         set shapes {}
         ag2::route::reset $area {*}[ag2::stage::guards [dict get $design instances]]
@@ -729,8 +708,10 @@ proc ag2::stage::draw {name} {
                 lappend far $terminal
             }
         }
-        lappend terminals {*}[ag2::stage::escapes $far $opamp_box \
-            [expr {$top_strip_east - [llength $top_gates] * $line_pitch - $strip_gap}]]
+        if {[llength $far] != $escapes} {
+            error "the plan has $escapes escapes and the opamp [llength $far]"
+        }
+        lappend terminals {*}[ag2::stage::escapes $far $opamp_box [dict get $plan west_edge]]
 
         set order [dict keys [lindex [ag2::stage::guards [dict get $design instances]] 0]]
         foreach terminal $terminals {
@@ -783,6 +764,15 @@ proc ag2::stage::draw {name} {
     select top cell
     set outline [box values]
     select clear
+    # the parts the sizer cannot plan itself, for its area estimate
+    file mkdir build/extract
+    set channel_file [open build/extract/${name}_plan.tcl w]
+    puts $channel_file "set plan [list [dict create opamp [dict get $parts opamp] escapes $escapes channel $channel]]"
+    close $channel_file
+    puts "$name: drawn [ag2::microns [expr {[lindex $outline 2] - [lindex $outline 0]}]] x\
+        [ag2::microns [expr {[lindex $outline 3] - [lindex $outline 1]}]] um, planned\
+        [format %.0f [ag2::plan::area_um2 [dict get $plan outline]]] um2 in a\
+        [ag2::microns $channel] um channel"
     ag2::write_cell $name $outline
 }
 

@@ -102,12 +102,14 @@ source $here/ag2_switch.tcl
 source $here/ag2_cap_array.tcl
 source $here/ag2_route.tcl
 source $here/ag2_opamp.tcl
+source $here/ag2_plan.tcl
 source $here/ag2_stage.tcl
 
 if {[catch {
     set unit [ag2::mim_unit ag2_mim_unit [dict get $ag2 unit]]
     dict for {cell sizes} $switches {
         ag2::switch_[dict get $sizes kind] $cell $sizes
+        ag2::stage::check_switch $cell $sizes
     }
     ag2::cap_array ag2_cap_array [dict get $ag2 array] $unit
     ag2::opamp::draw ag2_opamp $opamp $ports

@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout ag2_geometry.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout ag2_plan.tcl]
 
 namespace eval sizer {
     variable boltzmann 1.380649e-23
@@ -306,12 +307,28 @@ proc sizer::switch_position {spec tables cap vcmx name position} {
         signal [dict get $position signal] fingers [expr {max($need, 1)}] tau_budget $budget]]
 }
 
+# A position that names another to match takes at least that one's fingers.
 proc sizer::size_switches {spec tables cap vcmx} {
     set positions [dict create]
     set cells [dict create]
     dict for {name position} [dict get $spec switches] {
-        set sized [switch_position $spec $tables $cap $vcmx $name $position]
-        dict set positions $name $sized
+        dict set positions $name [switch_position $spec $tables $cap $vcmx $name $position]
+    }
+    dict for {name position} [dict get $spec switches] {
+        if {![dict exists $position match]} {
+            continue
+        }
+        set other [dict get $position match]
+        if {![dict exists $positions $other] || [dict exists [dict get $spec switches] $other match]} {
+            return -code error -errorcode {SIZER spec} \
+                "sizer: switch position $name matches '$other', which is no position or matches another"
+        }
+        if {[dict get $positions $other fingers] > [dict get $positions $name fingers]} {
+            dict set positions $name fingers [dict get $positions $other fingers]
+            dict set positions $name matched $other
+        }
+    }
+    dict for {name sized} $positions {
         set cell [dict get $sized cell]
         set kind [dict get $sized kind]
         if {![dict exists $cells $cell]} {
@@ -375,6 +392,65 @@ proc sizer::area {spec units_c units_cf side} {
     return [dict create units $units columns $columns rows $rows \
         width [ag2::geometry::microns [expr {$x1 - $x0}]] height [ag2::geometry::microns [expr {$y1 - $y0}]] \
         array $array_area total [expr {$array_area + [dict get $spec other_area]}]]
+}
+
+# The whole stage, placed by the layout's own plan: the array from its
+# geometry, the switch cells from their sizes in the drawn column order, and
+# the opamp's outline, far-side escapes and channel from the drawn stage,
+# since the opamp's placement is found in Magic.
+proc sizer::stage_area {spec result tables} {
+    if {![dict exists $spec drawn plan]} {
+        return {}
+    }
+    set plan [dict get $spec drawn plan]
+    set array [dict get $result area]
+    set side [dict get $result unit side]
+    set outline [ag2::geometry::outline [dict create w_um $side l_um $side] \
+        [dict create columns [dict get $array columns] rows [dict get $array rows] \
+            spacing_um [dict get $spec unit_spacing] strip_um [dict get $spec strip_width] \
+            dummy_ring [dict get $spec dummy_ring]]]
+    set sizes [write::switch_sizes $spec $result $tables]
+
+    # switches in the order the stage stacks them: by plate net, then name
+    set members {}
+    foreach set {s1 s2} {
+        set count 0
+        foreach {position plate net phase} $write::stage_switches {
+            incr count
+            set cell [dict get $result switches positions $position cell]
+            set kind [dict get $result switches positions $position kind]
+            set complement [expr {$kind eq "n" ? {} : "[write::complement $phase]_$set"}]
+            lappend members [list ${set}_$plate [string tolower "XS${set}_${plate}_$count"] $cell $kind \
+                ${phase}_$set $complement]
+        }
+    }
+    set members [lsort -command {apply {{a b} {
+        set order [string compare [lindex $a 0] [lindex $b 0]]
+        expr {$order ? $order : [string compare [lindex $a 1] [lindex $b 1]]}
+    }}} $members]
+    set tops {}
+    set bottoms {}
+    set gates [dict create n {} en {} enb {}]
+    foreach member $members {
+        lassign $member - - cell kind en enb
+        if {$kind eq "n"} {
+            lappend tops [ag2::plan::switch_size [dict get $sizes $cell]]
+            dict lappend gates n $en
+        } else {
+            lappend bottoms [ag2::plan::switch_size [dict get $sizes $cell]]
+            dict lappend gates en $en
+            dict lappend gates enb $enb
+        }
+    }
+    set ports [write::array_ports]
+    set parts [dict create array $outline tops $tops bottoms $bottoms opamp [dict get $plan opamp] \
+        west_pins [llength [lsearch -all $ports *_top]] east_pins [llength [lsearch -all $ports *_bot]] \
+        top_gates [llength [lsort -unique [dict get $gates n]]] \
+        bottom_gates [llength [lsort -unique [dict get $gates en]]] \
+        complements [llength [lsort -unique [dict get $gates enb]]] \
+        escapes [dict get $plan escapes] channel [dict get $plan channel]]
+    set stage [ag2::plan::stage $parts]
+    return [ag2::plan::area_um2 [dict get $stage outline]]
 }
 
 # ARRAY ORDER
@@ -477,6 +553,15 @@ proc sizer::size {spec mim tables {devices {}}} {
         return -options $options $message
     }
     dict set best split_trials $tried
+
+    # the whole stage, once a drawn stage has given the opamp's outline
+    set stage [stage_area $spec $best $tables]
+    if {$stage ne {}} {
+        dict set best stage_area $stage
+        if {$stage > [dict get $spec area_max]} {
+            stop area "the stage is planned at [format %.0f $stage] um2, over the [dict get $spec area_max] um2 allowed"
+        }
+    }
     return $best
 }
 
