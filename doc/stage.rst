@@ -129,8 +129,8 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
    * - bottom_reset
      - C1 and C4 bottoms to vcm
      - ag2_switch_tg_bottom_reset
-     - 4
-     - reset
+     - 48
+     - the feedback gate (below)
    * - error
      - CF outer plates to x1n and x1p
      - ag2_switch_tg_error
@@ -141,6 +141,8 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
      - ag2_switch_tg_vx1
      - 6
      - reset
+
+The bottom-plate reset takes at least the feedback gate's fingers. The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go, and the feedback gate's drain-source capacitance (108 fF in the extraction of the 48-finger cell) throws that step onto the idle set's C1 and C4 bottom plates. The summing nodes have no DC path after the reset, so whatever is left of the step at that moment is charge that reaches the next output. With a 4-finger reset the extracted stage read a residue of 0.89% of the previous output at tt, and with 48 fingers 0.16%. The cell is no wider than the feedback gate, so the column does not grow.
 
 The gate from a CF outer plate to vx1 also stays closed through amplify, where it sits in series with CF. It is sized for reset only, because the amplify share would need 74 fingers, over the 64-finger limit. In the stage bench at ff_cold, a 48-finger gate there changed the gain error by 0.01%.
 
@@ -199,7 +201,7 @@ The sizer sizes the CF outer-plate positions like the others: the sample-phase s
 vx1
 ---
 
-vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-1 loop compares x1p and x1n with), brought out as a port and decoupled by a MiM to vss. CF1 and CF2 of both sets meet on it, so their differential charges cancel there. What is left each period is a common-mode charge, which the sizer takes as 2 CF times the sum of a 10 mV stage-1 output offset and a 21 mV summing-node shift in amplify. The MiM holds the step from that charge to 50 mV at the low MiM corner, which gives 13.4 pF drawn.
+vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-1 loop compares x1p and x1n with), brought out as a port and decoupled by an nfet gate capacitor to vdd (doc/opamp.rst). CF1 and CF2 of both sets meet on it, so their differential charges cancel there. What is left each period is a common-mode charge, which the sizer takes as 2 CF times the sum of a 10 mV stage-1 output offset and a 21 mV summing-node shift in amplify. The capacitor holds the step from that charge to 50 mV at its weakest corner, which takes 11.8 pF.
 
 Gain of the ideal stage
 -----------------------

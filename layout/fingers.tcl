@@ -3,10 +3,12 @@ namespace eval fingers {
 }
 
 # Magic extracts each finger of a transistor as a device of its own, which
-# makes a transient of the stage twenty times slower. The fingers of one
-# transistor are gathered here into a single device of the schematic's form
-# (total w, nf fingers, summed junction areas), so the netlist simulates
-# and matches like the schematic and keeps every extracted capacitance.
+# makes a transient of the stage fifteen times slower. The fingers of one
+# transistor are gathered here into one instance of a finger, multiplied by
+# m and with mult set for the kit's mismatch, and with the junction areas
+# shared out evenly. A finger keeps its own width, since the kit's models
+# pick their bin and their threshold shift by the instance's w, and a total
+# width with nf fingers there moved the stage's supply current by 13%.
 
 proc fingers::node {name} {
     return [string map {/ _ # _h} $name]
@@ -150,8 +152,9 @@ proc fingers::merge {text} {
     foreach key $order {
         lassign $key model drain gate source body w l
         lassign [dict get $groups $key] n ad as pd ps
-        lappend devices [format "XF%d %s %s %s %s %s w=%.4g l=%.4g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-            [incr count] $drain $gate $source $body $model [expr {$w * $n}] $l $n $ad $as $pd $ps]
+        lappend devices [format "XF%d %s %s %s %s %s w=%.4g l=%.4g ad=%.6g as=%.6g pd=%.6g ps=%.6g mult=%d m=%d" \
+            [incr count] $drain $gate $source $body $model $w $l [expr {$ad / $n}] [expr {$as / $n}] \
+            [expr {$pd / $n}] [expr {$ps / $n}] $n $n]
     }
     return [join [concat [lrange $out 0 0] $devices [lrange $out 1 end] [list ".ends"]] \n]\n
 }
