@@ -36,8 +36,20 @@ proc area::planned {expect} {
     return $planned
 }
 
+# The netlist the sign-off hands over must be the stage's, so the outline
+# read is the one of the circuit being judged.
+proc area::stage {path} {
+    foreach line [split [slurp $path] \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq "ag2_stage"} {
+            return
+        }
+    }
+    error "bench: $path holds no ag2_stage"
+}
+
 proc main {} {
     set expect [predicted [need SIGNOFF_CORNER]]
+    area::stage [need SIGNOFF_NETLIST]
     set drawn [area::drawn build/mag/ag2_stage.mag]
     set planned [area::planned $expect]
     puts [format "area_drawn_um2 = %.0f" $drawn]

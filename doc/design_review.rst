@@ -237,3 +237,38 @@ These came from stage benches of the reworked opamp on the stage schematic, outs
      - The model solves the first-order loop driven by the decaying current.
      - tests/residue.test (ratio 1.11 at tt with a 6 ns hold) and tests/switched.test.
 
+
+Findings of the stage layout
+----------------------------
+
+These came from runs of the stage bench on the extraction of the drawn stage, at tt without mismatch samples and outside the sign-off, while ag2_stage was being drawn. L3 is not mended and is written in the specification and doc/stage.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go. The feedback gate's drain-source capacitance (108 fF extracted at 48 fingers) throws that step onto the idle set's C1 and C4 bottom plates, and a 4-finger bottom-plate reset left most of it there when the reset opened. The summing nodes keep that charge into the next output: a residue of 0.89% of the previous output.
+     - blocked own_gain_error_history
+     - The bottom-plate reset takes at least the feedback gate's fingers (match in the switch positions), 48 in place of 4. The residue read 0.16%. A 6-finger top-plate reset on top of that read 0.23% and was not kept.
+     - The stage bench's residue_pct and history rows on the extraction. The remaining 0.16% is open: with only the couplings of outp and outn added to an extraction stripped of its couplings, the residue went from 0.03% to 0.15%.
+   * - L2
+     - The first stage layout ran the escaped inp route and the outn route side by side along the channel: 11.3 fF from inp to outn, positive feedback worth 0.23% of gain error by itself, against 1.3 fF on the other side.
+     - blocked gain_error
+     - The stage router keeps outputs, x1p, x1n, vx1, inputs and bottom plates 2 um from the summing nodes and top plates, and the opamp's input side faces the channel.
+     - The stage bench's gain_error_pct on the extraction. In the present extraction inp to outn and inn to outp are under 0.1 fF.
+   * - L3
+     - The drawn summing nodes carry 0.838 pF (0.59 pF of wiring, most of it between the array's top-plate lanes, and 0.25 pF of switch junctions), against the 0.4 pF placeholder. Sized with it, the opamp needs a 480 uA tail in place of 460 uA and the sizer predicts 1.516 mA, over the supply row, and stops.
+     - blocks the sizer's use of the drawn Cp
+     - Not mended. The specification sizes with the placeholder (cp_source placeholder) and the report prints the drawn Cp and beta from the extraction (0.2527 against 0.2580).
+     - sizer/parasitics.tcl and tests/extract.test.
+   * - L4
+     - Gathering an extraction's fingers into one device of total width with nf fingers, as the schematic writes them, moved the stage's supply current from 1.527 mA (Magic's netlist, one device per finger) to 1.330 mA at tt, because the kit's models pick their bin and their threshold shift by the instance's w. The schematic form has the same bias, so the V2 mirror ratios above were read in it.
+     - blocked supply_current
+     - Each transistor's fingers are gathered as one finger times m, with mult set for the kit's mismatch. The present stage then reads 1.488 mA against the sizer's 1.476 mA.
+     - tests/extract.test, and a run of the stage bench on Magic's own netlist of the present stage beside the gathered one (doc/stage.rst).

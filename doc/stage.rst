@@ -142,7 +142,7 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
      - 6
      - reset
 
-The bottom-plate reset takes at least the feedback gate's fingers. The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go, and the feedback gate's drain-source capacitance (108 fF in the extraction of the 48-finger cell) throws that step onto the idle set's C1 and C4 bottom plates. The summing nodes have no DC path after the reset, so whatever is left of the step at that moment is charge that reaches the next output. With a 4-finger reset the extracted stage read a residue of 0.89% of the previous output at tt, and with 48 fingers 0.16%. The cell is no wider than the feedback gate, so the column does not grow.
+The bottom-plate reset takes at least the feedback gate's fingers. The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go, and the feedback gate's drain-source capacitance (108 fF in the extraction of the 48-finger cell) throws that step onto the idle set's C1 and C4 bottom plates. The summing nodes have no DC path after the reset, so whatever is left of the step at that moment is charge that reaches the next output. In runs of the stage bench at tt on the stage's extraction (signoff sim, no mismatch samples), a 4-finger reset left a residue of 0.89% of the previous output and a 48-finger reset 0.16%. The cell is no wider than the feedback gate, so the column does not grow.
 
 The gate from a CF outer plate to vx1 also stays closed through amplify, where it sits in series with CF. It is sized for reset only, because the amplify share would need 74 fingers, over the 64-finger limit. In the stage bench at ff_cold, a 48-finger gate there changed the gain error by 0.01%.
 
@@ -202,6 +202,94 @@ vx1
 ---
 
 vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-1 loop compares x1p and x1n with), brought out as a port and decoupled by an nfet gate capacitor to vdd (doc/opamp.rst). CF1 and CF2 of both sets meet on it, so their differential charges cancel there. What is left each period is a common-mode charge, which the sizer takes as 2 CF times the sum of a 10 mV stage-1 output offset and a 21 mV summing-node shift in amplify. The capacitor holds the step from that charge to 50 mV at its weakest corner, which takes 11.8 pF.
+
+Layout
+------
+
+layout/ag2_stage.tcl draws ag2_stage from the sized cells and the stage schematic. It reads each cell's outline and labelled ports from its .mag file and each instance's nets from the schematic, so a new finger count or a new switch cell needs no edit there. From west to east the stage holds the top-plate gate strip, the column of top-plate switches, a jog lane, the array, a second jog lane, the bottom-plate gate strip, the column of transmission gates and their complement strip. The opamp stands under the array with a routing channel between. ag2::plan::stage (layout/ag2_plan.tcl, which needs no Magic) gives every one of these positions. The layout places by it, and the sizer plans the stage's area with the same procedure.
+
+- The top-plate switches stand beside the middle of the array's west edge, next to the plates they serve. Third-metal lines over the column carry the plate nets, inn, inp, vcmx and vss, and second-metal strips bring each gate to its phase line.
+- The transmission gates stand with their east sides aligned, from the array's head down past the opamp. Their pfet rings then lie one above the other, so the n-wells of neighbours are joined by a fill and the gates stand a tap spacing apart instead of a well spacing.
+- The opamp's side with its inputs faces the channel, which keeps the summing nodes short. Its far-side pins that the stage also uses (vcm, vdd and vss) leave by nested routes round its west side.
+- Every other join is made by the router of ag2_opamp (layout/ag2_route.tcl), with third metal north and south and fourth metal east and west. The router keeps the nets that carry signal (outputs, x1p, x1n, vx1, inputs and bottom plates) 2 um from the summing nodes and top plates. The first stage layout routed without this, and its extraction had 11 fF between inp and outn along the channel, worth 0.23% of gain error by itself.
+- Third metal keeps 1.5 um from the array's outline, for the spacing from its MiM plates.
+- Every port is labelled on metal in the top cell, and so are every plate net and inp and inn, which the benches and the parasitic figures reach by name.
+
+The drawn parts against the stage's budget, from the sign-off figures of the cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - budget (um2)
+     - drawn (um2)
+   * - capacitor array
+     - 50,000
+     - 50,820 (226.13 x 224.74 um)
+   * - opamp, with Cs, decoupling, header, foot and replicas
+     - 20,000
+     - 17,328 (238.05 x 72.79 um)
+   * - switches (52 cells; the equalizer is inside the opamp)
+     - 8,000
+     - 8,687
+   * - routing and the space beside narrow cells
+     - 14,000
+     - 23,145
+   * - ag2_stage
+     - 92,000 (100,000 in the specification)
+     - 99,980 (321.32 x 311.155 um)
+
+The bottom-plate resets grew from 4 to 48 fingers (85 to 514 um2 each) for the kick described under Switches. They are no wider than the feedback gates, so the stage outline did not move, but the switch cells now add up to more than their budget. Most of the routing figure is the gate column, whose width is set by the 48-finger gates while 20 of its 28 cells are 8 to 16 um wide.
+
+The stage was drawn four times on the way to the area row. Each figure is the outline printed by the layout build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - what changed
+     - drawn outline
+   * - 1
+     - first stage: the 91,931 um2 array, one switch cell of each kind, the 485 um opamp, switch columns aligned on their west sides
+     - 491.0 x 402.4 um = 197,590 um2
+   * - 2
+     - the 50,820 um2 array and a switch cell for each position; same opamp
+     - 561.7 x 320.8 um = 180,190 um2
+   * - 3
+     - the 238 um opamp with its inputs facing the channel, far-side pins routed west of the columns
+     - 326.9 x 320.8 um = 104,878 um2
+   * - 4
+     - transmission gates aligned east with joined n-wells, jog lanes of eight tracks, the channel tried from 10 um
+     - 321.3 x 311.2 um = 99,980 um2
+
+The sizer plans the stage at 99,555 um2, 0.4% under the drawn outline (own_area_estimate, 0.97 to 1.03). The array comes from its geometry procedures and the switch cells from ag2::plan::switch_size, which the layout build checks against every drawn switch cell to within two grid steps. The opamp's outline, the number of far-side pins and the channel height come from the drawn stage, through the committed figures below, because the opamp's placement is found in Magic and the channel by the router.
+
+Extraction
+----------
+
+The stage is simulated on its own extraction. layout/extract.tcl extracts it flat with Magic and keeps every coupling capacitance, and layout/fingers.tcl gathers the fingers of each transistor into one instance of a finger with m and mult set to the finger count. The sign-off checks that this netlist matches the schematic and keeps Magic's capacitance. Magic's netlist of the present stage has 2,486 transistors, and a transient of the stage bench on it took 17.8 minutes at tt on the first layout (a run outside the sign-off), against about 70 s gathered. A first version gathered the fingers into one device of total width with nf fingers, as the schematic writes them. On the first layout it read 1.330 mA at tt where Magic's own netlist read 1.527 mA, because the kit's models choose their bin and their threshold shift by the instance's w. Gathered as one finger times m, the present stage reads 1.488 mA against the sizer's 1.476 mA.
+
+sizer/parasitics.tcl reads the gathered netlist and writes spec/ag2_parasitics.tcl (committed, generated, with the layout's commit in its first line): the wiring from each amplify summing node (inn with the C2 and C4 top plates of a set, inp with C3 and C1) to every other net, the nfet source and drain width on those nodes, the wiring between each capacitor's own plates, the drawn MiM devices and the plan figures above. `make parasitics` writes it again from a new layout. The sizer takes Cp as the mean summing-node wiring plus the nfet junctions at vcmx from its tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - summing-node wiring, s1 inn, s1 inp, s2 inn, s2 inp
+     - 558, 584, 638, 591 fF
+   * - nfet source and drain width on each summing node
+     - 296 um (245 fF of junction at vcmx, tt)
+   * - Cp of the drawn stage
+     - 0.838 pF, against the 0.4 pF placeholder
+   * - wiring between a capacitor's own plates
+     - 203 to 205 fF for C1 to C4, 357 to 358 fF for CF1 and CF2
+   * - beta from the sized network (placeholder Cp)
+     - 0.2580
+   * - beta from the extracted network (drawn MiM devices, plate wiring, drawn Cp)
+     - 0.2527
+
+The sizer still sizes with the placeholder. With the drawn Cp the opamp needs the next step of tail current (480 uA in place of 460 uA) and the sizer predicts 1.516 mA on average, over the 1.5 mA row, so it stops. The specification keeps `cp_source placeholder` until the summing-node wiring or the supply split changes, and the report prints the drawn Cp and both betas.
 
 Gain of the ideal stage
 -----------------------

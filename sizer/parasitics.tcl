@@ -62,8 +62,9 @@ proc parasitics::parse {text} {
                     if {![dict exists $parameters w]} {
                         error "parasitics: '$line' has no w"
                     }
+                    set copies [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
                     lassign $nodes drain - source
-                    lappend terminals [list $model $drain $source [dict get $parameters w]]
+                    lappend terminals [list $model $drain $source [expr {[dict get $parameters w] * $copies}]]
                 }
             }
         }

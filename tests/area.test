@@ -38,7 +38,7 @@ test area-ratio-2 {a drawn area 3.1% either side of the plan fails the row, 2.9%
     set results
 } -result {0 0 1 1}
 
-test area-missing-3 {a drawn cell with no outline, a garbled outline or no planned area fails} -body {
+test area-missing-3 {a drawn cell with no outline, a garbled outline, no planned area or a netlist that is not the stage fails} -body {
     set folder [scratch area-missing]
     set path [file join $folder cell.mag]
     spit $path "magic\ntech sky130A\n<< end >>\n"
@@ -47,10 +47,14 @@ test area-missing-3 {a drawn cell with no outline, a garbled outline or no plann
     set c [error_of {area::drawn [outline_mag $folder 0 0 0 100]}]
     set d [error_of {area::planned {stage {c_f 1e-12}}}]
     set e [error_of {area::drawn [file join $folder absent.mag]}]
+    spit [file join $folder other.spice] ".subckt ag2_opamp a b\n.ends\n"
+    set f [error_of {area::stage [file join $folder other.spice]}]
+    spit [file join $folder stage.spice] "* stage\n.subckt ag2_stage a b\n.ends\n"
+    set g [error_of {area::stage [file join $folder stage.spice]}]
     list [string match "*gives no outline*" $a] [string match "*gives the outline*" $b] \
         [string match "*empty outline*" $c] [string match "*no planned stage area*" $d] \
-        [string match "*missing*" $e]
-} -result {1 1 1 1 1}
+        [string match "*missing*" $e] [string match "*holds no ag2_stage*" $f] $g
+} -result {1 1 1 1 1 1 {no error}}
 
 # PLAN
 test area-plan-4 {a missing plan input, a switch without its sizes or of unknown kind fails} -body {

@@ -19,6 +19,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
     make                # size the default specification, draw the cells and run the sign-off
     make test           # unit tests of the sizer, the tables and the bench methods, then the layout check
     make check-layout   # the capacitor array's dummy ring and guard ring, in KLayout under $PYTHON_EXE
+    make parasitics     # rewrite spec/ag2_parasitics.tcl from the drawn stage's extraction (committed)
 
 `make tables` re-runs the switch on-resistance and gm/Id characterisations that make sizer/tables/.
 
@@ -28,7 +29,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | spec/ | stage specifications (Tcl dictionaries) |
 | sizer/ | the sizer, its kit reader, the characterisation decks in char/ and their tables in tables/ |
-| layout/ | Magic Tcl for the cells |
+| layout/ | Magic Tcl for the cells and the stage, the Magic-free geometry and stage plan, and the stage extraction |
 | checks/ | the project's own layout check, in KLayout Python |
 | benches/ | ngspice benches run by the sign-off on extracted netlists |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
@@ -47,8 +48,9 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 | benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
 | benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
 | benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns, slew_v_per_us, cm_recovery_ns |
+| benches/area.tcl | ag2_stage | area_drawn_um2 (the outline of the drawn stage), area_planned_um2 (the sizer's plan), area_ratio |
 
-Until ag2_stage is drawn, the sign-off holds the stage rows on the schematic that the sizer writes. The stage, its switch table and the definition of every stage figure are described in doc/stage.rst.
+The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst.
 
 ## Sizer
 
