@@ -267,7 +267,26 @@ The sizer plans the stage at 99,555 um2, 0.4% under the drawn outline (own_area_
 Extraction
 ----------
 
-The stage is simulated on its own extraction. layout/extract.tcl extracts it flat with Magic and keeps every coupling capacitance, and layout/fingers.tcl gathers the fingers of each transistor into one instance of a finger with m and mult set to the finger count. The sign-off checks that this netlist matches the schematic and keeps Magic's capacitance. Magic's netlist of the present stage has 2,486 transistors, and a transient of the stage bench on it took 17.8 minutes at tt on the first layout (a run outside the sign-off), against about 70 s gathered. A first version gathered the fingers into one device of total width with nf fingers, as the schematic writes them. On the first layout it read 1.330 mA at tt where Magic's own netlist read 1.527 mA, because the kit's models choose their bin and their threshold shift by the instance's w. Gathered as one finger times m, the present stage reads 1.488 mA against the sizer's 1.476 mA.
+The stage is simulated on its own extraction. layout/extract.tcl extracts it flat with Magic and keeps every coupling capacitance, and layout/fingers.tcl gathers the fingers of each transistor into one instance of a finger with m and mult set to the finger count. The sign-off checks that this netlist matches the schematic and keeps Magic's capacitance. Magic's netlist of the present stage has 2,486 transistors, and a transient of the stage bench on it took 17.8 minutes at tt on the first layout (a run outside the sign-off), against about 70 s gathered. A first version gathered the fingers into one device of total width with nf fingers, as the schematic writes them. On the first layout it read 1.330 mA at tt where Magic's own netlist read 1.527 mA, because the kit's models choose their bin and their threshold shift by the instance's w. Gathered as one finger times m, the present stage reads as Magic's own netlist does, in two runs of the stage bench at tt outside the sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist of the present stage
+     - gain_error_pct
+     - gain_error_history_pct
+     - residue_pct
+     - idd_ma
+   * - Magic's, one device per finger (2,486 transistors)
+     - 0.13294
+     - 0.28519
+     - 0.17033
+     - 1.4886
+   * - gathered, one finger times m (142 transistors)
+     - 0.13355
+     - 0.28625
+     - 0.17059
+     - 1.4883
 
 sizer/parasitics.tcl reads the gathered netlist and writes spec/ag2_parasitics.tcl (committed, generated, with the layout's commit in its first line): the wiring from each amplify summing node (inn with the C2 and C4 top plates of a set, inp with C3 and C1) to every other net, the nfet source and drain width on those nodes, the wiring between each capacitor's own plates, the drawn MiM devices and the plan figures above. `make parasitics` writes it again from a new layout. The sizer takes Cp as the mean summing-node wiring plus the nfet junctions at vcmx from its tables.
 
