@@ -22,6 +22,6 @@ Cloadp lp 0 {cload}
 Cloadn ln 0 {cload}
 
 Xdut vinp vinn outp outn vcm vcmx ibias
-+ p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1
-+ p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2
++ p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1 rste_s1
++ p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2 rste_s2
 + p1 p1b p2 p2b peq peqb vdd vss ag2_stage

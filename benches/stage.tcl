@@ -20,7 +20,7 @@ proc stage::timing {fs stretch} {
     set p2_start [expr {0.5 * $base}]
     return [dict create base $base window $window p2e_window [expr {$window - 0.005 * $base}] \
         p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.08 * $base}] \
-        p2_start $p2_start guard [expr {0.01 * $base}] period [expr {$p2_start + $window + 0.02 * $base}]]
+        p2_start $p2_start guard [expr {0.01 * $base}] top_early [expr {0.015 * $base}] period [expr {$p2_start + $window + 0.02 * $base}]]
 }
 
 proc stage::pulse {name node vdd start width period {inverted 0}} {
@@ -54,6 +54,7 @@ proc stage::phase_sources {timing vdd} {
         append text [pulse p2e_$set p2e_$set $vdd [expr {$offset + $p2_start}] $p2e_window $pair]
         append text [pulse rst_$set rst_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair]
         append text [pulse rstb_$set rstb_$set $vdd $reset [expr {$period - 2.0 * $guard}] $pair 1]
+        append text [pulse rste_$set rste_$set $vdd $reset [expr {$period - 2.0 * $guard - $top_early}] $pair]
     }
     return $text
 }

@@ -241,7 +241,7 @@ These came from stage benches of the reworked opamp on the stage schematic, outs
 Findings of the stage layout
 ----------------------------
 
-These came from runs of the stage bench on the extraction of the drawn stage, at tt without mismatch samples and outside the sign-off, while ag2_stage was being drawn. L3 is not mended and is written in the specification and doc/stage.rst.
+These came from runs of the stage bench on the extraction of the drawn stage, at tt without mismatch samples and outside the sign-off, while ag2_stage was being drawn. L3 is not mended and is written in the specification and doc/stage.rst. The mending of L1 adds a phase, so it was written into doc/stage.rst first and given to a fresh reviewer (below).
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +255,8 @@ These came from runs of the stage bench on the extraction of the drawn stage, at
    * - L1
      - The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go. The feedback gate's drain-source capacitance (108 fF extracted at 48 fingers) throws that step onto the idle set's C1 and C4 bottom plates, and a 4-finger bottom-plate reset left most of it there when the reset opened. The summing nodes keep that charge into the next output: a residue of 0.89% of the previous output.
      - blocked own_gain_error_history
-     - The bottom-plate reset takes at least the feedback gate's fingers (match in the switch positions), 48 in place of 4. The residue read 0.16%. A 6-finger top-plate reset on top of that read 0.23% and was not kept.
-     - The stage bench's residue_pct and history rows on the extraction. The remaining 0.16% is open: with only the couplings of outp and outn added to an extraction stripped of its couplings, the residue went from 0.03% to 0.15%.
+     - A new phase rste_sN lets the top plates go 1.5 ns before the bottom plates and 0.5 ns before the outputs fall, so the summing-node charge is fixed while the bottom plates are still held (doc/stage.rst). The residue read 0.035% at tt. On the way, a 48-finger bottom-plate reset read 0.16% and a 6-finger top-plate reset with it 0.23%; neither is kept.
+     - The stage bench's residue_pct and history rows on the extraction, and tests/stage.test (stage-clock-5). At ss_hot the residue still reads 0.56%, from a cause not found.
    * - L2
      - The first stage layout ran the escaped inp route and the outn route side by side along the channel: 11.3 fF from inp to outn, positive feedback worth 0.23% of gain error by itself, against 1.3 fF on the other side.
      - blocked gain_error
@@ -272,3 +272,38 @@ These came from runs of the stage bench on the extraction of the drawn stage, at
      - blocked supply_current
      - Each transistor's fingers are gathered as one finger times m, with mult set for the kit's mismatch. The present stage then reads 1.488 mA against the sizer's 1.476 mA.
      - tests/extract.test, and a run of the stage bench on Magic's own netlist of the present stage beside the gathered one (doc/stage.rst).
+
+Fifth review
+------------
+
+The early top-plate reset (rste_sN) was given with the requirements and the stage plan to one fresh reviewer, who worked it with a deck of one plate pair (the kit's 1-finger nfet as the top-plate reset and its transmission gate as the bottom-plate reset, the output falling at 98 ns through 108 fF) and with the couplings of the stage's extraction. The deck read a residue of 0.113% with the top plates let go at 99.0 ns and 0.00002% at 97.5 ns, at tt and at ss_hot. Charge on the idle set's top plates, injection when rste falls (0.67 mV at tt, the same for either previous output), overlaps with every other phase, the floating intervals and the reset noise term were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With rste, the 48-finger bottom-plate reset has lost its reason. In the deck a 4-finger reset read 0.00003% and a 48-finger one 0.00002% with the top plates let go at 97.5 ns, and the plan gave two reasons that contradicted each other.
+     - medium for area
+     - The bottom-plate reset keeps its own 4 fingers; the stage bench on the extraction read 0.035% at tt with either.
+     - The stage bench's residue_pct on the extraction.
+   * - F2
+     - The residue depends on rste being low before p2 falls: 0.025% with rste falling at 98.2 ns and 0.075% at 98.5 ns in the deck, and no rule said so.
+     - low with the bench's ideal sources
+     - The plan states that rste is fully low at least 0.3 ns before p2 starts to fall.
+     - tests/stage.test (stage-clock-5) at the normal and the long window.
+   * - F3
+     - The sizer budgeted the top-plate reset for the 98 ns reset window and for C alone, while rste closes for 96.5 ns and the C2 and C3 top nets also carry CF (6.27 ns at ss_hot against a 5.67 ns budget).
+     - low
+     - The top-plate reset is sized for its own window (top_reset_window) and for C plus CF; it takes 2 fingers.
+     - tests/sizer.test (sizer-switch-5, sizer-switch-10).
+   * - F4
+     - Finding L1 did not name rste or its figure.
+     - low
+     - L1 above names the fix and the figure.
+     - This table.

@@ -36,6 +36,9 @@ Ports
    * - p2e_sN
      - in
      - early amplify phase of set N, high from 50 to 97.5 ns; nfet switches only, no complement
+   * - rste_sN
+     - in
+     - early reset of set N's top plates, high with rst_sN and falling 1.5 ns before it (97.5 ns of the idle period); nfet switches only, no complement
    * - p1, p1b, p2, p2b
      - in
      - opamp phases, every period
@@ -61,19 +64,19 @@ CF1's summing-node plate and C2's top plate move together in every phase, so the
    * - sN_c1_top
      - inn on p1e
      - inp on p2e
-     - vcmx on rst
+     - vcmx on rste
    * - sN_c4_top
      - inp on p1e
      - inn on p2e
-     - vcmx on rst
+     - vcmx on rste
    * - sN_c2_top (with CF1)
      - inn on p1
      - inn on p2e
-     - vcmx on rst
+     - vcmx on rste
    * - sN_c3_top (with CF2)
      - inp on p1
      - inp on p2e
-     - vcmx on rst
+     - vcmx on rste
    * - sN_c1_bot
      - vinp on p1
      - outp on p2
@@ -109,8 +112,8 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
    * - reset
      - top plates to vcmx
      - ag2_switch_n_reset
-     - 1
-     - reset
+     - 2
+     - top-plate reset, 96.5 ns, loaded by C and CF on the shared nets
    * - input
      - bottom plates to vinp and vinn
      - ag2_switch_tg_input
@@ -129,8 +132,8 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
    * - bottom_reset
      - C1 and C4 bottoms to vcm
      - ag2_switch_tg_bottom_reset
-     - 48
-     - the feedback gate (below)
+     - 4
+     - reset
    * - error
      - CF outer plates to x1n and x1p
      - ag2_switch_tg_error
@@ -142,7 +145,11 @@ Every top-plate switch is an nfet and every bottom-plate and CF outer-plate swit
      - 6
      - reset
 
-The bottom-plate reset takes at least the feedback gate's fingers. The outputs fall back to vcm when p2 ends, 1 ns before the idle set's reset lets go, and the feedback gate's drain-source capacitance (108 fF in the extraction of the 48-finger cell) throws that step onto the idle set's C1 and C4 bottom plates. The summing nodes have no DC path after the reset, so whatever is left of the step at that moment is charge that reaches the next output. In runs of the stage bench at tt on the stage's extraction (signoff sim, no mismatch samples), a 4-finger reset left a residue of 0.89% of the previous output and a 48-finger reset 0.16%. The cell is no wider than the feedback gate, so the column does not grow.
+The top plates let go of vcmx on rste, 0.5 ns before the active set's p2 falls and its outputs fall back to vcm, and 1.5 ns before the bottom plates let go of vcm on rst. A set's summing nodes have no DC path from then until the end of its next amplify, so their charge is fixed while the bottom plates are still held. The output's fall then moves the bottom plates through the feedback gates' drain-source capacitance, and the top plates follow them through C1 and C4 and come back with them, with no charge lost. A reset of both plates on one edge let the top-plate reset drain charge during that excursion (below).
+
+rste must be fully low before the active set's p2 starts to fall, by at least 0.3 ns. The design review's deck of one plate pair read a residue under 0.0001% with rste falling anywhere from 97.0 to 97.9 ns, 0.025% at 98.2 ns and 0.113% at 99.0 ns, the old edge.
+
+Before rste, both plates let go on rst, and the top-plate reset drained charge while the outputs' fall held the bottom plates away from vcm. In runs of the stage bench at tt on the stage's extraction (signoff sim, no mismatch samples), that left a residue of 0.89% of the previous output with the 4-finger bottom-plate reset and 0.16% with a 48-finger one. With rste the same run reads 0.035% with either, so the bottom-plate reset keeps its own sizing.
 
 The gate from a CF outer plate to vx1 also stays closed through amplify, where it sits in series with CF. It is sized for reset only, because the amplify share would need 74 fingers, over the 64-finger limit. In the stage bench at ff_cold, a 48-finger gate there changed the gain error by 0.01%.
 
@@ -239,7 +246,7 @@ The drawn parts against the stage's budget, from the sign-off figures of the cel
      - 92,000 (100,000 in the specification)
      - 99,980 (321.32 x 311.155 um)
 
-The bottom-plate resets grew from 4 to 48 fingers (85 to 514 um2 each) for the kick described under Switches. They are no wider than the feedback gates, so the stage outline did not move, but the switch cells now add up to more than their budget. Most of the routing figure is the gate column, whose width is set by the 48-finger gates while 20 of its 28 cells are 8 to 16 um wide.
+Most of the routing figure is the gate column, whose width is set by the 48-finger gates while 20 of its 28 cells are 8 to 16 um wide.
 
 The stage was drawn four times on the way to the area row. Each figure is the outline printed by the layout build.
 

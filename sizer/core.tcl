@@ -4,7 +4,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 namespace eval sizer {
     variable boltzmann 1.380649e-23
     variable required {
-        kit corners noise_corner amplify_window sample_window reset_window turn_on_slew
+        kit corners noise_corner amplify_window sample_window reset_window top_reset_window turn_on_slew
         settling_error_share beta noise_uv noise_split vcm_fraction input_swing
         output_swing vcmx_range vcmx_margin stage1_level cin_placeholder cp_placeholder
         switch_tau_share switch_fingers_max switch_l switches
@@ -222,13 +222,20 @@ proc sizer::tau_closed {spec} {
     return [expr {$linear / log(1.0 / [dict get $spec settling_error_share])}]
 }
 
+# The top plates let go of vcmx on rste, ahead of the bottom plates, so
+# their reset has its own window and takes the reset's share of it.
 proc sizer::tau_budget {spec phase} {
-    set share [dict get $spec switch_tau_share $phase]
+    set key [expr {$phase eq "top_reset" ? "reset" : $phase}]
+    if {![dict exists $spec switch_tau_share $key]} {
+        error "sizer: unknown phase '$phase'"
+    }
+    set share [dict get $spec switch_tau_share $key]
     set log [expr {log(1.0 / [dict get $spec settling_error_share])}]
     switch -- $phase {
         amplify {return [expr {$share * [tau_closed $spec]}]}
         sample {return [expr {$share * [dict get $spec sample_window] / $log}]}
         reset {return [expr {$share * [dict get $spec reset_window] / $log}]}
+        top_reset {return [expr {$share * [dict get $spec top_reset_window] / $log}]}
     }
     error "sizer: unknown phase '$phase'"
 }
@@ -295,6 +302,7 @@ proc sizer::switch_position {spec tables cap vcmx name position} {
         switch -- [dict get $position load] {
             c {set load [dict get $cap $corner c]}
             cf {set load [dict get $cap $corner cf]}
+            c_cf {set load [expr {[dict get $cap $corner c] + [dict get $cap $corner cf]}]}
             default {error "sizer: unknown switch load '[dict get $position load]'"}
         }
         set fingers [expr {int(ceil($ohms * $load / $budget - 1e-9))}]
@@ -307,28 +315,12 @@ proc sizer::switch_position {spec tables cap vcmx name position} {
         signal [dict get $position signal] fingers [expr {max($need, 1)}] tau_budget $budget]]
 }
 
-# A position that names another to match takes at least that one's fingers.
 proc sizer::size_switches {spec tables cap vcmx} {
     set positions [dict create]
     set cells [dict create]
     dict for {name position} [dict get $spec switches] {
-        dict set positions $name [switch_position $spec $tables $cap $vcmx $name $position]
-    }
-    dict for {name position} [dict get $spec switches] {
-        if {![dict exists $position match]} {
-            continue
-        }
-        set other [dict get $position match]
-        if {![dict exists $positions $other] || [dict exists [dict get $spec switches] $other match]} {
-            return -code error -errorcode {SIZER spec} \
-                "sizer: switch position $name matches '$other', which is no position or matches another"
-        }
-        if {[dict get $positions $other fingers] > [dict get $positions $name fingers]} {
-            dict set positions $name fingers [dict get $positions $other fingers]
-            dict set positions $name matched $other
-        }
-    }
-    dict for {name sized} $positions {
+        set sized [switch_position $spec $tables $cap $vcmx $name $position]
+        dict set positions $name $sized
         set cell [dict get $sized cell]
         set kind [dict get $sized kind]
         if {![dict exists $cells $cell]} {

@@ -346,8 +346,8 @@ proc write::opamp_netlist {folder spec result tables} {
 namespace eval write {
     variable stage_ports {
         vinp vinn outp outn vcm vcmx ibias
-        p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1
-        p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2
+        p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1 rste_s1
+        p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2 rste_s2
         p1 p1b p2 p2b peq peqb vdd vss
     }
 
@@ -360,16 +360,16 @@ namespace eval write {
     variable stage_switches {
         sum          c1_top  inn   p1e
         sum          c1_top  inp   p2e
-        reset        c1_top  vcmx  rst
+        reset        c1_top  vcmx  rste
         sum          c4_top  inp   p1e
         sum          c4_top  inn   p2e
-        reset        c4_top  vcmx  rst
+        reset        c4_top  vcmx  rste
         sum          c2_top  inn   p1
         sum          c2_top  inn   p2e
-        reset        c2_top  vcmx  rst
+        reset        c2_top  vcmx  rste
         sum          c3_top  inp   p1
         sum          c3_top  inp   p2e
-        reset        c3_top  vcmx  rst
+        reset        c3_top  vcmx  rste
         input        c1_bot  vinp  p1
         feedback     c1_bot  outp  p2
         bottom_reset c1_bot  vcm   rst

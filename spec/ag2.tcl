@@ -15,6 +15,7 @@ dict set spec fs 10e6
 dict set spec amplify_window 48e-9
 dict set spec sample_window 47e-9
 dict set spec reset_window 98e-9
+dict set spec top_reset_window 96.5e-9
 dict set spec turn_on_slew 12e-9
 
 # ACCURACY
@@ -45,19 +46,15 @@ dict set spec cp_placeholder 0.4e-12
 dict set spec switch_tau_share {amplify 0.1 sample 0.5 reset 0.5}
 dict set spec switch_fingers_max 64
 dict set spec switch_l 0.15
-# The output falls back to vcm 1 ns before a reset ends, and the feedback
-# gate's drain-source capacitance (108 fF extracted at 48 fingers) throws
-# that step onto the resetting set's bottom plates; the bottom-plate reset
-# matches the feedback gate's fingers, so it takes the step back in time.
 dict set spec switches {
-    sum          {kind n  signal vcmx   phase amplify load c  cell ag2_switch_n}
-    reset        {kind n  signal vcmx   phase reset   load c  cell ag2_switch_n_reset}
-    input        {kind tg signal input  phase sample  load c  cell ag2_switch_tg_input}
-    feedback     {kind tg signal output phase amplify load c  cell ag2_switch_tg}
-    reference    {kind tg signal vcm    phase amplify load c  cell ag2_switch_tg_reference}
-    bottom_reset {kind tg signal vcm    phase reset   load c  cell ag2_switch_tg_bottom_reset match feedback}
-    error        {kind tg signal x1     phase sample  load cf cell ag2_switch_tg_error}
-    vx1          {kind tg signal x1     phase reset   load cf cell ag2_switch_tg_vx1}
+    sum          {kind n  signal vcmx   phase amplify   load c    cell ag2_switch_n}
+    reset        {kind n  signal vcmx   phase top_reset load c_cf cell ag2_switch_n_reset}
+    input        {kind tg signal input  phase sample    load c    cell ag2_switch_tg_input}
+    feedback     {kind tg signal output phase amplify   load c    cell ag2_switch_tg}
+    reference    {kind tg signal vcm    phase amplify   load c    cell ag2_switch_tg_reference}
+    bottom_reset {kind tg signal vcm    phase reset     load c    cell ag2_switch_tg_bottom_reset}
+    error        {kind tg signal x1     phase sample    load cf   cell ag2_switch_tg_error}
+    vx1          {kind tg signal x1     phase reset     load cf   cell ag2_switch_tg_vx1}
 }
 dict set spec stage1_level {0.6 0.8}
 

@@ -157,15 +157,25 @@ test sizer-switch-4 {a switch over the finger limit stops the sizer naming the s
 # Sized with the placeholder Cin, without the opamp.
 set placeholder [sizer::size $spec $mim $tables]
 
-test sizer-switch-5 {each position gets its own cell, and the feedback cell is the largest} -body {
+test sizer-switch-5 {each position gets its own cell, the feedback cell is the largest and the top-plate reset carries C and CF} -body {
     set cells [dict get $placeholder switches cells]
     set fingers {}
     dict for {cell data} $cells {
         lappend fingers [dict get $data fingers]
     }
+    set reset [dict get $placeholder switches positions reset]
+    set cap [dict get $placeholder cap [dict get $reset corner]]
     list [dict size $cells] [expr {[dict get $cells ag2_switch_tg fingers] == [tcl::mathfunc::max {*}$fingers]}] \
-        [expr {[dict get $cells ag2_switch_tg_bottom_reset fingers] < [dict get $cells ag2_switch_tg_reference fingers]}]
-} -result {8 1 1}
+        [expr {[dict get $cells ag2_switch_tg_bottom_reset fingers] < [dict get $cells ag2_switch_tg_reference fingers]}] \
+        [expr {abs([dict get $reset load] - [dict get $cap c] - [dict get $cap cf]) < 1e-18}]
+} -result {8 1 1 1}
+
+test sizer-switch-10 {the top-plate reset's window ends 1.5 ns before the bottom plates', and an unknown phase fails} -body {
+    set log [expr {log(1.0 / [dict get $spec settling_error_share])}]
+    list [format %.3g [expr {[sizer::tau_budget $spec top_reset] * $log / 0.5}]] \
+        [format %.3g [expr {([sizer::tau_budget $spec reset] - [sizer::tau_budget $spec top_reset]) * $log / 0.5}]] \
+        [error_of {sizer::tau_budget $spec late_reset}]
+} -result {9.65e-08 1.5e-09 {sizer: unknown phase 'late_reset'}}
 
 test sizer-switch-6 {the finger limit holds at the largest cell's count and stops one under it} -body {
     set cap [dict get $placeholder cap]
@@ -409,8 +419,17 @@ test sizer-run-5 {an impossible noise budget exits non-zero naming the area row}
     set folder [scratch impossible]
     set path [file join $folder tight.tcl]
     spit $path "[slurp spec/ag2.tcl]\ndict set spec noise_uv 40\n"
+    file copy -force spec/ag2_parasitics.tcl $folder
     list [catch {exec [info nameofexecutable] sizer/size.tcl $path -out $folder} message] \
         [string match {*row area*} $message]
+} -result {1 1}
+
+test sizer-run-6 {a specification whose drawn parasitics are missing exits non-zero naming the file} -body {
+    set folder [scratch no-drawn]
+    set path [file join $folder lone.tcl]
+    spit $path [slurp spec/ag2.tcl]
+    list [catch {exec [info nameofexecutable] sizer/size.tcl $path -out $folder} message] \
+        [string match {*drawn parasitics*ag2_parasitics.tcl are missing*} $message]
 } -result {1 1}
 
 cleanupTests

@@ -195,9 +195,9 @@ proc stage_lines {} {
     return $lines
 }
 
-test stage-netlist-1 {the stage has the ports of the plan, p1e and p2e without a complement} -body {
+test stage-netlist-1 {the stage has the ports of the plan, p1e, p2e and rste without a complement} -body {
     lrange [lindex [stage_lines] 0] 1 end
-} -result {ag2_stage vinp vinn outp outn vcm vcmx ibias p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1 p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2 p1 p1b p2 p2b peq peqb vdd vss}
+} -result {ag2_stage vinp vinn outp outn vcm vcmx ibias p1_s1 p1b_s1 p1e_s1 p2_s1 p2b_s1 p2e_s1 rst_s1 rstb_s1 rste_s1 p1_s2 p1b_s2 p1e_s2 p2_s2 p2b_s2 p2e_s2 rst_s2 rstb_s2 rste_s2 p1 p1b p2 p2b peq peqb vdd vss}
 
 test stage-netlist-2 {the opamp's op drives outn and on drives outp, so the stage reads +2} -body {
     set opamp [lsearch -inline [stage_lines] XOPAMP*]
@@ -213,10 +213,10 @@ test stage-netlist-6 {the opamp's vg2 stays inside the stage, and the stage's pe
 # The phase table of the plan, for set 1: the net each plate meets and the
 # phase that closes the switch. CF1's inner plate shares C2's top net.
 set phase_table {
-    s1_c1_top {inn p1e_s1 inp p2e_s1 vcmx rst_s1}
-    s1_c4_top {inp p1e_s1 inn p2e_s1 vcmx rst_s1}
-    s1_c2_top {inn p1_s1 inn p2e_s1 vcmx rst_s1}
-    s1_c3_top {inp p1_s1 inp p2e_s1 vcmx rst_s1}
+    s1_c1_top {inn p1e_s1 inp p2e_s1 vcmx rste_s1}
+    s1_c4_top {inp p1e_s1 inn p2e_s1 vcmx rste_s1}
+    s1_c2_top {inn p1_s1 inn p2e_s1 vcmx rste_s1}
+    s1_c3_top {inp p1_s1 inp p2e_s1 vcmx rste_s1}
     s1_c1_bot {vinp p1_s1 outp p2_s1 vcm rst_s1}
     s1_c4_bot {vinn p1_s1 outn p2_s1 vcm rst_s1}
     s1_c2_bot {vinn p1_s1 vcm p1b_s1}
@@ -356,10 +356,25 @@ test stage-clock-1 {the two sets never meet on the summing nodes, at the normal 
         [overlaps 10 {p1e_s1 p1_s1 p2e_s1 p2_s1} {p1e_s2 p1_s2 p2e_s2 p2_s2}]
 } -result {0 0}
 
-test stage-clock-2 {a set's reset never meets its sample or amplify phase, and p2 waits for p1} -body {
+test stage-clock-2 {a set's resets never meet its sample or amplify phase, and p2 waits for p1} -body {
     list [overlaps 1 rst_s1 {p1_s1 p2_s1 p2e_s1}] [overlaps 1 rst_s2 {p1_s2 p2_s2 p2e_s2}] [overlaps 1 p1_s1 p2_s1] \
-        [overlaps 10 rst_s2 {p1_s2 p2_s2 p2e_s2}] [overlaps 1 p1 p2]
-} -result {0 0 0 0 0}
+        [overlaps 10 rst_s2 {p1_s2 p2_s2 p2e_s2}] [overlaps 1 p1 p2] \
+        [overlaps 1 rste_s1 {p1e_s1 p1_s1 p2_s1 p2e_s1}] [overlaps 10 rste_s2 {p1e_s2 p1_s2 p2_s2 p2e_s2}]
+} -result {0 0 0 0 0 0 0}
+
+test stage-clock-5 {the idle set's top plates let go before the active set's outputs fall, its bottom plates after} -body {
+    set result {}
+    foreach stretch {1 10} {
+        set timing [stage::timing 10e6 $stretch]
+        set sources [phase_lines $timing]
+        set fall [expr {[dict get $timing p2_start] + [dict get $timing window]}]
+        foreach {name time} [list rste_s2 [expr {$fall - 0.6e-9}] rste_s2 [expr {$fall - 0.3e-9}] \
+                p2_s1 [expr {$fall - 0.1e-9}] rst_s2 [expr {$fall + 0.9e-9}]] {
+            lappend result [expr {[pulse_level [dict get $sources $name] $time] > 0.9}]
+        }
+    }
+    set result
+} -result {1 0 1 1 1 0 1 1}
 
 test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the first period} -body {
     set sources [phase_lines [stage::timing 10e6 1]]
