@@ -263,9 +263,9 @@ These came from runs of the stage bench on the extraction of the drawn stage, at
      - The stage router keeps outputs, x1p, x1n, vx1, inputs and bottom plates 2 um from the summing nodes and top plates, and the opamp's input side faces the channel.
      - The stage bench's gain_error_pct on the extraction. In the present extraction inp to outn and inn to outp are under 0.1 fF.
    * - L3
-     - The drawn summing nodes carry 0.838 pF (0.59 pF of wiring, most of it between the array's top-plate lanes, and 0.25 pF of switch junctions), against the 0.4 pF placeholder. Sized with it, the opamp needs a 480 uA tail in place of 460 uA and the sizer predicts 1.516 mA, over the supply row, and stops.
+     - The drawn summing nodes carry 0.850 pF (0.60 pF of wiring, most of it between the array's top-plate lanes, and 0.25 pF of switch junctions), against the 0.4 pF placeholder. Sized with it, the opamp needs a 480 uA tail in place of 460 uA and the sizer predicts 1.516 mA, over the supply row, and stops.
      - blocks the sizer's use of the drawn Cp
-     - Not mended. The specification sizes with the placeholder (cp_source placeholder) and the report prints the drawn Cp and beta from the extraction (0.2527 against 0.2580).
+     - Not mended. The specification sizes with the placeholder (cp_source placeholder) and the report prints the drawn Cp and beta from the extraction (0.2526 against 0.2580).
      - sizer/parasitics.tcl and tests/extract.test.
    * - L4
      - Gathering an extraction's fingers into one device of total width with nf fingers, as the schematic writes them, moved the stage's supply current from 1.527 mA (Magic's netlist, one device per finger) to 1.330 mA at tt, because the kit's models pick their bin and their threshold shift by the instance's w. The schematic form has the same bias, so the V2 mirror ratios above were read in it.

@@ -303,17 +303,17 @@ sizer/parasitics.tcl reads the gathered netlist and writes spec/ag2_parasitics.t
    * - figure
      - value
    * - summing-node wiring, s1 inn, s1 inp, s2 inn, s2 inp
-     - 558, 584, 638, 591 fF
+     - 562, 591, 642, 599 fF
    * - nfet source and drain width on each summing node
-     - 296 um (245 fF of junction at vcmx, tt)
+     - 304 um (252 fF of junction at vcmx, tt)
    * - Cp of the drawn stage
-     - 0.838 pF, against the 0.4 pF placeholder
+     - 0.850 pF, against the 0.4 pF placeholder
    * - wiring between a capacitor's own plates
      - 203 to 205 fF for C1 to C4, 357 to 358 fF for CF1 and CF2
    * - beta from the sized network (placeholder Cp)
      - 0.2580
    * - beta from the extracted network (drawn MiM devices, plate wiring, drawn Cp)
-     - 0.2527
+     - 0.2526
 
 The sizer still sizes with the placeholder. With the drawn Cp the opamp needs the next step of tail current (480 uA in place of 460 uA) and the sizer predicts 1.516 mA on average, over the 1.5 mA row, so it stops. The specification keeps `cp_source placeholder` until the summing-node wiring or the supply split changes, and the report prints the drawn Cp and both betas.
 
