@@ -11,17 +11,18 @@ proc usage {} {
     exit 2
 }
 
-proc load_spec {path} {
+# One variable set by a Tcl file, read in a safe interpreter.
+proc load_variable {path name what} {
     if {![file readable $path]} {
-        error "sizer: specification $path is missing or unreadable"
+        error "sizer: $what $path is missing or unreadable"
     }
     set interp [interp create -safe]
     try {
         $interp invokehidden source $path
-        if {![$interp eval {info exists spec}]} {
-            error "sizer: $path does not set the variable spec"
+        if {![$interp eval [list info exists $name]]} {
+            error "sizer: $path does not set the variable $name"
         }
-        return [$interp eval {set spec}]
+        return [$interp eval [list set $name]]
     } on error message {
         error "sizer: cannot read $path: $message"
     } finally {
@@ -29,23 +30,13 @@ proc load_spec {path} {
     }
 }
 
+proc load_spec {path} {
+    return [load_variable $path spec specification]
+}
+
 # Parasitic figures of the drawn stage, written by sizer/parasitics.tcl.
 proc load_drawn {path} {
-    if {![file readable $path]} {
-        error "sizer: drawn parasitics $path are missing"
-    }
-    set interp [interp create -safe]
-    try {
-        $interp invokehidden source $path
-        if {![$interp eval {info exists drawn}]} {
-            error "sizer: $path does not set the variable drawn"
-        }
-        set drawn [$interp eval {set drawn}]
-    } on error message {
-        error "sizer: cannot read $path: $message"
-    } finally {
-        interp delete $interp
-    }
+    set drawn [load_variable $path drawn "drawn parasitics"]
     foreach key {summing junction_w plates mim source} {
         if {![dict exists $drawn $key]} {
             error "sizer: $path has no $key"

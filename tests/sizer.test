@@ -429,7 +429,7 @@ test sizer-run-6 {a specification whose drawn parasitics are missing exits non-z
     set path [file join $folder lone.tcl]
     spit $path [slurp spec/ag2.tcl]
     list [catch {exec [info nameofexecutable] sizer/size.tcl $path -out $folder} message] \
-        [string match {*drawn parasitics*ag2_parasitics.tcl are missing*} $message]
+        [string match {*drawn parasitics*ag2_parasitics.tcl is missing*} $message]
 } -result {1 1}
 
 cleanupTests
