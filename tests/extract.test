@@ -27,7 +27,7 @@ test extract-fingers-2 {a garbled line, a finger without w, a stray continuation
     set c [error_of {fingers::merge "+ a b\n.subckt c a\n.ends\n"}]
     set d [error_of {fingers::merge "* nothing\n"}]
     set e [error_of {fingers::merge ".subckt c a\nC0 a b 1x\n.ends\n"}]
-    set f [error_of {fingers::main /nonexistent/netlist.spice /tmp/x.spice}]
+    set f [error_of {fingers::main /nonexistent/netlist.spice [file join [scratch fingers] out.spice]}]
     list [string match "*cannot read*" $a] [string match "*has no w*" $b] [string match "*continuation*" $c] \
         [string match "*no subcircuit*" $d] [string match "*no number*" $e] [string match "*missing*" $f]
 } -result {1 1 1 1 1 1}

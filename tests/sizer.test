@@ -214,7 +214,7 @@ test sizer-switch-9 {one cell cannot serve an nfet and a transmission-gate posit
         [error_of {sizer::size_switches $last $tables $switch_cap 0.3}]
 } -match glob -result {{*ag2_switch_mixed serves both tg and n*} {*ag2_switch_mixed serves both n and tg*}}
 
-# The Makefile and the sign-off list their switch cells by hand.
+# The Makefile and the sign-off each keep their own list of switch cells.
 proc spec_cells {spec} {
     set cells {}
     dict for {name position} [dict get $spec switches] {
