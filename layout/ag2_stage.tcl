@@ -1,7 +1,6 @@
 namespace eval ag2::stage {
     # Drawn sizes in internal units of 5 nm
     variable line_width 80
-    variable line_pitch 140
     variable via1_half 26
     variable via2_half 28
     variable via3_half 32
@@ -12,24 +11,20 @@ namespace eval ag2::stage {
     variable corner_clear 160
     variable guard 400
     variable size_slack 10
-    variable lane_gap 400
-    variable lane_tracks 8
     variable mim_clear 300
     variable metal4_space 60
     variable metal2_space 28
     variable bar_inset 40
-    variable strip_gap 200
-    variable well_gap 260
-    variable merged_gap 80
     variable ring_half 23
     variable well_reach 53
-    variable tap_gap 80
-    variable block_gap 400
     variable edge_margin 400
     variable pin_reach 200
     variable channel_step 1000
     variable channel_most 20
     variable shapes {}
+
+    # lines and escapes keep the plan's pitch
+    namespace upvar ::ag2::plan line_pitch line_pitch
 }
 
 # CELL VIEWS
@@ -497,14 +492,10 @@ proc ag2::stage::by_x {first second} {
 # DRAWING
 
 proc ag2::stage::draw {name} {
-    variable lane_tracks
-    variable lane_gap
     variable mim_clear
     variable metal4_space
     variable shapes
     variable line_pitch
-    variable strip_gap
-    variable block_gap
     variable edge_margin
     variable channel_step
     variable channel_most
