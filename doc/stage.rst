@@ -238,17 +238,17 @@ The drawn parts against the stage's budget, from the sign-off figures of the cel
      - 17,328 (238.05 x 72.79 um)
    * - switches (52 cells; the equalizer is inside the opamp)
      - 8,000
-     - 8,687
+     - 6,993
    * - routing and the space beside narrow cells
      - 14,000
-     - 23,145
+     - 24,431
    * - ag2_stage
      - 92,000 (100,000 in the specification)
-     - 99,980 (321.32 x 311.155 um)
+     - 99,572 (321.32 x 309.885 um)
 
 Most of the routing figure is the gate column, whose width is set by the 48-finger gates while 20 of its 28 cells are 8 to 16 um wide.
 
-The stage was drawn four times on the way to the area row. Each figure is the outline printed by the layout build.
+The stage was drawn five times on the way to the area row and after it. Each figure is the outline printed by the layout build.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +268,11 @@ The stage was drawn four times on the way to the area row. Each figure is the ou
    * - 4
      - transmission gates aligned east with joined n-wells, jog lanes of eight tracks, the channel tried from 10 um
      - 321.3 x 311.2 um = 99,980 um2
+   * - 5
+     - the top-plate resets on rste at 2 fingers, the bottom-plate resets back at 4 fingers
+     - 321.3 x 309.9 um = 99,572 um2
 
-The sizer plans the stage at 99,555 um2, 0.4% under the drawn outline (own_area_estimate, 0.97 to 1.03). The array comes from its geometry procedures and the switch cells from ag2::plan::switch_size, which the layout build checks against every drawn switch cell to within two grid steps. The opamp's outline, the number of far-side pins and the channel height come from the drawn stage, through the committed figures below, because the opamp's placement is found in Magic and the channel by the router.
+The sizer plans the stage at 99,555 um2, 0.02% under the drawn outline (own_area_estimate, 0.97 to 1.03, read 0.9998 in a spec run of the sign-off on the committed stage). The array comes from its geometry procedures and the switch cells from ag2::plan::switch_size, which the layout build checks against every drawn switch cell to within two grid steps. The opamp's outline, the number of far-side pins and the channel height come from the drawn stage, through the committed figures below, because the opamp's placement is found in Magic and the channel by the router.
 
 Extraction
 ----------
@@ -316,6 +319,52 @@ sizer/parasitics.tcl reads the gathered netlist and writes spec/ag2_parasitics.t
      - 0.2526
 
 The sizer still sizes with the placeholder. With the drawn Cp the opamp needs the next step of tail current (480 uA in place of 460 uA) and the sizer predicts 1.516 mA on average, over the 1.5 mA row, so it stops. The specification keeps `cp_source placeholder` until the summing-node wiring or the supply split changes, and the report prints the drawn Cp and both betas.
+
+Rows on the extraction
+----------------------
+
+The stage rows are judged on the gathered extraction. The figures below are from the sign-off run of .ci/run on a clean clone of commit 5f5d6ed (21 minutes in all, 40 mismatch samples at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - gain_error_pct
+     - 0.121
+     - 0.291
+     - 0.099
+     - 0.1
+   * - gain_error_history_pct
+     - 0.134
+     - 0.634
+     - 0.119
+     - 0.1
+   * - residue_pct
+     - 0.035
+     - 0.583
+     - 0.037
+     -
+   * - settle_error_pct
+     - 0.091
+     - 1.102
+     - 0.066
+     - 0.1
+   * - idd_ma
+     - 1.485
+     - 1.500
+     - 1.530
+     - 1.5
+   * - cm_end_mv
+     - -58
+     - -80
+     - -62
+     -
+
+Over the 40 mismatch samples at tt, every one reads over 0.1% (0.109% to 0.293%, worst sample 28). The ss_hot residue is the largest open item. It is not the reset kick of finding L1, which rste removed at tt, and no run has yet shown its cause.
 
 Gain of the ideal stage
 -----------------------
