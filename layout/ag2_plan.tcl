@@ -1,6 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] ag2_geometry.tcl]
+
 namespace eval ag2::plan {
     # Drawn sizes in internal units of 5 nm
-    variable per_um 200
     variable line_pitch 140
     variable line_half 40
     variable strip_gap 200
@@ -25,14 +26,13 @@ namespace eval ag2::plan {
 # are read off the drawn cells, and the layout build stops where a drawn
 # cell differs from this by more than a grid step or two.
 proc ag2::plan::switch_size {sizes} {
-    variable per_um
     variable contact_pitch
     foreach key {kind fingers l_um} {
         if {![dict exists $sizes $key]} {
             error "plan: a switch has no $key"
         }
     }
-    set pitch [expr {round((max([dict get $sizes l_um], 0.15) + $contact_pitch) * $per_um)}]
+    set pitch [ag2::geometry::units [expr {max([dict get $sizes l_um], 0.15) + $contact_pitch}]]
     set fingers [dict get $sizes fingers]
     switch -- [dict get $sizes kind] {
         n {
@@ -42,7 +42,7 @@ proc ag2::plan::switch_size {sizes} {
                 error "plan: an nfet switch has no finger_w_um"
             }
             return [list [expr {$pitch * $fingers + $n_extra_width}] \
-                [expr {round([dict get $sizes finger_w_um] * $per_um) + $n_extra_height}] 0]
+                [expr {[ag2::geometry::units [dict get $sizes finger_w_um]] + $n_extra_height}] 0]
         }
         tg {
             variable tg_extra_width
@@ -51,7 +51,7 @@ proc ag2::plan::switch_size {sizes} {
                 error "plan: a transmission gate has no p_finger_w_um"
             }
             return [list [expr {2 * $pitch * $fingers + $tg_extra_width}] \
-                [expr {round([dict get $sizes p_finger_w_um] * $per_um) + $tg_extra_height}] 1]
+                [expr {[ag2::geometry::units [dict get $sizes p_finger_w_um]] + $tg_extra_height}] 1]
         }
         default {
             error "plan: a switch of kind [dict get $sizes kind]"
@@ -180,10 +180,4 @@ proc ag2::plan::count {n} {
         lappend list $k
     }
     return $list
-}
-
-proc ag2::plan::area_um2 {rect} {
-    variable per_um
-    lassign $rect x0 y0 x1 y1
-    return [expr {double($x1 - $x0) * ($y1 - $y0) / $per_um / $per_um}]
 }

@@ -762,7 +762,7 @@ proc ag2::stage::draw {name} {
     close $channel_file
     puts "$name: drawn [ag2::microns [expr {[lindex $outline 2] - [lindex $outline 0]}]] x\
         [ag2::microns [expr {[lindex $outline 3] - [lindex $outline 1]}]] um, planned\
-        [format %.0f [ag2::plan::area_um2 [dict get $plan outline]]] um2 in a\
+        [format %.0f [ag2::geometry::area_um2 [dict get $plan outline]]] um2 in a\
         [ag2::microns $channel] um channel"
     ag2::write_cell $name $outline
 }

@@ -381,7 +381,7 @@ proc sizer::area {spec units_c units_cf side} {
     set outline [ag2::geometry::outline $unit $array]
     set array_area [ag2::geometry::area_um2 $outline]
     lassign $outline x0 y0 x1 y1
-    return [dict create units $units columns $columns rows $rows \
+    return [dict create units $units columns $columns rows $rows outline $outline \
         width [ag2::geometry::microns [expr {$x1 - $x0}]] height [ag2::geometry::microns [expr {$y1 - $y0}]] \
         array $array_area total [expr {$array_area + [dict get $spec other_area]}]]
 }
@@ -395,12 +395,7 @@ proc sizer::stage_area {spec result tables} {
         return {}
     }
     set plan [dict get $spec drawn plan]
-    set array [dict get $result area]
-    set side [dict get $result unit side]
-    set outline [ag2::geometry::outline [dict create w_um $side l_um $side] \
-        [dict create columns [dict get $array columns] rows [dict get $array rows] \
-            spacing_um [dict get $spec unit_spacing] strip_um [dict get $spec strip_width] \
-            dummy_ring [dict get $spec dummy_ring]]]
+    set outline [dict get $result area outline]
     set sizes [write::switch_sizes $spec $result $tables]
 
     # switches in the order the stage stacks them: by plate net, then name
@@ -442,7 +437,7 @@ proc sizer::stage_area {spec result tables} {
         complements [llength [lsort -unique [dict get $gates enb]]] \
         escapes [dict get $plan escapes] channel [dict get $plan channel]]
     set stage [ag2::plan::stage $parts]
-    return [ag2::plan::area_um2 [dict get $stage outline]]
+    return [ag2::geometry::area_um2 [dict get $stage outline]]
 }
 
 # ARRAY ORDER
