@@ -55,6 +55,23 @@ proc fingers::lines {text} {
     return $lines
 }
 
+# Nodes, model and parameters of an instance line.
+proc fingers::instance {line} {
+    set nodes {}
+    set parameters [dict create]
+    foreach token [lrange $line 1 end] {
+        if {[string first = $token] > 0} {
+            lassign [split $token =] key number
+            dict set parameters [string tolower $key] [fingers::value $number]
+        } elseif {[dict size $parameters]} {
+            error "fingers: cannot read '$line'"
+        } else {
+            lappend nodes $token
+        }
+    }
+    return [list [lrange $nodes 0 end-1] [lindex $nodes end] $parameters]
+}
+
 proc fingers::merge {text} {
     variable transistors
     set out {}
@@ -94,21 +111,8 @@ proc fingers::merge {text} {
                 }
             }
             x {
-                set model {}
-                set nodes {}
-                set parameters [dict create]
-                foreach token [lrange $line 1 end] {
-                    if {[string first = $token] > 0} {
-                        lassign [split $token =] key number
-                        dict set parameters [string tolower $key] [fingers::value $number]
-                    } elseif {[dict size $parameters]} {
-                        error "fingers: cannot read '$line'"
-                    } else {
-                        lappend nodes $token
-                    }
-                }
-                set model [lindex $nodes end]
-                set nodes [lmap node [lrange $nodes 0 end-1] {fingers::node $node}]
+                lassign [fingers::instance $line] nodes model parameters
+                set nodes [lmap node $nodes {fingers::node $node}]
                 if {$model ni $transistors} {
                     lappend out [join [concat [list [lindex $line 0]] $nodes [list $model] \
                         [lmap {key number} $parameters {format %s=%.6g $key $number}]]]

@@ -40,17 +40,7 @@ proc parasitics::parse {text} {
                     + [fingers::value $value]}]
             }
             x {
-                set parameters [dict create]
-                set nodes {}
-                foreach token [lrange $line 1 end] {
-                    if {[string first = $token] > 0} {
-                        lassign [split $token =] key value
-                        dict set parameters [string tolower $key] [fingers::value $value]
-                    } else {
-                        lappend nodes $token
-                    }
-                }
-                set model [lindex $nodes end]
+                lassign [fingers::instance $line] nodes model parameters
                 if {$model eq $mim} {
                     foreach key {w l} {
                         if {![dict exists $parameters $key]} {
