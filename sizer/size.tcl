@@ -4,6 +4,7 @@ source [file join $here ron.tcl]
 source [file join $here gmid.tcl]
 source [file join $here opamp.tcl]
 source [file join $here core.tcl]
+source [file join $here noise.tcl]
 source [file join $here write.tcl]
 
 proc usage {} {
@@ -101,6 +102,11 @@ proc main {argv} {
     }
     set result [sizer::size $spec $mim $tables $devices]
     dict set result source $spec_path
+    set gamma [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        dict set gamma $corner [noise_model::load $table_folder $corner]
+    }
+    dict set result noise_prediction [noise_model::prediction [dict get $result spec] $result $gamma]
     dict set result mim $mim
 
     write::sizes [file join $out sizes ag2.tcl] $spec $result $tables

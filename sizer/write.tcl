@@ -35,6 +35,15 @@ proc write::prediction {path result} {
                 network_f [expr {[dict get $figures bench_load] - [dict get $result spec load]}]]
         }
     }
+    if {[dict exists $result noise_prediction]} {
+        dict for {corner terms} [dict get $result noise_prediction] {
+            dict for {term value} $terms {
+                if {$term ne "density"} {
+                    dict set predict $corner noise ${term}_uv [expr {sqrt($value) * 1e6}]
+                }
+            }
+        }
+    }
     if {[dict exists $result stage_area]} {
         dict for {corner -} $predict {
             dict set predict $corner stage area_um2 [dict get $result stage_area]
@@ -462,9 +471,24 @@ proc write::report {spec result} {
     }
     set noise [dict get $result noise]
     foreach term {sampling reset opamp_sample opamp_amplify} {
-        apply $add "noise %-15s %.1f uV rms" $term [expr {sqrt([dict get $noise $term]) * 1e6}]
+        apply $add "noise budget %-15s %.1f uV rms" $term [expr {sqrt([dict get $noise $term]) * 1e6}]
     }
-    apply $add "noise total           %.1f uV rms, budget %g uV rms" [expr {[dict get $noise vn] * 1e6}] [dict get $spec noise_uv]
+    apply $add "noise budget total    %.1f uV rms, row %g uV rms" [expr {[dict get $noise vn] * 1e6}] [dict get $spec noise_uv]
+    if {[dict exists $result noise_prediction]} {
+        dict for {corner terms} [dict get $result noise_prediction] {
+            set line [format "noise predicted %-7s" $corner]
+            foreach term {reset sampling opamp_sample carried amplify total} {
+                append line [format " %s %.1f" $term [expr {sqrt([dict get $terms $term]) * 1e6}]]
+            }
+            apply $add "%s uV rms" $line
+        }
+        set worst [noise_model::largest [dict map {corner terms} [dict get $result noise_prediction] {
+            dict get $terms total
+        }]]
+        set total [expr {sqrt([dict get $result noise_prediction $worst total]) * 1e6}]
+        apply $add "noise predicted worst %.1f uV rms at %s, row %g uV rms%s" $total $worst [dict get $spec noise_uv] \
+            [expr {$total > [dict get $spec noise_uv] ? ", over the row" : ""}]
+    }
     apply $add "C1/C4 mismatch sigma  %.4f %%" [expr {[dict get $result mismatch_sigma] * 100}]
     apply $add "vcmx                  %.2f V" [dict get $result vcmx]
     apply $add "closed-loop tau       %.2f ns" [expr {[dict get $result tau_closed] * 1e9}]
