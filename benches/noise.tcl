@@ -203,7 +203,7 @@ proc noise::noise_bench {run sizes} {
     puts [format "vn_in_uv = %.3f" $total]
     puts [format "predicted_vn_in_uv = %.3f" [dict get $expect total_uv]]
     puts [format "noise_ratio = %.4f" [expr {$total / [dict get $expect total_uv]}]]
-    puts "# largest term [largest [dict remove $terms total]]"
+    puts "# largest term [noise_model::largest [dict remove $terms total]]"
 }
 
 proc main {} {

@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout fingers.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizer noise.tcl]
 
 namespace eval noise {
     variable pi 3.141592653589793
@@ -218,21 +219,6 @@ proc noise::terms {integrals c} {
     }
     dict set terms total $total
     return $terms
-}
-
-# The name of the largest value of a dictionary.
-proc noise::largest {values} {
-    if {![dict size $values]} {
-        error "bench: nothing to compare"
-    }
-    set best {}
-    dict for {name value} $values {
-        number $value "value of $name"
-        if {$best eq "" || $value > [dict get $values $best]} {
-            set best $name
-        }
-    }
-    return $best
 }
 
 proc noise::uv {variance} {

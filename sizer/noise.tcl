@@ -187,3 +187,8 @@ proc noise_model::largest {values} {
     }
     return $best
 }
+
+# Words for a predicted total against the row's maximum, which is inclusive.
+proc noise_model::verdict {total limit} {
+    return [expr {$total > $limit ? "over the row" : "within the row"}]
+}

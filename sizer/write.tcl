@@ -486,8 +486,8 @@ proc write::report {spec result} {
             dict get $terms total
         }]]
         set total [expr {sqrt([dict get $result noise_prediction $worst total]) * 1e6}]
-        apply $add "noise predicted worst %.1f uV rms at %s, row %g uV rms%s" $total $worst [dict get $spec noise_uv] \
-            [expr {$total > [dict get $spec noise_uv] ? ", over the row" : ""}]
+        apply $add "noise predicted worst %.1f uV rms at %s, %s of %g uV rms" $total $worst \
+            [noise_model::verdict $total [dict get $spec noise_uv]] [dict get $spec noise_uv]
     }
     apply $add "C1/C4 mismatch sigma  %.4f %%" [expr {[dict get $result mismatch_sigma] * 100}]
     apply $add "vcmx                  %.2f V" [dict get $result vcmx]

@@ -24,7 +24,9 @@ set num_threads=1
 
 * SWEEP
 * The drain current's noise is integrated from 300 MHz to 1 GHz, above the
-* flicker corner of every length, and printed with the bias it was taken at.
+* flicker corner of every length in moderate and strong inversion, and printed
+* with the bias it was taken at. Deep in weak inversion flicker noise still
+* reaches that band, so those rows read high.
 foreach vgs 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0 1.1 1.2
   alter vn_gate dc = $vgs
   op
