@@ -54,6 +54,7 @@ check-layout: build/gds/ag2_cap_array.gds
 tables:
 	$(TCLSH) sizer/char/switch_ron.tcl
 	$(TCLSH) sizer/char/gmid.tcl
+	$(TCLSH) sizer/char/gamma.tcl
 
 clean:
 	rm -rf build

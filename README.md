@@ -21,7 +21,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
     make check-layout   # the capacitor array's dummy ring and guard ring, in KLayout under $PYTHON_EXE
     make parasitics     # rewrite spec/ag2_parasitics.tcl from the drawn stage's extraction (committed)
 
-`make tables` re-runs the switch on-resistance and gm/Id characterisations that make sizer/tables/.
+`make tables` re-runs the switch on-resistance, gm/Id and channel-noise characterisations that make sizer/tables/.
 
 ## Layout of the repository
 
@@ -48,10 +48,11 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 | benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
 | benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
 | benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns, slew_v_per_us, cm_recovery_ns |
+| benches/noise.tcl (deck benches/noise.sp) | ag2_stage | vn_in_uv, each term (reset_uv, sampling_uv, opamp_sample_uv, carried_uv, amplify_uv) with the sizer's figure beside it, noise_ratio |
 | benches/area.tcl | ag2_stage | area_drawn_um2 (the outline of the drawn stage), area_planned_um2 (the sizer's plan), area_ratio |
 
-The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst.
+The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, and the noise bench's method and terms in doc/noise.rst.
 
 ## Sizer
 
-The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance and gm/Id tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current.
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance, gm/Id and channel-noise tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current, and predicts each noise term at each corner (sizer/noise.tcl).
