@@ -476,11 +476,11 @@ proc write::report {spec result} {
     apply $add "noise budget total    %.1f uV rms, row %g uV rms" [expr {[dict get $noise vn] * 1e6}] [dict get $spec noise_uv]
     if {[dict exists $result noise_prediction]} {
         dict for {corner terms} [dict get $result noise_prediction] {
-            set line [format "noise predicted %-7s" $corner]
+            set parts {}
             foreach term {reset sampling opamp_sample carried amplify total} {
-                append line [format " %s %.1f" $term [expr {sqrt([dict get $terms $term]) * 1e6}]]
+                lappend parts [format "%s %.1f uV" $term [expr {sqrt([dict get $terms $term]) * 1e6}]]
             }
-            apply $add "%s uV rms" $line
+            apply $add "noise predicted %-7s %s rms" $corner [join $parts ", "]
         }
         set worst [noise_model::largest [dict map {corner terms} [dict get $result noise_prediction] {
             dict get $terms total
