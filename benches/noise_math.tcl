@@ -131,12 +131,7 @@ proc noise::probe {text} {
 # SPECTRA
 # Rows of frequency and density (V per root Hz) written by wrdata.
 proc noise::spectrum {path} {
-    if {![file readable $path]} {
-        error "bench: the noise output $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [noise_model::text $path "bench: the noise output"]
     set rows {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -229,12 +224,7 @@ proc noise::uv {variance} {
 # Spectra of an ASCII raw file of one noise analysis: frequency, the output
 # spectrum and each device's own density, without its parts (.id, .1overf).
 proc noise::raw {path} {
-    if {![file readable $path]} {
-        error "bench: the noise output $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [noise_model::text $path "bench: the noise output"]
     set header [string first "\nVariables:" $text]
     set values [string first "\nValues:" $text]
     if {$header < 0 || $values < 0 || ![regexp {No\. Variables: (\d+)} $text -> count] ||

@@ -4,17 +4,23 @@ namespace eval noise_model {
     variable sweep {1e3 1e11 20} ;# Hz, Hz, points a decade: the noise bench's sweep
 }
 
+# The whole text of a file; what names it in the message when it is missing.
+proc noise_model::text {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # CHANNEL NOISE TABLES
 # Rows {device l_um vgs gm_id gamma} of one corner, written by
 # sizer/char/gamma.tcl.
 proc noise_model::load {folder corner} {
     set path [file join $folder gamma_$corner.txt]
-    if {![file readable $path]} {
-        error "sizer: channel noise table $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text $path "sizer: channel noise table"]
     set rows {}
     foreach line [split $text \n] {
         set line [string trim $line]
