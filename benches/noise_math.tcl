@@ -259,10 +259,22 @@ proc noise::raw {path} {
             error "bench: $path has no $name"
         }
     }
+    # A device's total is onoise.m.xdut... for a MOSFET and onoise_r.xdut...
+    # for a resistor. Its parts add a suffix after a dot or an underscore.
     set devices [dict create]
     dict for {name column} $columns {
-        if {[string match onoise.* $name] && ![dict exists $columns [file rootname $name]]} {
-            dict set devices [string range $name 7 end] $column
+        if {![regexp {^onoise[._](.+)$} $name -> device] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        foreach separator {. _} {
+            set cut [string last $separator $name]
+            if {$cut > 0 && [dict exists $columns [string range $name 0 $cut-1]]} {
+                set part 1
+            }
+        }
+        if {!$part} {
+            dict set devices $device $column
         }
     }
     return [dict create frequency [dict get $columns frequency] total [dict get $columns onoise_spectrum] \

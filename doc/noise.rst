@@ -50,6 +50,15 @@ Floating nets
 
 The summing nodes float in sample and in amplify, and the load-gate node vg2 floats in amplify. Each gets its DC level through a 10^15 H inductor from a source that closes the same loop at DC as the capacitors do in that phase: inn at vcmx plus half the stage-1 output difference in sample, and at vcmx plus outn - vcm in amplify (and inp likewise). vg2 gets the opamp bench's loop. The bench then checks the operating point: the output or stage-1 difference and the summing-node common mode within 10 mV, the output common mode within 10 mV of vcm, and the stage-1 common mode within 50 mV of vx1, because stage 1 holds it 18 mV above vx1 at tt. An operating point taken ahead of the .noise analysis breaks ngspice 45's noise analysis (an incomplete CKTunsetup), so it is taken after.
 
+Method checks
+-------------
+
+tests/noise_method.test checks the method against known answers (figures from its run on this machine, 2.5 minutes on one core):
+
+- A switch and a 2 pF capacitor. A 500 Ohm resistor gives 0.999 kT/C by the charge probe and by the capacitor's voltage. The kit's nfet_01v8 (W 4 um, L 0.15 um, gate at 1.8 V) gives 0.830 kT/C by both, because its channel noise at Vds = 0 is below 4kT/Ron. That case stays in as a listed miss, and it is the reason the measured reset and sampling terms read under the kT/C forms below.
+- The ideal-switch model of the phase table (tests/cases/noise_ideal_stage.spice: ideal capacitors, resistive switches and a noiseless ideal opamp). The bench reads the reset term at 0.9996 of kT (2C + CF) / (2 C^2) and the sampling term at 0.9992 of 2 kT / C, and nothing carried. A 1 mV error on the reset level of the inn group moves the output by 0.9997 of (C1 + C2 + CF1) / C4 times 1 mV in a transient of the same model.
+- The stage's schematic at tt in the reset configuration, with a resistor in series with each reset switch, against a transient of the same configuration in which those resistors are noiseless behind TRNOISE sources of 4kTR (seed 41, 250 samples 0.6 us apart, a 3-sigma band of 0.27 on the variance). The transient's variance is 0.957 of the .noise figure.
+
 Sizer's prediction
 ------------------
 
