@@ -26,7 +26,8 @@ $(LAYOUTS) &: build/sizes/ag2.tcl $(wildcard layout/*.tcl)
 	$(MAGIC) layout/build.tcl < /dev/null
 
 # The stage is simulated on its own extraction, with each transistor's
-# fingers gathered into one device.
+# fingers gathered into one device. The opamp's own extraction gives the
+# sizer its wiring.
 $(EXTRACTED): $(LAYOUTS) layout/extract.tcl layout/fingers.tcl
 	$(MAGIC) layout/extract.tcl < /dev/null
 	$(TCLSH) layout/fingers.tcl build/extract/ag2_stage.magic.spice $@
@@ -35,7 +36,7 @@ $(EXTRACTED): $(LAYOUTS) layout/extract.tcl layout/fingers.tcl
 # Written from the extraction and the stage plan and committed; the sizer
 # reads them next time.
 parasitics: $(EXTRACTED)
-	$(TCLSH) sizer/parasitics.tcl $(EXTRACTED) build/extract/ag2_stage_plan.tcl spec/ag2_parasitics.tcl \
+	$(TCLSH) sizer/parasitics.tcl $(EXTRACTED) build/extract/ag2_opamp.magic.spice build/extract/ag2_stage_plan.tcl spec/ag2_parasitics.tcl \
 		"layout of commit $$(git describe --always --dirty)"
 
 # SIGN-OFF

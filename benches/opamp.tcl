@@ -112,6 +112,9 @@ proc main {} {
     foreach name {dc_gain_db dc_gain_high_db dc_gain_low_db gbw_mhz unity_gain_mhz phase_margin_deg} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]
     }
+    puts [format "predicted_unity_gain_mhz = %.4g" [dict get $expect unity_gain_mhz]]
+    puts [format "predicted_phase_margin_deg = %.4g" [dict get $expect phase_margin_deg]]
+    puts [format "phase_margin_delta_deg = %.3f" [expr {[dict get $figures phase_margin_deg] - [dict get $expect phase_margin_deg]}]]
     puts [format "predicted_gbw_mhz = %.4g" [dict get $expect gbw_mhz]]
     puts [format "predicted_dc_gain_db = %.4g" [dict get $expect dc_gain_db]]
     puts [format "gbw_ratio = %.4f" [expr {[dict get $figures gbw_mhz] / [dict get $expect gbw_mhz]}]]

@@ -574,6 +574,15 @@ proc sizer::size_with_opamp {spec mim tables devices} {
             opamp::supply_check $trial $design
             opamp::residue_check $trial $design
             stage1_level_check $trial $design
+
+            # the sized opamp once more in the drawn model, for the predictions
+            if {[dict exists $trial drawn opamp_wiring]} {
+                set drawn [dict replace $trial opamp_model drawn]
+                foreach corner [dict keys [dict get $trial corners]] {
+                    dict set design drawn_corners $corner \
+                        [opamp::evaluate $drawn $result $devices $design $cin [dict get $result vcmx] $corner]
+                }
+            }
             dict set result opamp $design
             dict set result spec $trial
             return $result

@@ -137,7 +137,7 @@ proc noise_model::closed_loop {model beta density} {
 proc noise_model::terms {spec result rows corner} {
     variable boltzmann
     set design [dict get $result opamp]
-    set figures [dict get $design corners $corner]
+    set figures [opamp::predicted $design $corner]
     set celsius [dict get $spec corners $corner temp]
     set kt [expr {$boltzmann * ($celsius + 273.15)}]
     set c [dict get $result cap $corner c]

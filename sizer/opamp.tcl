@@ -141,6 +141,14 @@ proc opamp::gain_at {model frequency} {
     set dd [expr {$detr * $detr + $deti * $deti}]
     set hr [expr {($numr * $detr + $numi * $deti) / $dd}]
     set hi [expr {($numi * $detr - $numr * $deti) / $dd}]
+
+    # the folding node's pole, where the input pair's current meets the cascode
+    if {[info exists fold]} {
+        set x [expr {$w / $fold}]
+        set fr [expr {($hr + $hi * $x) / (1.0 + $x * $x)}]
+        set hi [expr {($hi - $hr * $x) / (1.0 + $x * $x)}]
+        set hr $fr
+    }
     return [list $hr $hi]
 }
 
@@ -265,13 +273,51 @@ proc opamp::operate {spec design tables corner vcmx {vout ""}} {
     return [dict create nodes $nodes devices $op currents [dict create tail $i0 load $i5 stage2 $i6]]
 }
 
-# Open-loop figures at one corner from its operating point.
-proc opamp::figures {spec design op load} {
+# The sizing model leaves out the folding node's pole and the drawn wiring,
+# which the drawn model takes in. The drawn model needs the drawn figures.
+proc opamp::drawn {spec} {
+    if {![dict exists $spec opamp_model] || [dict get $spec opamp_model] eq "sizing"} {
+        return 0
+    }
+    if {[dict get $spec opamp_model] ne "drawn"} {
+        error "opamp: unknown model '[dict get $spec opamp_model]'"
+    }
+    if {![dict exists $spec drawn opamp_wiring]} {
+        error "opamp: the drawn model needs the drawn opamp wiring"
+    }
+    return 1
+}
+
+# Figures of one corner that the benches are compared with: the drawn model's
+# once the stage is drawn, the sizing model's before.
+proc opamp::predicted {design corner} {
+    if {[dict exists $design drawn_corners $corner]} {
+        return [dict get $design drawn_corners $corner]
+    }
+    return [dict get $design corners $corner]
+}
+
+# Drawn wiring of the opamp, from the opamp's own extraction (cell) or the
+# stage's (stage): on the stage-1 outputs, inside the opamp on its outputs, and
+# between each output and its nulling node. Without a drawn stage there is none.
+proc opamp::wiring {spec where} {
+    if {![drawn $spec]} {
+        return {x1 0.0 inside 0.0 z_out 0.0}
+    }
+    set drawn [dict get $spec drawn opamp_wiring]
+    return [dict create x1 [dict get $drawn $where x1] z_out [dict get $drawn cell z_out] \
+        inside [expr {[dict get $drawn cell out] - [dict get $drawn cell z_out]}]]
+}
+
+# Open-loop figures at one corner from its operating point, with the wiring of
+# the opamp alone or of the stage.
+proc opamp::figures {spec design op load {where cell}} {
     variable pi
     set d [dict get $op devices]
     foreach name {m1 m2 m3 m4 m5 m6 m7} {
         set $name [dict get $d $name]
     }
+    set wiring [wiring $spec $where]
     set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
     set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
     set r1 [expr {$down * $up / ($down + $up)}]
@@ -281,13 +327,24 @@ proc opamp::figures {spec design op load} {
     set passed [expr {[dict get $m3 gm] / ([dict get $m3 gm] + [dict get $m1 gds] + [dict get $m2 gds])}]
     set gm1 [expr {$passed * [dict get $m1 gm]}]
     set gm2 [dict get $m6 gm]
-    set c1 [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $design c1_extra]}]
-    set c2 [expr {$load + [dict get $m6 cdd] + [dict get $m7 cdd] + [dict get $design c2_extra]}]
+    set c1 [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $design c1_extra] \
+        + [dict get $wiring x1]}]
+    set c2 [expr {$load + [dict get $m6 cdd] + [dict get $m7 cdd] + [dict get $design c2_extra] \
+        + [dict get $wiring inside]}]
     set cc [dict get $design cc]
     if {[dict exists $design cc_corner]} {
         set cc [dict get $design cc_corner]
     }
+    set cc [expr {$cc + [dict get $wiring z_out]}]
+
+    # The folding node holds the pair's and the sink's drains and the
+    # cascode's source, whose side is taken as its whole gate and a drain's
+    # junction again.
     set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 cc $cc rz [dict get $design rz]]
+    if {[drawn $spec]} {
+        dict set model fold [expr {[dict get $m3 gm] / ([dict get $m1 cdd] + [dict get $m2 cdd] + [dict get $m3 cgg] \
+            + [dict get $m3 cdd])}]
+    }
     set gain [expr {$gm1 * $r1 * $gm2 * $r2}]
     return [dict create model $model dc_gain_db [expr {20.0 * log10($gain)}] \
         stage1_db [expr {20.0 * log10($gm1 * $r1)}] stage2_db [expr {20.0 * log10($gm2 * $r2)}] \
@@ -662,13 +719,23 @@ proc opamp::triode_ohm {table w l vgs vsb} {
     return [expr {$vds / ([dict get [gmid::at $table $vgs $vds $vsb $l] id_w] * $w)}]
 }
 
+# Wiring on each output outside the opamp: in the drawn model the stage's less
+# the opamp's own, in the sizing model the stated placeholder.
+proc opamp::output_wiring {spec} {
+    if {![drawn $spec]} {
+        return [dict get $spec opamp output_wiring]
+    }
+    set drawn [dict get $spec drawn opamp_wiring]
+    return [expr {[dict get $drawn stage out] - [dict get $drawn cell out]}]
+}
+
 # Capacitance on each output beyond the stage-2 devices and the load: outside
 # the opamp the feedback switch's junctions and the wiring, inside it the
 # common-mode sense capacitor and the hold switch. The sense node is a virtual
 # ground for differential signals, so Cs loads each output whole.
 proc opamp::output_extra {spec result tables corner {part both} {cs 0.0}} {
     set junction [tg_junction $spec $tables $corner]
-    set outside [expr {[dict get $spec opamp output_wiring] + [sizer::output_fingers $result] * $junction}]
+    set outside [expr {[output_wiring $spec] + [sizer::output_fingers $result] * $junction}]
     set inside [expr {$cs + [dict get $spec hold_fingers] * $junction}]
     switch -- $part {
         outside {return $outside}
@@ -776,7 +843,8 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     set figures [figures $spec $design $op $load]
     set model [dict get $figures model]
     lassign [crossing $model 1.0] unity pm
-    lassign [crossing $model [dict get $network beta]] loop loop_pm
+    set loop_model [dict get [figures $spec $design $op $load stage] model]
+    lassign [crossing $loop_model [dict get $network beta]] loop loop_pm
     set output [dict get $spec output_swing]
     set vcm [dict get $op nodes vcm]
     set low_op [operate $spec $design $tables $corner $vcmx [expr {$vcm - $output}]]
@@ -793,6 +861,7 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
         dc_gain_low_db [dict get $low dc_gain_db] dc_gain_high_db [dict get $high dc_gain_db] \
         unity $unity pm $pm loop $loop loop_pm $loop_pm \
         tau [expr {1.0 / (2.0 * 3.141592653589793 * $loop)}] nodes [dict get $op nodes] model $model \
+        loop_model $loop_model \
         operating $op stages [list [dict get $figures stage1_db] [dict get $figures stage2_db] \
             [dict get $low stage1_db] [dict get $low stage2_db] [dict get $high stage1_db] [dict get $high stage2_db]] \
         extremes [list $low_op $high_op]]

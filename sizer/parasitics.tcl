@@ -150,13 +150,68 @@ proc parasitics::figures {netlist} {
     return $result
 }
 
-proc parasitics::main {input plan_file output source} {
-    if {[catch {open $input} channel]} {
-        error "parasitics: $input is missing; build the layout first"
+# OPAMP WIRING
+# Wiring on the opamp's stage-1 outputs and outputs, each the mean of its two
+# sides, and the wiring between each output and the nulling node behind its
+# Miller capacitor, which adds to that capacitor. The nulling node is the net
+# that the output's MiM devices join, other than the sense node.
+proc parasitics::opamp_wiring {netlist names} {
+    set wiring [dict get $netlist wiring]
+    set totals [dict create]
+    dict for {pair value} $wiring {
+        foreach net $pair {
+            dict set totals $net [expr {([dict exists $totals $net] ? [dict get $totals $net] : 0.0) + $value}]
+        }
+    }
+    foreach key {x1p x1n op on sense} {
+        if {![dict exists $names $key]} {
+            error "parasitics: no net given for $key"
+        }
+        if {$key ne "sense" && ![dict exists $totals [dict get $names $key]]} {
+            error "parasitics: the extraction has no net [dict get $names $key]"
+        }
+    }
+    set x1 [expr {([dict get $totals [dict get $names x1p]] + [dict get $totals [dict get $names x1n]]) / 2.0}]
+    set out 0.0
+    set coupling 0.0
+    foreach side {op on} {
+        set output [dict get $names $side]
+        set nulling {}
+        foreach device [dict get $netlist mims] {
+            lassign $device a b
+            if {$output ni [list $a $b]} {
+                continue
+            }
+            set other [expr {$a eq $output ? $b : $a}]
+            if {$other ne [dict get $names sense] && $other ni $nulling} {
+                lappend nulling $other
+            }
+        }
+        if {[llength $nulling] != 1} {
+            error "parasitics: output $output has [llength $nulling] Miller nodes ([join $nulling {, }]), not one"
+        }
+        set key [lsort [list $output [lindex $nulling 0]]]
+        set out [expr {$out + [dict get $totals $output] / 2.0}]
+        set coupling [expr {$coupling + ([dict exists $wiring $key] ? [dict get $wiring $key] : 0.0) / 2.0}]
+    }
+    return [dict create x1 $x1 out $out z_out $coupling]
+}
+
+proc parasitics::netlist {path} {
+    if {[catch {open $path} channel]} {
+        error "parasitics: $path is missing; build the layout first"
     }
     set text [read $channel]
     close $channel
-    set figures [parasitics::figures [parasitics::parse $text]]
+    return [parasitics::parse $text]
+}
+
+proc parasitics::main {input opamp_input plan_file output source} {
+    set stage [parasitics::netlist $input]
+    set figures [parasitics::figures $stage]
+    dict set figures opamp_wiring [dict create \
+        cell [parasitics::opamp_wiring [parasitics::netlist $opamp_input] {x1p x1p x1n x1n op op on on sense vg2}] \
+        stage [parasitics::opamp_wiring $stage {x1p xopamp_x1p x1n xopamp_x1n op outn on outp sense xopamp_vg2}]]
     if {[catch {source $plan_file} message] || ![info exists plan]} {
         error "parasitics: the stage plan $plan_file is missing or unreadable"
     }
@@ -188,8 +243,8 @@ proc parasitics::main {input plan_file output source} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4 || [catch {parasitics::main {*}$argv} message]} {
-        puts stderr [expr {[info exists message] ? $message : "usage: tclsh sizer/parasitics.tcl NETLIST PLAN OUTPUT SOURCE"}]
+    if {[llength $argv] != 5 || [catch {parasitics::main {*}$argv} message]} {
+        puts stderr [expr {[info exists message] ? $message : "usage: tclsh sizer/parasitics.tcl NETLIST OPAMP_NETLIST PLAN OUTPUT SOURCE"}]
         exit 1
     }
 }

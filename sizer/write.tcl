@@ -18,7 +18,8 @@ proc write::prediction {path result} {
         dict set predict $corner stage [dict create c_f [dict get $cap c] cf_f [dict get $cap cf]]
     }
     if {[dict exists $result opamp]} {
-        dict for {corner figures} [dict get $result opamp corners] {
+        dict for {corner -} [dict get $result opamp corners] {
+            set figures [opamp::predicted [dict get $result opamp] $corner]
             dict set predict $corner opamp [dict create \
                 gbw_mhz [expr {[dict get $figures gbw] / 1e6}] \
                 dc_gain_db [dict get $figures dc_gain_db] \
@@ -30,7 +31,7 @@ proc write::prediction {path result} {
                 loop_phase_margin_deg [dict get $figures loop_pm] \
                 tau_ns [expr {[dict get $figures tau] * 1e9}] \
                 beta [dict get $figures beta] \
-                residue_pct [dict get $figures residue residue_pct] \
+                residue_pct [dict get $result opamp corners $corner residue residue_pct] \
                 supply_ma [expr {[dict get $result opamp supply average] * 1e3}] \
                 network_f [expr {[dict get $figures bench_load] - [dict get $result spec load]}]]
         }
@@ -548,6 +549,16 @@ proc write::report {spec result} {
             apply $add "  loop %-8s        beta %.4f V/V, crossover %.1f MHz at %.1f deg margin, tau %.2f ns, Rz %.0f Ohm" \
                 $corner [dict get $figures beta] [expr {[dict get $figures loop] / 1e6}] \
                 [dict get $figures loop_pm] [expr {[dict get $figures tau] * 1e9}] [dict get $figures rz]
+        }
+        if {[dict exists $design drawn_corners]} {
+            set target [dict get $result spec opamp phase_margin]
+            set tau [expr {[dict get $result tau_closed] / [dict get $result spec opamp tau_margin]}]
+            dict for {corner figures} [dict get $design drawn_corners] {
+                apply $add "drawn %-8s        GBW %.1f MHz, unity gain %.1f MHz at %.1f deg margin, loop crossover %.1f MHz at %.1f deg margin (target %g deg), tau %.2f ns (target %.2f ns)" \
+                    $corner [expr {[dict get $figures gbw] / 1e6}] [expr {[dict get $figures unity] / 1e6}] \
+                    [dict get $figures pm] [expr {[dict get $figures loop] / 1e6}] [dict get $figures loop_pm] $target \
+                    [expr {[dict get $figures tau] * 1e9}] [expr {$tau * 1e9}]
+            }
         }
     }
     set area [dict get $result area]

@@ -83,4 +83,35 @@ test extract-cp-6 {a drawn figure with no summing node stops the sizer} -body {
     error_of {sizer::drawn_cp $spec {tt {nfet {}}}}
 } -match glob -result {*name no summing node*}
 
+# OPAMP WIRING
+set opamp_netlist {.subckt ag2_opamp op on x1p x1n vg2
+XM1 za op sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+XM2 za op sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+XM3 zb on sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+XM4 vg2 op sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+XM5 vg2 on sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C1 x1p vss 100f
+C2 x1n vss 140f
+C3 x1p x1n 10f
+C4 op za 90f
+C5 on zb 70f
+C6 op vss 200f
+C7 on vss 300f
+C8 za vss 5f
+.ends
+}
+set opamp_names {x1p x1p x1n x1n op op on on sense vg2}
+
+test extract-opamp-wiring-1 {stage-1 outputs and outputs take the mean of their sides, with each output's coupling to its own Miller node} -body {
+    set wiring [parasitics::opamp_wiring [parasitics::parse $opamp_netlist] $opamp_names]
+    lmap key {x1 out z_out} {format %.4g [expr {[dict get $wiring $key] * 1e15}]}
+} -result {130 330 80}
+
+test extract-opamp-wiring-2 {a missing net or an output with two Miller nodes fails} -body {
+    set a [error_of {parasitics::opamp_wiring [parasitics::parse $opamp_netlist] [dict replace $opamp_names x1p x1a]}]
+    set b [error_of {parasitics::opamp_wiring [parasitics::parse [string map {"C8 za vss 5f" "C8 za vss 5f\nXM6 zc on sky130_fd_pr__cap_mim_m3_1 l=20 w=20"} $opamp_netlist]] $opamp_names}]
+    set c [error_of {parasitics::opamp_wiring [parasitics::parse $opamp_netlist] [dict remove $opamp_names sense]}]
+    list $a $b $c
+} -result {{parasitics: the extraction has no net x1a} {parasitics: output on has 2 Miller nodes (zb, zc), not one} {parasitics: no net given for sense}}
+
 cleanupTests

@@ -76,6 +76,32 @@ test opamp-model-2 {the model's DC gain is gm1 r1 gm2 r2} -body {
     expr {abs([opamp::magnitude [opamp::gain_at $model 1e-3]] / 2e6 - 1.0) < 1e-3}
 } -result 1
 
+test opamp-model-3 {the folding pole takes 3 dB and 45 degrees more at its own frequency} -body {
+    set model [dict create gm1 1e-3 gm2 20e-3 r1 1e6 r2 1e5 c1 0.1e-12 c2 1e-12 cc 1e-12 rz 50.0]
+    set f 300e6
+    set folded [dict replace $model fold [expr {2.0 * 3.141592653589793 * $f}]]
+    set plain [opamp::gain_at $model $f]
+    set pole [opamp::gain_at $folded $f]
+    list [format %.4f [expr {[opamp::magnitude $pole] / [opamp::magnitude $plain]}]] \
+        [format %.2f [expr {[opamp::phase_deg $pole] - [opamp::phase_deg $plain]}]]
+} -result {0.7071 -45.00}
+
+test opamp-model-4 {the drawn model needs its figures, and an unknown model fails} -body {
+    list [opamp::drawn $base] [opamp::drawn [dict replace $base opamp_model sizing]] \
+        [error_of {opamp::drawn [dict replace $base opamp_model drawn]}] \
+        [error_of {opamp::drawn [dict replace $base opamp_model full]}] \
+        [opamp::drawn [dict replace $base opamp_model drawn drawn {opamp_wiring {cell {x1 1 out 2 z_out 1} stage {x1 2 out 3 z_out 1}}}]]
+} -result {0 0 {opamp: the drawn model needs the drawn opamp wiring} {opamp: unknown model 'full'} 1}
+
+test opamp-model-5 {the drawn model adds the wiring: x1 of its place, the output's inside the opamp, and the Miller node's coupling to Cc} -body {
+    set drawn [dict replace $base opamp_model drawn drawn {opamp_wiring {cell {x1 1e-13 out 3e-13 z_out 1e-13} stage {x1 4e-13 out 7e-13 z_out 1e-13}}}]
+    set figures {}
+    foreach where {cell stage} {
+        lappend figures {*}[lmap value [dict values [opamp::wiring $drawn $where]] {format %.3g $value}]
+    }
+    list $figures [format %.3g [opamp::output_wiring $drawn]] [opamp::wiring $base stage] [format %.3g [opamp::output_wiring $base]]
+} -result {{1e-13 1e-13 2e-13 4e-13 1e-13 2e-13} 4e-13 {x1 0.0 inside 0.0 z_out 0.0} 1e-13}
+
 # VX1
 test opamp-vx1-1 {the vx1 capacitor holds the step of both sets' CF charge to vx1_step at its weakest corner} -body {
     # ss_hot has the largest CF; 9.54 pF moved by 10 mV of offset and 21 mV of
@@ -195,7 +221,7 @@ proc run_macro {name {netlist {}}} {
     set folder [scratch $name]
     spit [file join $folder header.spice] "* ideal elements only\n"
     spit [file join $folder cell.spice] $netlist
-    spit [file join $folder prediction.tcl] {set prediction {tt {opamp {gbw_mhz 159.155 dc_gain_db 126.02 network_f 0.0 beta 0.25}}}}
+    spit [file join $folder prediction.tcl] {set prediction {tt {opamp {gbw_mhz 159.155 dc_gain_db 126.02 unity_gain_mhz 100.0 phase_margin_deg 60.0 network_f 0.0 beta 0.25}}}}
     spit [file join $folder sizes.tcl] {set ag2 {vcmx 0.3 ibias 20e-6}}
     foreach {key value} [list SIGNOFF_CORNER tt SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CLOAD 1e-12 \
         SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cell.spice] \
