@@ -1,6 +1,7 @@
 set bench_folder [file dirname [file normalize [info script]]]
 source [file join $bench_folder common.tcl]
 source [file join $bench_folder stage_math.tcl]
+source [file join [file dirname $bench_folder] sizer settle.tcl]
 
 namespace eval stage {
     variable periods 10
@@ -61,15 +62,17 @@ proc stage::phase_sources {timing vdd} {
 
 # INPUT
 # Each period's input steps in during the amplify phase before it, while no
-# input switch is closed.
+# input switch is closed: 0.4 T before the period ends.
+proc stage::input_change {timing k} {
+    return [expr {$k * [dict get $timing period] - 0.4 * [dict get $timing base]}]
+}
+
 proc stage::input_sources {timing vcm vid signs} {
-    set period [dict get $timing period]
-    set change [expr {0.4 * [dict get $timing base]}]
     foreach node {vinp vinn} direction {1 -1} {
         set level [expr {$vcm + $direction * [lindex $signs 0] * $vid / 2.0}]
         set points [list 0 $level]
         for {set index 1} {$index < [llength $signs]} {incr index} {
-            set at [expr {$index * $period - $change}]
+            set at [input_change $timing $index]
             lappend points [format %.6g $at] $level
             set level [expr {$vcm + $direction * [lindex $signs $index] * $vid / 2.0}]
             lappend points [format %.6g [expr {$at + 1e-9}]] $level
@@ -175,6 +178,23 @@ proc stage::stage_bench {run sizes fs vid} {
         worst residue [dict get $residue worst]"
 }
 
+# The output of period k's long amplify window from its start until 2 ns
+# before the next input steps in, as rows of time from the start and value.
+# The step disturbs the output, so the settled value is taken ahead of it.
+proc stage::decay {rows timing k} {
+    lassign [amplify $timing $k] start stop
+    set end [expr {min($stop, [input_change $timing $k] - 2e-9)}]
+    set points [window $rows 1 $start $end]
+    if {[llength $points] < 20} {
+        error "bench: fewer than ten rows between [format %g $start] and [format %g $end] s"
+    }
+    set decay {}
+    foreach {time value} $points {
+        lappend decay [list [expr {$time - $start}] $value]
+    }
+    return $decay
+}
+
 # The reference run repeats the inputs with a window ten times as long.
 proc stage::settle_bench {run sizes fs vid} {
     variable periods
@@ -196,10 +216,12 @@ proc stage::settle_bench {run sizes fs vid} {
     set settle 0.0
     set slew 0.0
     set recovery 0.0
-    foreach sample $measured final $settled {
+    set transients {}
+    foreach sample $measured {
         set k [dict get $sample period]
-        lassign [amplify $long $k] start stop
-        set settle [expr {max($settle, [settle_time $reference 1 $start $stop [dict get $final vout] 1e-3])}]
+        set transient [decay $reference $long $k]
+        lappend transients $transient
+        set settle [expr {max($settle, [settle_model::settle_time $transient [lindex $transient end 1] 1e-3])}]
         lassign [amplify $normal $k] start stop
         set slew [expr {max($slew, [slew $rows 1 [expr {$start + $slew_delay}] $stop])}]
         set recovery [expr {max($recovery, [recovery $rows 2 $start $stop 0.01])}]
@@ -210,6 +232,20 @@ proc stage::settle_bench {run sizes fs vid} {
     puts [format "cm_recovery_ns = %.3f" [expr {$recovery * 1e9}]]
     set worst [lindex $measured $index]
     puts "# worst settling in period [dict get $worst period], set [dict get $worst set]"
+
+    # The time constant is the slowest of the periods' fits, and a transient
+    # that cannot be fitted fails the bench.
+    set tau 0.0
+    foreach transient $transients {
+        set tau [expr {max($tau, [settle_model::fit_tau $transient [lindex $transient end 1]])}]
+    }
+    set predicted_tau [expected $run settle_tau_ns]
+    set predicted_settle [expected $run settle_time_ns]
+    puts [format "predicted_settle_time_ns = %.3f" $predicted_settle]
+    puts [format "settle_time_ratio = %.4f" [ratio [expr {$settle * 1e9}] $predicted_settle]]
+    puts [format "tau_ns = %.4f" [expr {$tau * 1e9}]]
+    puts [format "predicted_tau_ns = %.4f" $predicted_tau]
+    puts [format "tau_ratio = %.4f" [ratio [expr {$tau * 1e9}] $predicted_tau]]
 }
 
 proc main {} {

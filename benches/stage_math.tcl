@@ -126,45 +126,6 @@ proc stage::average {rows column from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# The crossing is interpolated on the straight line between the last point
-# outside the band and the first point inside it.
-proc stage::settle_time {rows column start stop final band} {
-    span $start $stop
-    number $final "final value"
-    number $band band
-    if {$band <= 0 || $final == 0} {
-        error "bench: a band of $band around a final value of $final holds nothing"
-    }
-    set limit [expr {$band * abs($final)}]
-
-    set points [list $start [value_at $rows $start $column]]
-    foreach {time value} [window $rows $column $start $stop] {
-        if {$time > $start} {
-            lappend points $time $value
-        }
-    }
-    if {[llength $points] < 4} {
-        error "bench: no rows between [format %g $start] and [format %g $stop] s"
-    }
-
-    # last point outside the band
-    set index [expr {[llength $points] - 2}]
-    while {$index >= 0 && abs([lindex $points $index+1] - $final) <= $limit} {
-        incr index -2
-    }
-    if {$index < 0} {
-        return 0.0
-    }
-    if {$index == [llength $points] - 2} {
-        error "bench: the output never settles within [format %g $limit] of [format %g $final]\
-            by [format %g $stop] s"
-    }
-    lassign [lrange $points $index $index+3] t0 v0 t1 v1
-    set edge [expr {$v0 > $final ? $final + $limit : $final - $limit}]
-    set crossing [expr {$t0 + ($v0 - $edge) / ($v0 - $v1) * ($t1 - $t0)}]
-    return [expr {$crossing - $start}]
-}
-
 proc stage::slew {rows column start stop} {
     span $start $stop
     set points [window $rows $column $start $stop]

@@ -332,3 +332,33 @@ These came from the first runs of the noise bench on the extraction (doc/noise.r
      - low
      - The sizer takes the switch noise of C1 in series with the rest of its summing node, and the opamp's noise in sample over the bandwidth of stage 1 closed by CF.
      - predict_noise, with each term printed beside its prediction.
+
+Findings of the loop model
+--------------------------
+
+These came from the opamp bench of the sign-off against the sizer's model, and from runs of the settle bench on the extraction through signoff sim (doc/settling.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The sizing model leaves out the folding node's pole (460 to 680 MHz) and the drawn wiring, and read the open-loop margin 15 to 17 deg high. In the drawn model the present sizing gives the loop 58.4 deg at ff_cold against the 65 deg target and a time constant of 4.51 ns at ss_hot against 4.23 ns. Sized for both, the opamp needs 2.0 mA.
+     - blocks the sizer's own targets, risks settling
+     - Predictions come from the drawn model, which reads the margin within 2 deg at every corner. Sizing is not mended: the sizer sizes with the sizing model and reports the drawn figures beside the targets.
+     - The opamp bench's phase_margin_delta_deg, tests/opamp.test (opamp-model-3 to 5) and tests/extract.test (extract-opamp-wiring).
+   * - W2
+     - The settle bench timed the band against the end of the ten-times window, after the next input's step (442 ns into the window) had disturbed the output by up to 4.5 mV. settle_time_ns read 444 ns at every corner.
+     - blocked predict_settle
+     - The band is timed, and the time constant fitted, against the value 2 ns before the step (stage::decay).
+     - tests/stage.test (stage-settle-1) and the settle bench's figures.
+   * - W3
+     - After its first overshoot the extracted stage's output wanders by up to 0.07% with its common mode, which swings between 140 and 50 mV under vcm at tt. The drawn model has no common mode, so its time constant and time to 0.1% miss by factors of 0.5 to 3.3.
+     - blocks predict_tau and predict_settle
+     - Not mended; it goes with O1 and O2.
+     - The settle bench's tau_ratio and settle_time_ratio.

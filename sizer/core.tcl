@@ -541,6 +541,13 @@ proc sizer::size {spec mim tables {devices {}}} {
     }
     dict set best split_trials $tried
 
+    # the amplify transient of the kept design, in the model of the predictions
+    set design [dict get $best opamp]
+    dict for {corner -} [dict get $design corners] {
+        dict set design settle $corner [settle_prediction [dict get $best spec] $design $corner]
+    }
+    dict set best opamp $design
+
     # the whole stage, once a drawn stage has given the opamp's outline
     set stage [stage_area $spec $best $tables]
     if {$stage ne {}} {
@@ -591,6 +598,25 @@ proc sizer::size_with_opamp {spec mim tables devices} {
         set hold [expr {max($hold, [dict get $design hold_fingers])}]
     }
     stop opamp_dc_gain "the opamp's input capacitance and output hold do not settle with CF"
+}
+
+# The output's amplify transient at one corner for the full differential step:
+# its fitted time constant, its time to the settling band and its slew time.
+# The stage-1 output swings from its resting level down to the folding node
+# plus the NMOS cascode's Vdsat, and up to the PMOS cascode's source less its
+# Vdsat, with Vdsat taken as 2 Id/gm.
+proc sizer::settle_prediction {spec design corner} {
+    set figures [opamp::predicted $design $corner]
+    set operating [dict get $figures operating]
+    set nodes [dict get $operating nodes]
+    set devices [dict get $operating devices]
+    set swing [list \
+        [expr {[dict get $nodes fold] + 2.0 / [dict get $devices m3 gm_id] - [dict get $nodes vref1]}] \
+        [expr {[dict get $nodes top] - 2.0 / [dict get $devices m4 gm_id] - [dict get $nodes vref1]}]]
+    set model [expr {[dict exists $figures loop_model] ? [dict get $figures loop_model] : [dict get $figures model]}]
+    return [settle_model::predict $model [dict get $figures beta] [expr {2.0 * [dict get $spec output_swing]}] \
+        [expr {2.0 * [dict get $spec amplify_window]}] [dict get $design tail_current] [dict get $design devices m6 id] \
+        $swing [dict get $spec settling_accuracy]]
 }
 
 # The switches on the CF outer plates were sized for the stated stage-1 level,

@@ -30,6 +30,9 @@ proc write::prediction {path result} {
                 loop_mhz [expr {[dict get $figures loop] / 1e6}] \
                 loop_phase_margin_deg [dict get $figures loop_pm] \
                 tau_ns [expr {[dict get $figures tau] * 1e9}] \
+                settle_tau_ns [expr {[dict get $result opamp settle $corner tau] * 1e9}] \
+                settle_time_ns [expr {[dict get $result opamp settle $corner settle] * 1e9}] \
+                slew_ns [expr {[dict get $result opamp settle $corner slew] * 1e9}] \
                 beta [dict get $figures beta] \
                 residue_pct [dict get $result opamp corners $corner residue residue_pct] \
                 supply_ma [expr {[dict get $result opamp supply average] * 1e3}] \
@@ -549,6 +552,11 @@ proc write::report {spec result} {
             apply $add "  loop %-8s        beta %.4f V/V, crossover %.1f MHz at %.1f deg margin, tau %.2f ns, Rz %.0f Ohm" \
                 $corner [dict get $figures beta] [expr {[dict get $figures loop] / 1e6}] \
                 [dict get $figures loop_pm] [expr {[dict get $figures tau] * 1e9}] [dict get $figures rz]
+        }
+        dict for {corner figures} [dict get $design settle] {
+            apply $add "amplify %-8s      fitted tau %.2f ns, %.1f ns to %g %%, slew %.1f ns" $corner \
+                [expr {[dict get $figures tau] * 1e9}] [expr {[dict get $figures settle] * 1e9}] \
+                [expr {[dict get $result spec settling_accuracy] * 100}] [expr {[dict get $figures slew] * 1e9}]
         }
         if {[dict exists $design drawn_corners]} {
             set target [dict get $result spec opamp phase_margin]

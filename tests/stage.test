@@ -89,6 +89,9 @@ proc run_ideal {name opamp cmis extra {bench stage} {prediction {}}} {
     return $figures
 }
 
+# A prediction with the settling figures, for the settle bench
+set lag_prediction {set prediction {tt {stage {c_f 4e-12 cf_f 7e-12} opamp {residue_pct 0.015 supply_ma 0.8 settle_tau_ns 4.4 settle_time_ns 25.0}}}}
+
 proc closed_form {ratio} {
     return [expr {1.0 + ($ratio + 1.0 / $ratio) / 2.0}]
 }
@@ -128,11 +131,11 @@ test stage-ideal-2 {with a fully differential opamp the sampled error cancels an
         [expr {abs([dict get $out residue_ratio] - [dict get $out residue_pct] / 0.015) < 1e-3}]
 } -result {0 1 1 1 1 0.8000 1 1 0.015 1}
 
-test stage-ideal-3 {the settle bench reads no error, no settling time and no common-mode excursion on the ideal stage} -body {
-    set out [run_ideal ideal_settle $differential_opamp 0.01 0 settle]
+test stage-ideal-3 {the settle bench reads no error, no settling time, no time constant and no common-mode excursion on the ideal stage} -body {
+    set out [run_ideal ideal_settle $differential_opamp 0.01 0 settle $lag_prediction]
     list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
-        [expr {[dict get $out settle_time_ns] < 0.5}] [dict get $out cm_recovery_ns]
-} -result {0 1 1 0.000}
+        [expr {[dict get $out settle_time_ns] < 0.5}] [expr {[dict get $out tau_ns] < 0.5}] [dict get $out cm_recovery_ns]
+} -result {0 1 1 1 0.000}
 
 test stage-ideal-4 {a prediction without the opamp's residue or supply fails the stage bench} -body {
     set stage {tt {stage {c_f 4e-12 cf_f 7e-12}}}
@@ -177,12 +180,21 @@ Rbias ibias vdd 90k
 }
 
 test stage-settle-1 {the settle bench reads a known time constant, slope and common-mode recovery} -body {
-    set out [run_ideal lag_settle $lag_opamp 0.01 0 settle]
+    set out [run_ideal lag_settle $lag_opamp 0.01 0 settle $lag_prediction]
     list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
         [expr {abs([dict get $out settle_time_ns] - (0.1 + 4.0 * log(1000.0))) < 0.15}] \
         [expr {abs([dict get $out slew_v_per_us] / (250.0 * exp(-1.9 / 4.0)) - 1.0) < 0.03}] \
-        [expr {abs([dict get $out cm_recovery_ns] - (0.1 + 2.0 * log(5.0))) < 0.15}]
-} -result {0 1 1 1 1}
+        [expr {abs([dict get $out cm_recovery_ns] - (0.1 + 2.0 * log(5.0))) < 0.15}] \
+        [expr {abs([dict get $out tau_ns] - 4.0) < 0.04}] \
+        [dict get $out predicted_tau_ns] [expr {abs([dict get $out tau_ratio] - 4.0 / 4.4) < 0.01}] \
+        [expr {abs([dict get $out settle_time_ratio] - (0.1 + 4.0 * log(1000.0)) / 25.0) < 0.01}]
+} -result {0 1 1 1 1 1 4.4000 1 1}
+
+test stage-settle-2 {a prediction without the settling figures fails the settle bench after its own figures} -body {
+    set out [run_ideal lag_settle_bare $lag_opamp 0.01 0 settle]
+    list [dict get $out status] [dict exists $out settle_time_ns] [dict exists $out tau_ratio] \
+        [string match {*holds no opamp settle_tau_ns*} [dict get $out output]]
+} -result {1 1 0 1}
 
 # STAGE SCHEMATIC
 proc stage_lines {} {

@@ -283,37 +283,6 @@ test stage-math-settle-error-3 {a zero reference, unequal lengths or a missing r
         [error_of {stage::settle_error {1 x} {1 2}}]
 } -result {{bench: reference output 1 is zero} {bench: 3 outputs cannot be compared with 2 reference outputs} {bench: no reference outputs} {bench: no reference outputs} {bench: output 1 'x' is not a number}}
 
-set rising [waveform 1e-10 600 {expr {1 - exp(-$t / 4e-9)}}]
-
-test stage-math-settle-time-1 {an exponential settles to 0.1 % in tau times ln 1000} -body {
-    set time [stage::settle_time $rising 1 0 60e-9 1.0 1e-3]
-    list [format %.2f [expr {$time * 1e9}]] [expr {abs($time - 4e-9 * log(1000)) < 1e-10}]
-} -result {27.63 1}
-
-test stage-math-settle-time-2 {a transient that never enters the band fails} -body {
-    set rows [waveform 1e-10 600 {expr {0.5 * (1 - exp(-$t / 4e-9))}}]
-    error_of {stage::settle_time $rows 1 0 60e-9 1.0 1e-3}
-} -match glob -result {bench: the output never settles*}
-
-test stage-math-settle-time-3 {a last row just outside the band fails and just inside passes} -body {
-    set outside [lreplace $rising end end {60e-9 1.0011}]
-    set inside [lreplace $rising end end {60e-9 1.0009}]
-    list [string match {bench: the output never settles*} [error_of {stage::settle_time $outside 1 0 60e-9 1.0 1e-3}]] \
-        [format %.2f [expr {[stage::settle_time $inside 1 0 60e-9 1.0 1e-3] * 1e9}]]
-} -result {1 27.63}
-
-test stage-math-settle-time-4 {an output that leaves the band again is timed from its return} -body {
-    set rows {{0 0} {1 0.5} {2 1.0} {3 1.01} {4 1.0} {5 1.0}}
-    list [format %.3f [stage::settle_time $rows 1 0 5 1.0 1e-3]] [format %.3f [stage::settle_time $rows 1 0.5 5 1.0 1e-3]] \
-        [stage::settle_time $rows 1 4 5 1.0 1e-3]
-} -result {3.900 3.400 0.0}
-
-test stage-math-settle-time-5 {a window beyond the rows or a zero final value fails} -body {
-    list [string match {bench:*outside*} [error_of {stage::settle_time $rising 1 -1e-9 60e-9 1.0 1e-3}]] \
-        [string match {bench:*holds nothing} [error_of {stage::settle_time $rising 1 0 60e-9 0 1e-3}]] \
-        [string match {bench:*no rows*} [error_of {stage::settle_time $rising 1 1.01e-9 1.09e-9 1.0 1e-3}]]
-} -result {1 1 1}
-
 # SLEW
 test stage-math-slew-1 {a ramp reads back its slope} -body {
     set rows [waveform 1e-9 20 {expr {0.2 * $t / 1e-9}}]

@@ -44,15 +44,15 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 |---|---|---|
 | benches/cell.tcl mim_unit | ag2_mim_unit | unit_ff, unit_ratio |
 | benches/cell.tcl switch_NAME | ag2_switch_NAME, one bench for each switch cell | ron_ohm at the worst passed voltage over the range of the positions the cell serves, ron_ratio |
-| benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | cm_offset_mv at each servo target (the bench fails beyond 10 mV), dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg, gbw_ratio, dc_gain_delta_db |
+| benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | cm_offset_mv at each servo target (the bench fails beyond 10 mV), dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg with the sizer's figures and phase_margin_delta_deg, gbw_ratio, dc_gain_delta_db |
 | benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
 | benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
-| benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns, slew_v_per_us, cm_recovery_ns |
+| benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns and tau_ns (the slowest period, timed and fitted before the next input's step) with the sizer's figures, settle_time_ratio, tau_ratio, slew_v_per_us, cm_recovery_ns |
 | benches/noise.tcl (deck benches/noise.sp) | ag2_stage | vn_in_uv, each term (reset_uv, sampling_uv, opamp_sample_uv, carried_uv, amplify_uv) with the sizer's figure beside it, noise_ratio |
 | benches/area.tcl | ag2_stage | area_drawn_um2 (the outline of the drawn stage), area_planned_um2 (the sizer's plan), area_ratio |
 
-The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, and the noise bench's method and terms in doc/noise.rst.
+The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, the noise bench's method and terms in doc/noise.rst, and the loop model and settling prediction in doc/settling.rst.
 
 ## Sizer
 
-The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance, gm/Id and channel-noise tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current, and predicts each noise term at each corner (sizer/noise.tcl).
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance, gm/Id and channel-noise tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current, and predicts each noise term at each corner (sizer/noise.tcl) and the amplify transient (sizer/settle.tcl) with the folding pole and the drawn wiring of the opamp and the stage.
