@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout ag2_geometry.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout ag2_plan.tcl]
+source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval sizer {
     variable boltzmann 1.380649e-23

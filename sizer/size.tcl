@@ -5,7 +5,6 @@ source [file join $here gmid.tcl]
 source [file join $here opamp.tcl]
 source [file join $here core.tcl]
 source [file join $here noise.tcl]
-source [file join $here settle.tcl]
 source [file join $here write.tcl]
 
 proc usage {} {
