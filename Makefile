@@ -9,7 +9,7 @@ CELLS = ag2_mim_unit $(SWITCHES) ag2_cap_array ag2_opamp ag2_stage
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = build/extract/ag2_stage.spice
 
-.PHONY: all sizes layout signoff test check-layout tables parasitics clean
+.PHONY: all sizes layout signoff test check-layout tables parasitics crossings clean
 
 all: signoff
 
@@ -50,6 +50,11 @@ test: layout
 
 check-layout: build/gds/ag2_cap_array.gds
 	$(PYTHON_EXE) checks/layout_check.py build/gds/ag2_cap_array.gds build/sizes/ag2.tcl
+
+# CROSSINGS
+# The specification's ranges crossed, outside CI; writes doc/crossings.rst.
+crossings: layout
+	$(TCLSH) benches/crossings.tcl
 
 # CHARACTERISATION
 tables:

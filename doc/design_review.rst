@@ -362,3 +362,23 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - blocks predict_tau and predict_settle
      - Not mended; it goes with O1 and O2.
      - The settle bench's tau_ratio and settle_time_ratio.
+
+Findings of the crossing runs
+-----------------------------
+
+These came from the crossing runs (doc/crossings.rst) and from operating points of the opamp's schematic at the same crossing. C1 is not mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At ss, 1.62 V and -40 C the stage reads a gain of -3e-6 and 2.67 mA. The stage-1 common-mode pair is a pfet pair with its gates on x1 and vx1 (0.71 V). Its threshold there is 0.88 V, so its sources would need about 1.66 V, above the supply: the pair's source sits at 1.604 V, its feed (mc5) passes 1.25 uA, and the folding sinks get too little gate drive. The folding node rises to 1.51 V, the NMOS cascodes turn off, and x1p and x1n sit at the rail in every phase.
+     - blocks the stage at the slow and cold crossing
+     - Not mended. The pair needs gates about 0.3 V lower than x1, or devices of a lower threshold. Either changes the opamp and goes through the plan and a review first.
+     - The crossing runs' stage bench at ss_1v62_cold.

@@ -406,10 +406,18 @@ The load on each output is an ideal capacitor of cload, connected in amplify and
      - worst abs(V48 - Vref)/abs(Vref) over the measured periods, with Vref at the end of a window ten times as long
    * - settle_time_ns
      - settle
-     - longest time from p2 until the output stays within 0.1% of Vref, read on the long run
+     - longest time from p2 until the output stays within 0.1% of its value 2 ns before the next input steps in, read on the long run
+   * - tau_ns
+     - settle
+     - largest time constant fitted to the long run's envelope between 2% and 0.2% of that value (doc/settling.rst)
    * - slew_v_per_us
      - settle
      - steepest differential output slope from 2 ns after p2, once the feedback switches have closed
    * - cm_recovery_ns
      - settle
      - longest time from p2 until the output common mode stays within 10 mV of vcm, or the whole window
+
+Start-up
+--------
+
+Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 differ from the first run's by 0.061 mV from vdd and 0.596 mV from ground (the test allows 1 mV), so the stage reaches its periodic state within the two lead-in periods at tt. The other corners and the crossings have not been run from the rails.
