@@ -323,10 +323,10 @@ These came from the first runs of the noise bench on the extraction (doc/noise.r
      - fix
      - covered by
    * - N1
-     - The plan's amplify term, (8/3) kT / (beta Cc G^2), takes a gamma of 2/3 and a noise factor of 2. The kit's nfet_01v8 has a gamma of about 2.1 in moderate and strong inversion, and the folding sinks at gm/Id 12 give 71% of the opamp's input noise at tt. The amplify term reads 152 uV at tt against its 89 uV budget, and the stage 160 to 183 uV against the 120 uV row.
+     - The plan's amplify term, (8/3) kT / (beta Cc G^2), takes a gamma of 2/3 and a noise factor of 2. The kit's nfet_01v8 has a gamma of about 2.1 in moderate and strong inversion, and the folding sinks at gm/Id 12 give 71% of the opamp's input noise at tt. The amplify term reads 152 uV at tt against its 89 uV budget, and the stage 159 to 183 uV against the 120 uV row.
      - blocks noise
      - Not mended. The sizer predicts every term from characterised gamma (sizer/char/gamma.tcl) and prints the worst corner against the row, while Cc is still sized with the plan's formula. Quieter sinks need a higher folding node, which the headroom check refused in six trial sizings.
-     - The noise row and predict_noise (1.03 to 1.11) at three corners, and tests/noise_model.test.
+     - The noise row and predict_noise (1.02 to 1.10) at three corners, and tests/noise_model.test.
    * - N2
      - The plan's sampling term, 2 kT / C, reads 31.7 uV at tt where it predicts 41.3 uV, because C1's switch noise is shared with the other 14 pF of its summing node. The opamp's noise in sample, budgeted at 38 uV, reads 57 uV.
      - low

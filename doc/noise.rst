@@ -75,7 +75,7 @@ The input density is the thermal noise of the input pair, the folding sinks and 
 Figures
 -------
 
-From `signoff sim signoff/ag2.toml noise` on the extraction of commit 88934f4 (uV rms, measured and predicted):
+From the full sign-off run of commit d2292e3 in the working tree, on the extraction (uV rms, measured and predicted). The predictions take the drawn loop model of doc/settling.rst; with the sizing model (commit 88934f4) noise_ratio read 1.076, 1.028 and 1.111.
 
 .. list-table::
    :header-rows: 1
@@ -93,31 +93,33 @@ From `signoff sim signoff/ag2.toml noise` on the extraction of commit 88934f4 (u
      - 35.1 / 38.7
      - 28.3 / 33.4
    * - opamp in sample
-     - 56.7 / 51.5
-     - 60.5 / 59.0
-     - 53.7 / 45.5
+     - 56.7 / 50.6
+     - 60.5 / 58.0
+     - 53.7 / 44.7
    * - carried
-     - 7.1 / 4.5
-     - 7.4 / 4.5
-     - 6.7 / 4.6
+     - 7.1 / 4.6
+     - 7.4 / 4.6
+     - 6.7 / 4.7
    * - amplify
-     - 152.1 / 139.2
-     - 163.6 / 157.5
-     - 143.3 / 126.3
+     - 152.1 / 141.5
+     - 163.6 / 159.9
+     - 143.3 / 129.0
    * - total (vn_in_uv)
-     - 169.8 / 157.9
-     - 182.9 / 178.0
-     - 159.3 / 143.4
+     - 169.8 / 159.6
+     - 182.9 / 179.9
+     - 159.3 / 145.5
    * - noise_ratio
-     - 1.076
-     - 1.028
-     - 1.111
+     - 1.064
+     - 1.017
+     - 1.095
+
+On the stage's schematic at tt (signoff sim --schematic) the bench reads 174.7 uV against 159.6 uV predicted (1.095).
 
 predict_noise is met at every corner. The noise row (120 uV) is missed at every corner by 33% to 52%, and it stays on the open list.
 
 Why the row is missed
 ---------------------
 
-The opamp's amplify noise was budgeted at 89 uV with the plan's (8/3) kT / (beta Cc G^2), which takes a gamma of 2/3 and a noise factor of 2 (the pair and as much again from its loads). The folding sinks carry the pair's current and the branch's, at gm/Id 12, and the kit's nfet has a gamma of about 2.1 there. In the sizer's model at tt the sinks give 71% of the input density, the PMOS loads 12% and the pair 17% (gamma 0.91 at gm/Id 13), and the density is 4.1 times the plan's (4.5 at ss_hot). The predicted amplify term is 2.4 times the budget in variance at tt and 3.1 times at ss_hot. Sizing Cc for it at the same share would take about three times the Cc and, for the same GBW, about three times the tail current, far over the supply row. The sizer still sizes Cc with the plan's formula and prints its own prediction beside the row, with the worst corner's total marked as over the row.
+The opamp's amplify noise was budgeted at 89 uV with the plan's (8/3) kT / (beta Cc G^2), which takes a gamma of 2/3 and a noise factor of 2 (the pair and as much again from its loads). The folding sinks carry the pair's current and the branch's, at gm/Id 12, and the kit's nfet has a gamma of about 2.1 there. In the sizer's model at tt the sinks give 71% of the input density, the PMOS loads 12% and the pair 17% (gamma 0.91 at gm/Id 13), and the density is 4.1 times the plan's (4.5 at ss_hot). The predicted amplify term is 2.5 times the budget in variance at tt and 3.2 times at ss_hot. Sizing Cc for it at the same share would take about three times the Cc and, for the same GBW, about three times the tail current, far over the supply row. The sizer still sizes Cc with the plan's formula and prints its own prediction beside the row, with the worst corner's total marked as over the row.
 
 Lower gm/Id in the sinks lowers their gm for the same current, but it needs a higher folding node. In six trial sizings of copies of the specification (run outside CI with sizer/size.tcl, none kept), the sizer's headroom check refused every one: sinks at gm/Id 4 or 6 with the folding node at 0.3 V (the sink out of saturation at tt), sinks at 6 or 7 with it at 0.38 or 0.4 V (the NMOS cascode out of saturation at ss_hot), and sinks and loads at 6 with it at 0.42 V (the PMOS load out of saturation at tt). At 1.62 V the folded cascode has no room for quieter sources, so the next step is a first stage whose current sources add less noise. That changes the opamp and goes through the plan and a review first.

@@ -17,9 +17,9 @@ Drawn model
      - ss_hot
      - ff_cold
    * - phase margin measured (deg)
-     - 32.8
-     - 37.2
-     - 24.6
+     - 32.3
+     - 36.7
+     - 24.2
    * - drawn model (deg)
      - 34.7
      - 37.5
@@ -29,13 +29,17 @@ Drawn model
      - 51.8
      - 41.2
    * - unity gain measured (MHz)
-     - 130.0
-     - 96.8
-     - 169.1
+     - 128.3
+     - 95.5
+     - 166.9
    * - drawn model (MHz)
      - 131.2
      - 99.7
      - 166.0
+   * - gbw_ratio
+     - 0.978
+     - 0.978
+     - 0.974
    * - wiring on the stage-1 outputs, opamp / stage (fF)
      - 170 / 341
      -
@@ -45,7 +49,7 @@ Drawn model
      -
      -
 
-The measured figures are from the sign-off run of .ci/run on a clean clone of commit 731fc28, and the model's from the sizer on the same sizes. The opamp bench prints the predicted margin beside the measured one and their difference (phase_margin_delta_deg).
+The measured figures are from a full sign-off run of commit d2292e3 in the working tree, where the bench's load takes the drawn wiring outside the opamp (0.33 pF on each output in place of the 0.1 pF placeholder). With the placeholder load, in the sign-off run of .ci/run on a clean clone of commit 731fc28, the opamp read 32.8, 37.2 and 24.6 deg and gbw_ratio 0.93 to 0.94. The opamp bench prints the predicted margin beside the measured one and their difference (phase_margin_delta_deg, -2.4, -0.8 and -1.8 deg).
 
 The sizer still sizes with the sizing model, and every prediction (GBW, unity gain, margins, noise, the time-domain figures) comes from the drawn model. In the drawn model the present sizing misses two of its own targets. The loop's margin is 63.8, 65.7 and 58.4 deg at tt, ss_hot and ff_cold against the 65 deg target, and the loop's time constant is 4.51 ns at ss_hot against 4.23 ns. Sized for both in the drawn model, the opamp needs 2.0 mA on average, over the supply row, so the sizer stops. The report prints each corner's drawn figures beside the targets (finding W1 of the design review).
 
@@ -69,7 +73,7 @@ Settle bench
 
 The settle bench fits the time constant and times the band on the ten-times window of every measured period, and prints the slowest of each with its ratio to the prediction. The settled value is the one 2 ns before the next period's input steps in. Before, the band was timed against the window's end, and the input's step 442 ns into the window disturbed the output by up to 4.5 mV for 15 ns. The settling time then read 444 ns at every corner.
 
-.. list-table:: Settling on the extraction (signoff sim of the settle bench with this sizer and bench, on the unchanged layout)
+.. list-table:: Settling on the extraction (signoff sim of the settle bench at commit d2292e3's sizer and bench, and the same figures in the full sign-off run of that commit)
    :header-rows: 1
 
    * - figure
