@@ -380,5 +380,5 @@ These came from the crossing runs (doc/crossings.rst) and from operating points 
    * - C1
      - At ss, 1.62 V and -40 C the stage reads a gain of -3e-6 and 2.67 mA. The stage-1 common-mode pair is a pfet pair with its gates on x1 and vx1 (0.71 V). Its threshold there is 0.88 V, so its sources would need about 1.66 V, above the supply: the pair's source sits at 1.604 V, its feed (mc5) passes 1.25 uA, and the folding sinks get too little gate drive. The folding node rises to 1.51 V, the NMOS cascodes turn off, and x1p and x1n sit at the rail in every phase.
      - blocks the stage at the slow and cold crossing
-     - Not mended. The pair needs gates about 0.3 V lower than x1, or devices of a lower threshold. Either changes the opamp and goes through the plan and a review first.
+     - Not mended. At this crossing x1 (about 0.71 V, one nfet Vgs for stage 2) plus a pfet's Vsg (about 0.95 V) is above the supply, and an nfet pair on x1 would leave its tail about 0.03 V. Nfet followers ahead of the pfet pair shift by about 0.7 V there and would leave their own sinks no headroom. A pair of the kit's low-threshold devices (nfet_01v8_lvt or pfet_01v8_lvt) fits, but the sizer has no gm/Id tables for them and the opamp's layout draws none. Any of these changes the opamp and goes through the plan and a review first.
      - The crossing runs' stage bench at ss_1v62_cold.
