@@ -420,4 +420,24 @@ The load on each output is an ideal capacitor of cload, connected in amplify and
 Start-up
 --------
 
-Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 differ from the first run's by 0.061 mV from vdd and 0.596 mV from ground (the test allows 1 mV), so the stage reaches its periodic state within the two lead-in periods at tt. The other corners and the crossings have not been run from the rails.
+Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 differ from the first run's by 0.061 mV from vdd and 0.596 mV from ground (the test allows 1 mV), so the stage reaches its periodic state within the two lead-in periods at tt.
+
+The same three runs at the other corners, outside CI with the sign-off's headers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - from vdd
+     - from ground
+   * - tt
+     - 0.061 mV
+     - 0.596 mV
+   * - ss_hot
+     - 3.734 mV
+     - 9.823 mV
+   * - ff_cold
+     - 0.023 mV
+     - 0.271 mV
+
+At ss_hot the stage still carries its start into periods 3 to 6, as it carries 0.58% of each previous output there (doc/design_review.rst, L1). The crossings have not been run from the rails.
