@@ -9,7 +9,7 @@ namespace eval noise {
     variable op_limits {difference 0.01 common 0.01 summing 0.01}
     variable x1_common_limit 0.05
 
-    # Phases held high in each configuration; every other phase is low and
+    # Phases held high in each configuration. Every other phase is low and
     # every complement the opposite. Set 1 is measured, and set 2 is in the
     # state it has at the same time.
     variable configurations {

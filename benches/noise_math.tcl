@@ -187,7 +187,7 @@ proc noise::integral {rows weight} {
 # Input-referred variances from the integrals, by the charge equation of the
 # amplify phase: out = (Qp - Qn) / C for the summing-node charges, and the
 # stage gain G takes them to the input. The reset and carried outputs already
-# hold Qp - Qn; the sample output holds q1 - q4 of C1 and C4, which enters
+# hold Qp - Qn. The sample output holds q1 - q4 of C1 and C4, which enters
 # both summing nodes with opposite signs.
 proc noise::terms {integrals c} {
     variable gain

@@ -75,7 +75,7 @@ The input density is the thermal noise of the input pair, the folding sinks and 
 Figures
 -------
 
-From the full sign-off run of commit d2292e3 in the working tree, on the extraction (uV rms, measured and predicted). The predictions take the drawn loop model of doc/settling.rst; with the sizing model (commit 88934f4) noise_ratio read 1.076, 1.028 and 1.111.
+From the full sign-off run of commit d2292e3 in the working tree, on the extraction (uV rms, measured and predicted). The predictions take the drawn loop model of doc/settling.rst. With the sizing model (commit 88934f4) noise_ratio read 1.076, 1.028 and 1.111.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ namespace eval noise_model {
     variable sweep {1e3 1e11 20} ;# Hz, Hz, points a decade: the noise bench's sweep
 }
 
-# The whole text of a file; what names it in the message when it is missing.
+# The whole text of a file, with what names it in the message when it is missing.
 proc noise_model::text {path what} {
     if {![file readable $path]} {
         error "$what $path is missing"
@@ -126,14 +126,14 @@ proc noise_model::closed_loop {model beta density} {
 # TERMS
 # Input-referred variances (V2) of the five terms at one corner, with C and CF
 # at the corner's MiM figures, as the noise bench defines them:
-# - reset: kT on each summing-node group, kT (2C + CF) / (2 C^2);
+# - reset: kT on each summing-node group, kT (2C + CF) / (2 C^2)
 # - sampling: kT of C1 and C4 in series with the rest of their summing node,
-#   2 kT / C times Crest / (C + Crest);
+#   2 kT / C times Crest / (C + Crest)
 # - opamp in sample: the input density over the noise bandwidth of stage 1
-#   closed by CF, beta1 gm1 / (4 Cx1);
+#   closed by CF, beta1 gm1 / (4 Cx1)
 # - carried: the charge of the opamp's input nets (Cin + Cp) at the end of the
-#   other set's amplify, which the next sample takes in;
-# - amplify: the closed-loop output noise over G^2.
+#   other set's amplify, which the next sample takes in
+# - amplify: the closed-loop output noise over G^2
 proc noise_model::terms {spec result rows corner} {
     variable boltzmann
     set design [dict get $result opamp]
