@@ -452,6 +452,61 @@ test noise-real-1 {the schematic's reset term by .noise meets the transient's sa
     within $ratio [expr {3.0 * $sigma}]
 } -result 1
 
+# RAW FILES
+# An ASCII raw file with a garbled number, and one whose only noisy device is
+# a resistor switch, written into the scratch folder by the readers' tests.
+set garbled_raw {Title: ag2_stage noise bench, sample
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise.m.xdut.xss1_c1_top_1.m1	voltage-density
+	2	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+03
+	3.617725420581186e-17
+	3.617725420581186e-17
+
+ 1	1.122018454301963e+03
+	4.05915468#468677e-17
+	4.059154684468677e-17
+}
+set resistor_raw {Title: ag2_stage noise bench, sample
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	voltage-density
+	2	onoise_r.xdut.xss1_c1_top_1.r1	voltage-density
+	3	onoise_r.xdut.xss1_c1_top_1.r1_1overf	voltage-density
+	4	onoise_r.xdut.xss1_c1_top_1.r1_thermal	voltage-density
+	5	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+03
+	2.878894417230336e-09
+	3.617725420581186e-17
+	0.000000000000000e+00
+	3.617725420581186e-17
+	3.617725420581186e-17
+
+ 1	1.122018454301963e+03
+	2.878894417230337e-09
+	4.059154684468677e-17
+	0.000000000000000e+00
+	4.059154684468677e-17
+	4.059154684468677e-17
+}
+
+proc raw_case {name text} {
+    set path [file join [scratch noise_raw_cases] $name]
+    spit $path $text
+    return $path
+}
+
 # READERS
 test noise-read-1 {a missing or garbled spectrum fails} -body {
     list [error_of {noise::spectrum [file join [scratch noise_read_missing] reset.dat]}] \
@@ -460,13 +515,13 @@ test noise-read-1 {a missing or garbled spectrum fails} -body {
 
 test noise-read-2 {a missing, garbled or foreign raw file fails} -body {
     list [error_of {noise::raw [file join [scratch noise_raw_missing] sample.raw]}] \
-        [error_of {noise::raw tests/cases/noise_garbled.raw}] \
+        [error_of {noise::raw [raw_case garbled.raw $garbled_raw]}] \
         [error_of {noise::raw tests/cases/noise_garbled.dat}]
 } -match glob -result {{*sample.raw is missing} {*is not a number} {*is no ASCII raw file}}
 
 # A resistor's noise column is onoise_r..., not onoise.r..., in ngspice 45.
 test noise-read-3 {a raw file whose only noisy device is a resistor switch gives that device} -body {
-    dict keys [dict get [noise::raw tests/cases/noise_resistor_switch.raw] devices]
+    dict keys [dict get [noise::raw [raw_case resistor.raw $resistor_raw]] devices]
 } -result {r.xdut.xss1_c1_top_1.r1}
 
 test noise-read-4 {a missing or garbled transient output fails} -body {
