@@ -19,7 +19,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
     make                # size the default specification, draw the cells and run the sign-off
     make test           # unit tests of the sizer, the tables and the bench methods, then the layout check
     make check-layout   # the capacitor array's dummy ring and guard ring, in KLayout under $PYTHON_EXE
-    make parasitics     # rewrite spec/ag2_parasitics.tcl from the drawn stage's extraction (committed)
+    make parasitics     # rewrite spec/ag2_parasitics.tcl from the drawn stage's and opamp's extractions (committed)
+    make crossings      # run each block's shortest bench at the crossings of the specification's ranges, outside CI (writes doc/crossings.rst)
 
 `make tables` re-runs the switch on-resistance, gm/Id and channel-noise characterisations that make sizer/tables/.
 
