@@ -336,11 +336,11 @@ proc opamp::figures {spec design op load {where cell}} {
         set cc [dict get $design cc_corner]
     }
     set cc [expr {$cc + [dict get $wiring z_out]}]
+    set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 cc $cc rz [dict get $design rz]]
 
     # The folding node holds the pair's and the sink's drains and the
     # cascode's source, whose side is taken as its whole gate and a drain's
     # junction again.
-    set model [dict create gm1 $gm1 gm2 $gm2 r1 $r1 r2 $r2 c1 $c1 c2 $c2 cc $cc rz [dict get $design rz]]
     if {[drawn $spec]} {
         dict set model fold [expr {[dict get $m3 gm] / ([dict get $m1 cdd] + [dict get $m2 cdd] + [dict get $m3 cgg] \
             + [dict get $m3 cdd])}]
