@@ -542,8 +542,17 @@ proc sizer::size {spec mim tables {devices {}}} {
     }
     dict set best split_trials $tried
 
-    # the amplify transient of the kept design, in the model of the predictions
+    # The kept design once more in the drawn model, for the predictions, and
+    # its amplify transient in the model of the predictions.
     set design [dict get $best opamp]
+    set kept [dict get $best spec]
+    if {[dict exists $kept drawn opamp_wiring]} {
+        set drawn [dict replace $kept opamp_model drawn]
+        foreach corner [dict keys [dict get $kept corners]] {
+            dict set design drawn_corners $corner [opamp::evaluate $drawn $best $devices $design \
+                [dict get $kept cin] [dict get $best vcmx] $corner]
+        }
+    }
     dict for {corner -} [dict get $design corners] {
         dict set design settle $corner [settle_prediction [dict get $best spec] $design $corner]
     }
@@ -582,15 +591,6 @@ proc sizer::size_with_opamp {spec mim tables devices} {
             opamp::supply_check $trial $design
             opamp::residue_check $trial $design
             stage1_level_check $trial $design
-
-            # the sized opamp once more in the drawn model, for the predictions
-            if {[dict exists $trial drawn opamp_wiring]} {
-                set drawn [dict replace $trial opamp_model drawn]
-                foreach corner [dict keys [dict get $trial corners]] {
-                    dict set design drawn_corners $corner \
-                        [opamp::evaluate $drawn $result $devices $design $cin [dict get $result vcmx] $corner]
-                }
-            }
             dict set result opamp $design
             dict set result spec $trial
             return $result
