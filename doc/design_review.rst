@@ -366,7 +366,7 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
 Findings of the crossing runs
 -----------------------------
 
-These came from the crossing runs (doc/crossings.rst) and from operating points of the opamp's schematic at the same crossing. C1 is not mended.
+These came from the crossing runs (doc/crossings.rst) and from operating points of the opamp's schematic at the same crossing. C1 is not mended. At that crossing the opamp's AC bench had run its operating point for 14 minutes when the run was ended, and its log then read that the transient operating point failed with too small a time step.
 
 .. list-table::
    :header-rows: 1
