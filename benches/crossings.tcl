@@ -109,7 +109,6 @@ proc crossings::run {config corner at bench} {
 # the signed-off corner of its process, with the capacitors and the unit at
 # its own MiM corner, since the stage bench sets the mismatch from C.
 proc crossings::prediction {path entries} {
-    global root
     source [file join [root] sizer kit.tcl]
     source [file join [root] sizer core.tcl]
     set source [slurp build/sizes/prediction.tcl]

@@ -102,7 +102,7 @@ proc noise::op_check {path configuration} {
     }
     set outside {}
     foreach name {difference common summing} value [lrange [lindex $rows 0] 1 end] {
-        number $value "operating point $name"
+        stage::number $value "operating point $name"
         if {abs($value) > [dict get $limits $name]} {
             lappend outside [format "%s %.2f mV against %.0f mV" $name [expr {$value * 1e3}] [expr {[dict get $limits $name] * 1e3}]]
         }

@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout fingers.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizer noise.tcl]
+source [file join [file dirname [file normalize [info script]]] stage_math.tcl]
 
 namespace eval noise {
     variable pi 3.141592653589793
@@ -29,14 +30,6 @@ namespace eval noise {
         qsample  {sample_c1 1 sample_c4 -1}
         qcarried {carried_p 1 carried_p2 1 carried_n -1 carried_n2 -1}
     }
-}
-
-# NUMBERS
-proc noise::number {value what} {
-    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "bench: $what '$value' is not a number"
-    }
-    return $value
 }
 
 # NETLIST
@@ -142,8 +135,8 @@ proc noise::spectrum {path} {
             error "bench: cannot read line '$line' of $path"
         }
         lassign $line frequency density
-        number $frequency "frequency in $path"
-        number $density "density in $path"
+        stage::number $frequency "frequency in $path"
+        stage::number $density "density in $path"
         if {$frequency <= 0 || $density < 0} {
             error "bench: line '$line' of $path has a frequency or density out of range"
         }
@@ -191,7 +184,7 @@ proc noise::integral {rows weight} {
 # both summing nodes with opposite signs.
 proc noise::terms {integrals c} {
     variable gain
-    number $c "capacitance"
+    stage::number $c "capacitance"
     if {$c <= 0} {
         error "bench: the capacitance $c is not positive"
     }
@@ -199,7 +192,7 @@ proc noise::terms {integrals c} {
         if {![dict exists $integrals $key]} {
             error "bench: the noise term $key is missing"
         }
-        number [dict get $integrals $key] "noise integral $key"
+        stage::number [dict get $integrals $key] "noise integral $key"
     }
     set charge [expr {1.0 / pow($gain * $c, 2)}]
     set terms [dict create \
@@ -251,7 +244,7 @@ proc noise::raw {path} {
             error "bench: point $point of $path is out of order"
         }
         foreach name $names value [lrange $numbers [expr {$base + 1}] [expr {$base + $count}]] {
-            dict lappend columns $name [number $value "$name in $path"]
+            dict lappend columns $name [stage::number $value "$name in $path"]
         }
     }
     foreach name {frequency onoise_spectrum} {
@@ -349,7 +342,7 @@ proc noise::expected {run} {
         if {![dict exists $expect ${name}_uv]} {
             error "bench: the prediction for corner $corner holds no noise ${name}_uv"
         }
-        set value [number [dict get $expect ${name}_uv] "predicted noise ${name}_uv"]
+        set value [stage::number [dict get $expect ${name}_uv] "predicted noise ${name}_uv"]
         if {$value <= 0} {
             error "bench: the predicted noise ${name}_uv is $value, not a positive number"
         }

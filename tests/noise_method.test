@@ -211,7 +211,7 @@ proc charge_rows {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 2 || [catch {lmap value $line {noise::number $value value}}]} {
+        if {[llength $line] != 2 || [catch {lmap value $line {stage::number $value value}}]} {
             error "noise test: cannot read line $number of $path"
         }
         if {[llength $rows] && [lindex $line 0] <= [lindex $rows end 0]} {
