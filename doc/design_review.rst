@@ -358,10 +358,16 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - The band is timed, and the time constant fitted, against the value 2 ns before the step (stage::decay).
      - tests/stage.test (stage-settle-1) and the settle bench's figures.
    * - W3
-     - After its first overshoot the extracted stage's output wanders by up to 0.07% with its common mode, which swings between 140 and 50 mV under vcm at tt. The drawn model has no common mode, so its time constant and time to 0.1% miss by factors of 0.5 to 3.3.
+     - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.23 to 1.99. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.70 to 1.27.
      - blocks predict_tau and predict_settle
      - Not mended; it goes with O1 and O2.
      - The settle bench's tau_ratio and settle_time_ratio.
+
+   * - W4
+     - The settle bench fits the envelope's decay. For a two-pole loop with complex closed-loop poles that decay is p2/2 and does not depend on beta, so an opamp sized for beta = 1/3 reads tau_ratio 1.066, 1.217 and 0.880 against 1.153, 1.270 and 0.699 clean. The faulty figures are lower than the clean ones at tt and ss_hot and higher at ff_cold.
+     - blocks catching the beta-third fault through predict_tau
+     - Not mended. 1/wc = 2 sigma / (sigma^2 + wd^2) from the same fitted pair follows beta. On the clean stage it reads 2.99 to 3.77, 3.67 to 3.82 and 2.34 to 2.41 ns over periods 4 to 10 against the model's 2.93, 4.01 and 2.06 ns, and period 3 reads 4.01 and 4.87 ns at tt and ss_hot. It needs both roots, which scatter where one of them is a slow tail.
+     - The beta_third_tau fault entry.
 
 Findings of the crossing runs
 -----------------------------

@@ -64,34 +64,40 @@ sizer/settle.tcl runs the drawn model in the amplify loop at each corner, with b
 
 The common mode is left free, since its own loop is slow against the slewing. The sizer writes to prediction.tcl the fitted time constant (settle_tau_ns), the time to 0.1% from the start of amplify (settle_time_ns) and the slew time, until the output is first within 10% of its target (slew_ns).
 
-The time constant of a transient, measured or modelled, is fitted by one procedure (settle_model::fit_tau). The error's envelope is its largest magnitude from each time on. ln(envelope) is fitted by least squares between 2% and 0.2% of the final value, at the envelope's peaks where there are three or more, and else at every point where it steps down. The time to the band is the last entry into 0.1% of the final value.
+The time constant of a transient, measured or modelled, is fitted by one procedure (settle_model::fit_tau). The error's envelope is its largest magnitude from each time on. The fit takes the error where the envelope lies between 5% and 0.5% of the final value, resamples it at a hundredth of that span and fits it by linear prediction of order two (Prony's method) with a lag of a tenth of the span. The two roots give the decay's two slowest modes. A ringing decay gives its envelope's time constant. Of two real modes, the one that carries more of the error in the band is taken, so a small slow tail cannot set the figure. The time to the band is the last entry into 0.1% of the final value.
 
-tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (1.256 against 1.253 ns fitted, 18.95 ns to 0.1% in both).
+The band's edges are set by the circuit. Below 5% the input pair is linear (12.5 mV across it with beta of a quarter), so the slewing is over. The lower edge stays above the slow differential wave of the extracted stage, which reaches 0.12 to 0.17% of the final value (see below). An earlier fit of ln(envelope) between 2% and 0.2% had one peak of the envelope in its band at most corners and jumped between peaks, and it read the model's time constant as 4.74, 2.16 and 1.67 ns where the model's poles give 3.11, 3.83 and 2.88 ns.
+
+tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (2.592 ns fitted in both, 18.95 ns to 0.1% in both). It also fits a 3 ns decay with a 0.15% wave at 16 MHz added, the size of the extracted stage's slow wave. The fit reads 2.687 ns there, 10% fast, and that case is a listed miss of the tests.
 
 Settle bench
 ------------
 
 The settle bench fits the time constant and times the band on the ten-times window of every measured period, and prints the slowest of each with its ratio to the prediction. The settled value is the one 2 ns before the next period's input steps in. Before, the band was timed against the window's end, and the input's step 442 ns into the window disturbed the output by up to 4.5 mV for 15 ns. The settling time then read 444 ns at every corner.
 
-.. list-table:: Settling on the extraction (signoff sim of the settle bench at commit d2292e3's sizer and bench, and the same figures in the full sign-off run of that commit)
+.. list-table:: Settling on the extraction (signoff sim of the settle bench at tt, ss_hot and ff_cold on the extraction of commit e53cfdf's layout, with the fit of this page)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
      - ff_cold
-   * - tau measured (ns)
-     - 2.45
-     - 5.72
-     - 5.51
+   * - tau measured, slowest period (ns)
+     - 3.58
+     - 4.87
+     - 2.01
+   * - tau measured, periods 4 to 10 (ns)
+     - 2.28 to 3.58
+     - 3.22 to 3.35
+     - 1.51 to 2.01
    * - tau predicted (ns)
-     - 4.74
-     - 2.16
-     - 1.67
+     - 3.11
+     - 3.83
+     - 2.88
    * - tau_ratio (0.9 to 1.1)
-     - 0.516
-     - 2.654
-     - 3.300
+     - 1.153
+     - 1.270
+     - 0.699
    * - time to 0.1% measured (ns)
      - 49.9
      - 59.1
@@ -105,7 +111,11 @@ The settle bench fits the time constant and times the band on the ten-times wind
      - 1.994
      - 1.229
 
-Both rows miss at every corner and stay on the open list. The slewing and the first overshoot are close: at tt the model crosses the target at 10 ns with 15% overshoot, and the stage at about 11 ns with 4%. The tail is not. After the first overshoot the extracted stage's differential output wanders by up to 0.07% of 1 V for 100 ns while its common mode swings between 140 and 50 mV under vcm, so the last part of the transient is set by the common mode, which the model leaves out (findings O1 and O2 of the review). The fitted time constant also jumps where the envelope has two peaks in the fit band or three, as it does in the model at ff_cold.
+Both rows miss at every corner and stay on the open list. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
+
+The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step).
+
+The tail is not close. After the first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V, with a period of about 60 ns, whose sign changes from period to period. At tt it holds the time to 0.1% at 45 to 50 ns in six of eight periods, where the model's 27.8 ns would otherwise be met. The common mode swings between 140 and 50 mV under vcm over the same time (findings O1 and O2 of the review). The opamp sized for beta of a third (the fault below) shows much less of it at tt, where it settles in 28.7 ns against a predicted 29.0 ns, so the wave depends on the opamp's sizing, which is a lead for finding W3.
 
 Phase margin and the jumps
 --------------------------
@@ -121,4 +131,31 @@ The sizer does not yet move a corner away from a jump.
 The beta-third fault
 --------------------
 
-tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows already miss on the clean stage, so the faults cannot be caught yet, and they stay on the open list. In a run of the settle bench on the patched copy's extraction (signoff sim, outside the sign-off) tau_ratio read 0.726, 2.663 and 1.714, and settle_time_ratio 0.990, 1.255 and 0.980, at tt, ss_hot and ff_cold. The patched opamp settled better than the clean one in that run: 0.066%, 0.259% and 0.045% of settle_error_pct against 0.091%, 1.102% and 0.066%.
+tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows already miss on the clean stage, so the faults cannot be caught yet, and they stay on the open list.
+
+In runs of the settle bench on the patched copy's extraction (signoff sim at tt and ff_cold, and the bench's procedures on the reference waveform of a signoff sim at ss_hot, with the fit of this page) tau_ratio read 1.066, 1.217 and 0.880, and settle_time_ratio 0.990, 1.253 and 0.980, at tt, ss_hot and ff_cold. The patched opamp settled better than the clean one: 0.066%, 0.259% and 0.045% of settle_error_pct against 0.091%, 1.102% and 0.066%.
+
+The fitted time constant cannot see this fault while the loop rings. With the stage-1 pole p1 and the second pole p2, a loop of crossover wc has closed-loop poles at s^2 + p2 s + p2 wc = 0. Where they are complex (wc above p2/4, which holds at every corner), their real part is p2/2 whatever wc is, so beta changes the ringing frequency and not the envelope. The patched opamp rings at a lower frequency and decays at the same rate. A figure that follows beta is 1/wc = 2 sigma / (sigma^2 + wd^2), from the fitted decay sigma and ringing wd of the same pair. From the same fits (a copy of the fit that keeps both roots, run on the waveforms of the table above) it reads as follows, and the bench does not print it yet (finding W4 of the review).
+
+.. list-table:: 1/wc from the fitted pair (ns)
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model's transient
+     - 2.93
+     - 4.01
+     - 2.06
+   * - stage, periods 4 to 10
+     - 2.99 to 3.77
+     - 3.67 to 3.82
+     - 2.34 to 2.41
+   * - stage, period 3
+     - 4.01
+     - 4.87
+     - 2.41
+
+At tt the fitted pair of period 10 is real, and the sum of its two time constants is given. On the patched copy at ss_hot the pairs of four periods are real with one slow root, and the figure scatters from 3.2 to 18.7 ns.
+

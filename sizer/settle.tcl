@@ -1,16 +1,23 @@
 namespace eval settle_model {
     variable step 5e-12 ;# s, the model's integration step
-    variable fit_upper 0.02 ;# fraction of the final value where the fit starts
-    variable fit_lower 0.002 ;# and where it ends
+    variable fit_upper 0.05 ;# fraction of the final value where the fit starts
+    variable fit_lower 0.005 ;# and where it ends
 }
 
 # FIT AND CROSSING
 # The time constant of the decay of the last part of a transient towards its
-# final value. The error's envelope is its largest magnitude from each time on,
-# which is the error itself for a plain exponential and the peaks for a
-# ringing one. ln(envelope) is fitted by least squares between fit_upper and
-# fit_lower of the final value: at the envelope's peaks where it has three
-# there, and else at every point where it steps down.
+# final value. The error, as a fraction of the final value, is taken where its
+# envelope (its largest magnitude from each time on) lies between fit_upper and
+# fit_lower, resampled at even steps, and fitted by linear prediction (Prony's
+# method): e(t) = c1 e(t - lag) + c2 e(t - 2 lag) by least squares, with the lag
+# a tenth of that span. The roots z of z^2 = c1 z + c2 are exp(s lag) of the
+# decay's two slowest modes, and the time constant is -lag / ln|z|: the
+# envelope's for a ringing decay, and for two real modes that of the one that
+# carries more of the error in the band. Where one mode alone predicts the
+# error to within a millionth of its square sum, the two-mode fit is
+# ill-posed and the one-mode fit is kept.
+# fit_lower sits above the slow differential wave of the extracted stage
+# (up to 0.17% of the final value, doc/settling.rst).
 # Rows are {time value}, the time rising.
 proc settle_model::fit_tau {rows final {upper {}} {lower {}}} {
     variable fit_upper
@@ -35,67 +42,115 @@ proc settle_model::fit_tau {rows final {upper {}} {lower {}}} {
             error "settle: the times do not rise at [format %g $time] s"
         }
         set previous $time
-        lappend errors [list $time [expr {abs($value - $final) / abs($final)}]]
+        lappend errors [list $time [expr {($value - $final) / abs($final)}]]
     }
 
-    # envelope from the end, and its peaks
-    set envelope {}
+    # the band, from the end: the envelope falls under upper at first and
+    # under lower at last
     set largest 0.0
-    set index [llength $errors]
-    foreach point [lreverse $errors] {
-        incr index -1
-        lassign $point time error
-        if {$error > $largest} {
-            set largest $error
-            set before [expr {$index > 0 ? [lindex $errors $index-1 1] : Inf}]
-            set after [expr {$index + 1 < [llength $errors] ? [lindex $errors $index+1 1] : Inf}]
-            lappend envelope [list $time $error [expr {$error >= $before && $error >= $after}]]
+    set first {}
+    set last {}
+    for {set index [expr {[llength $errors] - 1}]} {$index >= 0} {incr index -1} {
+        set largest [expr {max($largest, abs([lindex $errors $index 1]))}]
+        if {$largest <= $lower} {
+            set last $index
+        }
+        if {$largest <= $upper} {
+            set first $index
         }
     }
     if {$largest <= $upper} {
         error "settle: the transient never starts outside [expr {$upper * 100}]% of its final value"
     }
-    set points {}
-    set peaks {}
-    foreach point [lreverse $envelope] {
-        lassign $point time error peak
-        if {$error <= $upper && $error >= $lower} {
-            lappend points $time [expr {log($error)}]
-            if {$peak} {
-                lappend peaks $time [expr {log($error)}]
-            }
+    if {$last eq ""} {
+        error "settle: the transient never comes within [expr {$lower * 100}]% of its final value"
+    }
+    if {$last - $first < 2} {
+        error "settle: fewer than three rows lie between [expr {$upper * 100}]% and [expr {$lower * 100}]%"
+    }
+
+    # even steps, a hundredth of the span
+    set start [lindex $errors $first 0]
+    set span [expr {[lindex $errors $last 0] - $start}]
+    set step [expr {$span / 100.0}]
+    set lag 10
+    set samples {}
+    set index $first
+    for {set k 0} {$k <= 100} {incr k} {
+        set time [expr {$start + $k * $step}]
+        while {$index < $last - 1 && [lindex $errors $index+1 0] < $time} {
+            incr index
+        }
+        lassign [lindex $errors $index] t0 e0
+        lassign [lindex $errors $index+1] t1 e1
+        lappend samples [expr {$e0 + ($e1 - $e0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+
+    # least squares of one mode and of two
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set s1y 0.0
+    set s2y 0.0
+    set syy 0.0
+    for {set k [expr {2 * $lag}]} {$k <= 100} {incr k} {
+        set y [lindex $samples $k]
+        set x1 [lindex $samples $k-$lag]
+        set x2 [lindex $samples [expr {$k - 2 * $lag}]]
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set s1y [expr {$s1y + $x1 * $y}]
+        set s2y [expr {$s2y + $x2 * $y}]
+        set syy [expr {$syy + $y * $y}]
+    }
+    set single [expr {$s1y / $s11}]
+    set det [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$syy - $single * $s1y <= 1e-6 * $syy || $det <= 0} {
+        set size [expr {abs($single)}]
+    } else {
+        set c1 [expr {($s22 * $s1y - $s12 * $s2y) / $det}]
+        set c2 [expr {($s11 * $s2y - $s12 * $s1y) / $det}]
+        set discriminant [expr {$c1 * $c1 + 4.0 * $c2}]
+        if {$discriminant < 0} {
+            set size [expr {sqrt(-$c2)}]
+        } else {
+            set size [dominant $samples $lag [expr {($c1 + sqrt($discriminant)) / 2.0}] [expr {($c1 - sqrt($discriminant)) / 2.0}]]
         }
     }
+    if {$size <= 0 || $size >= 1} {
+        error "settle: the error does not decay between [expr {$upper * 100}]% and [expr {$lower * 100}]%"
+    }
+    return [expr {-$lag * $step / log($size)}]
+}
 
-    # A ringing transient is fitted at its peaks, once there are three.
-    if {[llength $peaks] >= 6} {
-        set points $peaks
+# Of two real modes, the one that carries more of the error's square sum in
+# the band. A small slow tail under a fast decay would otherwise set the time
+# constant. A negative root is a mode that changes sign every lag.
+proc settle_model::dominant {samples lag first second} {
+    set s11 0.0
+    set s12 0.0
+    set s22 0.0
+    set s1y 0.0
+    set s2y 0.0
+    set bases {}
+    for {set k 0} {$k < [llength $samples]} {incr k} {
+        set f1 [expr {abs($first) ** ($k / double($lag)) * ($first < 0 ? cos(acos(-1) * $k / $lag) : 1.0)}]
+        set f2 [expr {abs($second) ** ($k / double($lag)) * ($second < 0 ? cos(acos(-1) * $k / $lag) : 1.0)}]
+        set y [lindex $samples $k]
+        set s11 [expr {$s11 + $f1 * $f1}]
+        set s12 [expr {$s12 + $f1 * $f2}]
+        set s22 [expr {$s22 + $f2 * $f2}]
+        set s1y [expr {$s1y + $f1 * $y}]
+        set s2y [expr {$s2y + $f2 * $y}]
     }
-    if {[llength $points] < 6} {
-        error "settle: fewer than three points of the envelope lie between [expr {$upper * 100}]% and [expr {$lower * 100}]%"
+    set det [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$det <= 1e-12 * $s11 * $s22} {
+        return [expr {max(abs($first), abs($second))}]
     }
-
-    # least squares
-    set count [expr {[llength $points] / 2}]
-    set sum_t 0.0
-    set sum_y 0.0
-    foreach {t y} $points {
-        set sum_t [expr {$sum_t + $t}]
-        set sum_y [expr {$sum_y + $y}]
-    }
-    set mean_t [expr {$sum_t / $count}]
-    set mean_y [expr {$sum_y / $count}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach {t y} $points {
-        set sxy [expr {$sxy + ($t - $mean_t) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($t - $mean_t) ** 2}]
-    }
-    set slope [expr {$sxy / $sxx}]
-    if {$slope >= 0} {
-        error "settle: the envelope does not decay between [expr {$upper * 100}]% and [expr {$lower * 100}]%"
-    }
-    return [expr {-1.0 / $slope}]
+    set a [expr {($s22 * $s1y - $s12 * $s2y) / $det}]
+    set b [expr {($s11 * $s2y - $s12 * $s1y) / $det}]
+    return [expr {$a * $a * $s11 >= $b * $b * $s22 ? abs($first) : abs($second)}]
 }
 
 # Time from the first row until the transient stays within band of the final

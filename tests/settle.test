@@ -38,14 +38,46 @@ test settle-fit-falling {a falling output to a negative final value gives the sa
     near [settle_model::fit_tau $rows -1.0] 4e-9 0.005
 } -result 1
 
+test settle-fit-two-poles {a critically damped decay and one of two real poles give the slower pole} -body {
+    set critical [waveform 2e-11 3000 {expr {1 - (1 + $t / 3e-9) * exp(-$t / 3e-9)}}]
+    set two [waveform 2e-11 3000 {expr {1 - 1.5 * exp(-$t / 3e-9) + 0.5 * exp(-$t / 1e-9)}}]
+    list [near [settle_model::fit_tau $critical 1.0] 3e-9 0.02] [near [settle_model::fit_tau $two 1.0] 3e-9 0.005]
+} -result {1 1}
+
+test settle-fit-dominant {of two real modes the one with more of the error in the band sets the time constant, in either order} -body {
+    set fast [waveform 2e-11 4000 {expr {1 - exp(-$t / 2e-9) - 0.004 * exp(-$t / 30e-9)}}]
+    set slow [waveform 2e-11 4000 {expr {1 - 0.3 * exp(-$t / 1e-9) - 0.7 * exp(-$t / 3e-9)}}]
+    set tau_fast [settle_model::fit_tau $fast [lindex $fast end 1]]
+    set tau_slow [settle_model::fit_tau $slow 1.0]
+    puts [format "settle-fit-dominant: %.3f ns against 2 ns, %.3f ns against 3 ns" [expr {$tau_fast * 1e9}] [expr {$tau_slow * 1e9}]]
+    list [near $tau_fast 2e-9 0.1] [near $tau_slow 3e-9 0.01]
+} -result {1 1}
+
+test settle-fit-slow-wave {a slow wave under the fit band's lower edge moves the fitted decay by little} -body {
+    set rows [waveform 2e-11 3000 {expr {1 - exp(-$t / 3e-9) * cos(2.0 * $pi * 50e6 * $t) + 0.0015 * sin(2.0 * $pi * 16e6 * $t)}}]
+    set tau [settle_model::fit_tau $rows [lindex $rows end 1]]
+    puts [format "settle-fit-slow-wave: %.3f ns against 3 ns" [expr {$tau * 1e9}]]
+    near $tau 3e-9 0.05
+} -result 1
+
 test settle-fit-flat {an envelope that does not decay fails} -body {
     set rows [waveform 1e-10 600 {expr {1.0 + 0.01 * sin(2.0 * $pi * 100e6 * $t)}}]
     error_of {settle_model::fit_tau $rows 1.0}
-} -result {settle: the transient never starts outside 2.0% of its final value}
+} -result {settle: the transient never starts outside 5.0% of its final value}
 
-test settle-fit-short {an envelope that passes the fit band in fewer than three points fails} -body {
+test settle-fit-never {a transient that never comes within the fit band's lower edge fails} -body {
+    set rows [waveform 1e-10 600 {expr {1.006 - exp(-$t / 4e-9)}}]
+    error_of {settle_model::fit_tau $rows 1.0}
+} -result {settle: the transient never comes within 0.5% of its final value}
+
+test settle-fit-growing {an error that grows inside the fit band fails} -body {
+    set rows [waveform 1e-11 1200 {expr {$t < 1e-9 ? 0.0 : ($t <= 8.5e-9 ? 1 - 0.001 * exp(($t - 1e-9) / 2e-9) : 1.0)}}]
+    error_of {settle_model::fit_tau $rows 1.0}
+} -result {settle: the error does not decay between 5.0% and 0.5%}
+
+test settle-fit-short {an envelope that passes the fit band in fewer than three rows fails} -body {
     error_of {settle_model::fit_tau {{0 0} {1e-9 0.99} {2e-9 1.0}} 1.0}
-} -result {settle: fewer than three points of the envelope lie between 2.0% and 0.2%}
+} -result {settle: fewer than three rows lie between 5.0% and 0.5%}
 
 test settle-fit-garbled {a garbled row, times that do not rise or a zero final value fail} -body {
     list [error_of {settle_model::fit_tau {{0 0} {1e-9 x}} 1.0}] \
