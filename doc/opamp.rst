@@ -64,6 +64,50 @@ The decoupling on vx1 must hold the common-mode charge that both sets' CF outer 
 
 Note that the capacitor ties vx1 to vdd, not to vss, so supply noise on vdd reaches the CF outer plates as common mode. The benches run on ideal supplies and do not show it.
 
+Planned change: a low-threshold sensing pair
+--------------------------------------------
+
+This change is not built yet. It mends finding C1 of the design review, where at ss, 1.62 V and -40 C the sensing pair cannot sit above vx1 and every phase of the stage has x1p and x1n at the supply.
+
+The sensing devices mc1 to mc4 carry 5 uA each, and their common source must sit at vx1 plus their Vsg, below the supply by the saturation voltage of their feed (mc5, mc6, L = 0.5 um). We ran one device of each kind at 5 uA and Vsd = 0.7 V in ngspice (our own deck, not a bench of the project):
+
+.. list-table:: Vsg at 5 uA (V)
+   :header-rows: 1
+
+   * - device
+     - ss -40 C
+     - ss 27 C
+     - tt 27 C
+     - ff 27 C
+     - ff 125 C
+   * - pfet_01v8, W 1.58 um, L 0.15 um (today)
+     - 1.032
+     - 0.885
+     - 0.778
+     - 0.665
+     - 0.443
+   * - pfet_01v8_lvt, W 3.0 um, L 0.35 um
+     - 0.633
+     - 0.520
+     - 0.408
+     - 0.294
+     - 0.138
+
+With vx1 at about 0.71 V, today's pair needs its source at 1.74 V at the slow and cold crossing, above the 1.62 V supply. The low-threshold pair needs 1.34 V, which leaves 0.28 V across the feed.
+
+We plan these changes:
+
+- mc1 to mc4 become sky130_fd_pr__pfet_01v8_lvt at L = 0.35 um, the kit's least length for that device. The sizer sets their width so that the source sits at least 0.2 V under vdd at the slow and cold crossing (ss, 1.62 V, -40 C), and checks at every corner and crossing that the pair is saturated, with Vsd at least its Vdsat plus 50 mV above the sink diode it feeds.
+- sizer/char/gmid.tcl characterises the low-threshold pfet at the three corners and at the slow and cold crossing, and `make tables` writes its tables beside the others.
+- The opamp netlist names the new model, and layout/ draws the four devices as Magic's pfetlvt in the centre column, so the LVTN implant comes from the device layer. The implant spacing rules come from the kit's DRC deck in the sign-off.
+- The crossing runs are repeated, and the stage at the slow and cold crossing becomes a row of signoff/ag2.toml if it passes.
+
+Things that may go wrong and that the review should try:
+
+- At ff and 125 C the low-threshold pair sits at Vsg 0.14 V, in weak inversion, with its source only 0.14 V over vx1. Its drains feed the diode of the folding sinks, whose Vgs at that corner may leave the pair too little Vsd.
+- The pair's gm rises in weak inversion, so the stage-1 loop's gain and crossover rise at the fast corners (finding O3 asks for its margin).
+- The low-threshold device has its own mismatch and leakage. The pair's offset moves x1's level against vx1, and the hot leakage of four small devices adds to the sink diode's current.
+
 Sample phase
 ------------
 
