@@ -360,7 +360,7 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
    * - W3
      - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.23 to 1.99. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.70 to 1.27.
      - blocks predict_tau and predict_settle
-     - Not mended; it goes with O1 and O2.
+     - Not mended. The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after the CF plates' kick at the start of amplify, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign (doc/settling.rst). It goes with O2 and O3.
      - The settle bench's tau_ratio and settle_time_ratio.
 
    * - W4
@@ -388,3 +388,61 @@ These came from the crossing runs (doc/crossings.rst) and from operating points 
      - blocks the stage at the slow and cold crossing
      - Not mended. At this crossing x1 (about 0.71 V, one nfet Vgs for stage 2) plus a pfet's Vsg (about 0.95 V) is above the supply, and an nfet pair on x1 would leave its tail about 0.03 V. Nfet followers ahead of the pfet pair shift by about 0.7 V there and would leave their own sinks no headroom. A pair of the kit's low-threshold devices (nfet_01v8_lvt or pfet_01v8_lvt) fits, but the sizer has no gm/Id tables for them and the opamp's layout draws none. Any of these changes the opamp and goes through the plan and a review first.
      - The crossing runs' stage bench at ss_1v62_cold.
+
+Review of the low-threshold sensing pair
+----------------------------------------
+
+The plan in doc/opamp.rst (section "Planned change: a low-threshold sensing pair") went to a fresh reviewer with the specification's ranges and the opamp's schematic. The reviewer ran the schematic alone in amplify, with its outputs' common mode held at vcm by a controlled source behind a large inductor and a DC servo on the difference, at tt and at the slow-cold and fast-hot crossings. It used today's pair and low-threshold pairs of W 1.5, 3 and 6 um at L 0.35 um and W 4 um at L 0.5 um. It broke the stage-1 common-mode loop at the sensing gates for its loop gain, and checked that figure at three crossings by injecting at vcf instead (within 0.5 deg). It also ran 100 mismatch pairs in the kit's tt_mm section. It did not run the project's benches, the extraction, transients or any layout. Its decks were kept in its own run folder, not in the project. At ss, 1.62 V and -40 C today's netlist did not converge in its deck, so that case has no figure of its own.
+
+The change mends C1 in the opamp alone. At ss, 1.62 V and -40 C the W 3 um pair holds x1 at 0.719 V and the opamp reads 103.0 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - R1
+     - The plan's Vsg table had the source on the body. In the opamp the body is on vdd, so Vsb is 0.24 V at the slow-cold crossing and 0.70 to 1.01 V at ff and 125 C. In circuit the W 3 um pair needs 0.665 V at the slow-cold crossing, which leaves 0.236 V across the feed, and 0.30 to 0.35 V at ff and 125 C, where it is in strong inversion with less gm than today's pair.
+     - weakens
+     - Size the pair at its real Vsb, with the body kept on vdd.
+   * - R2
+     - At ff, 1.62 V and 125 C the W 3 um pair keeps Vsd 0.259 V against Vdsat 0.207 V, 1 mV over the plan's Vdsat + 50 mV rule. Its gm/gds is 4.6 (6.1 today), and the loop's DC gain falls from 56.3 to 54.8 dB. W 1.5 um fails the rule and W 6 um passes it.
+     - weakens
+     - Check the loop's DC gain, and state the Vsd margin in sigma of the pair's mismatch.
+   * - R3
+     - The 0.2 V rule at the slow-cold crossing leaves the feed 36 mV over its 0.200 V Vdsat, about 2.5 sigma of one low-threshold device's threshold. W 1.5 um puts the feed in triode.
+     - weakens
+     - Key the rule to the feed's Vdsat plus 3 sigma of the pair.
+   * - R4
+     - With the pair mended, the slow-cold crossing is still short of headroom elsewhere. The vx1 branch (mb8 into mbr and mb9) passes 7.6 of its 20 uA, stage 2 runs at 157 uA a side against about 410 uA, the tail m0 sits 6 mV into triode, and the opamp reads 32.8 deg at 119.6 MHz.
+     - blocks the stage at the slow-cold crossing
+     - Check the vx1 branch and the tail at that crossing in the sizer, and run the stage bench there before the crossing becomes a row.
+   * - R5
+     - Over 100 mismatch pairs at 5 uA the offset's sigma is 20.3 mV for the W 3 um low-threshold pair, 17.2 mV for today's pair and 14.3 mV for W 6 um. By hand that moves stage 2's current by about 23% against 20% today.
+     - weakens
+     - Use about 1.45 um2 or more of gate at L 0.35 um.
+   * - R6
+     - With the W 3 um pair, x1 settles 6 to 9 mV lower against vx1, so stage 2 carries 7 to 12% less (357 against 404 uA at tt), and the open-loop margin falls by 3.4 to 6.2 deg (31.4 against 37.6 deg at tt, schematic with 5.8 pF on each output). The DC gain at ff, 1.62 V and 125 C falls from 91.4 to 90.9 dB, well above the 75 dB row.
+     - weakens
+     - Size the feed against the other diode so that the loop balances at x1 = vx1 at every corner.
+   * - R7
+     - The stage-1 common-mode loop is under 45 deg with either pair. In amplify it reads 41.4 to 44.3 deg today and 41.0 to 44.3 deg with W 3 um, with crossovers of 15.8 to 20.3 MHz. In sample, with stage 2 off and the outputs held, it reads 13 to 19 deg, and 17 to 22 deg with 2.7 or 3.2 pF on each stage-1 output standing in for CF. The second pole appears to sit at vcf, where the 10 uA diode mc7 drives the gates of both 46-finger folding sinks.
+     - blocks the 45 deg margin asked for O3
+     - Mend O3 together with C1, and run a sample-phase loop gain on the whole stage.
+   * - R8
+     - The tools do not carry the low-threshold device. The gm/Id characterisation sweeps lengths without a low-threshold bin (0.15 and 0.25 um) and not 0.35 um, starts Vgs at 0.3 V (the W 6 um pair sits at 0.266 V) and stops Vsb at 0.8 V (the W 3 um pair sees 1.01 V). The netlist writer, the opamp layout, the finger gathering and the parasitic reader know only the two standard models.
+     - weakens
+     - Give each device kind its own lengths and axes, and carry the model through those four places.
+   * - R9
+     - The kit's Magic rules ask for 0.36 um from a low-threshold FET to any other FET (lvtn.3a), 0.415 um in the source-drain direction (lvtn.3b) and 0.74 um to HVTP (lvtn.9). The opamp generator's 0.8 um gap between devices clears them.
+     - note
+     - Run DRC on the drawn centre column.
+   * - R10
+     - The low-threshold model's bins join within 0.7 mV at W = 3 um. Its off current at Vsg = 0 is 1.29 uA at ff and 125 C for W 3 um, but no pair device is ever off.
+     - note
+     - None.
+
+The plan is not built. R4 and R7 show that the slow-cold crossing needs more than the pair, and that the stage-1 loop's margin (O3) has to be mended in the same change.

@@ -67,7 +67,7 @@ Note that the capacitor ties vx1 to vdd, not to vss, so supply noise on vdd reac
 Planned change: a low-threshold sensing pair
 --------------------------------------------
 
-This change is not built yet. It mends finding C1 of the design review, where at ss, 1.62 V and -40 C the sensing pair cannot sit above vx1 and every phase of the stage has x1p and x1n at the supply.
+This change is not built. It mends finding C1 of the design review, where at ss, 1.62 V and -40 C the sensing pair cannot sit above vx1 and every phase of the stage has x1p and x1n at the supply. Its review (R1 to R10 of the design review) found that the pair alone does not make that crossing work, and that the stage-1 loop's margin must be mended with it, so the plan will be redrawn before anything is built.
 
 The sensing devices mc1 to mc4 carry 5 uA each, and their common source must sit at vx1 plus their Vsg, below the supply by the saturation voltage of their feed (mc5, mc6, L = 0.5 um). We ran one device of each kind at 5 uA and Vsd = 0.7 V in ngspice (our own deck, not a bench of the project):
 

@@ -115,7 +115,16 @@ Both rows miss at every corner and stay on the open list. At ss_hot the slowest 
 
 The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step).
 
-The tail is not close. After the first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V, with a period of about 60 ns, whose sign changes from period to period. At tt it holds the time to 0.1% at 45 to 50 ns in six of eight periods, where the model's 27.8 ns would otherwise be met. The common mode swings between 140 and 50 mV under vcm over the same time (findings O1 and O2 of the review). The opamp sized for beta of a third (the fault below) shows much less of it at tt, where it settles in 28.7 ns against a predicted 29.0 ns, so the wave depends on the opamp's sizing, which is a lead for finding W3.
+The tail is not close. After the first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V, with a period of about 60 ns, whose sign changes from period to period. At tt it holds the time to 0.1% at 45 to 50 ns in six of eight periods, where the model's 27.8 ns would otherwise be met. The common mode swings between 140 and 50 mV under vcm over the same time (findings O1 and O2 of the review). The opamp sized for beta of a third (the fault below) shows much less of it at tt, where it settles in 28.7 ns against a predicted 29.0 ns.
+
+The wave is the stage-1 common-mode loop ringing. It stays with cmis = 0 (signoff sim of the settle bench at tt with --at cmis=0: 48.9 ns to 0.1%, settle_error_pct 0.086%), so it does not come from the C1 mismatch. A copy of that run's ten-times deck, saving x1p, x1n, vx1 and vg2 as well, shows in period 4:
+
+- x1's common mode, which sits 15 mV over vx1 in sample, rises to 54 mV over it 19 ns into amplify, falls to 6 mV at 46 ns, rises to 23 mV at 73 ns and ends at 17 mV. That is a ring of about 17 MHz that undershoots by 30%, as a loop of 42 to 44 deg would, and the review of the stage-1 pair measured 41 to 44 deg at 16 to 20 MHz for that loop in amplify (R7).
+- The outputs' common mode follows it through stage 2 (147 mV under vcm at 22 ns, 51 mV at 52 ns, 82 mV at 79 ns, 70 mV at the end), and vg2 with it.
+- The differential output follows the output common mode: 0.10% over its final value at 40 to 52 ns and 0.03% under it at 73 ns. Relative to the final value the error has the same sign in every period, whatever the output's sign.
+
+The kick at the start of amplify is the CF outer plates' step into x1 (finding O2). Mending the stage-1 loop's margin (O3) and that kick is what the time to 0.1% waits for.
+
 
 Phase margin and the jumps
 --------------------------
