@@ -64,6 +64,61 @@ The decoupling on vx1 must hold the common-mode charge that both sets' CF outer 
 
 Note that the capacitor ties vx1 to vdd, not to vss, so supply noise on vdd reaches the CF outer plates as common mode. The benches run on ideal supplies and do not show it.
 
+Margin of the stage-1 loop
+--------------------------
+
+The stage-1 loop rings. In the settle bench its common mode undershoots by 30% at about 17 MHz after the kick at the start of amplify (doc/settling.rst), and the review of the low-threshold pair measured 41 to 44 deg in amplify and 13 to 22 deg in sample (R7). The second pole sits at vcf, where the 10 uA diode mc7 drives the gates of both 46-finger sinks.
+
+We ran the reviewer's loop-gain decks on the opamp's schematic, broken at the sensing gates, with every device of the loop (mc1 to mc8) widened by k at the same length, so that its currents, its pair's gm and the diode's gm all scale by k. The loop's crossover stays about where it was and the vcf pole moves up by k. In sample, stage 2 is off and the outputs are held, and x1p and x1n carry either nothing or 3 pF each, standing in for CF in series with its summing node.
+
+.. list-table:: Stage-1 loop margin on the schematic (deg, with the crossover in MHz)
+   :header-rows: 1
+
+   * - case
+     - tt 1.8 V 27 C
+     - ss 1.62 V 125 C
+     - ff 1.62 V 125 C
+     - ff 1.98 V 125 C
+     - ff 1.98 V -40 C
+   * - amplify, k = 1
+     - 43.9 at 18.8
+     - 47.9 at 15.0
+     - 43.3 at 15.9
+     -
+     - 41.3 at 21.1
+   * - amplify, k = 2
+     - 64.5 at 22.4
+     - 69.1 at 18.8
+     - 61.9 at 18.8
+     -
+     - 63.2 at 22.4
+   * - sample, bare, k = 1
+     -
+     -
+     - 18.0 at 28.2
+     - 17.6 at 28.2
+     - 13.7 at 37.6
+   * - sample, bare, k = 2
+     -
+     -
+     - 34.3 at 35.5
+     - 32.5 at 37.6
+     - 33.9 at 47.3
+   * - sample, 3 pF on x1, k = 1
+     -
+     -
+     - 20.4 at 18.8
+     - 19.6 at 20.0
+     - 16.5 at 26.6
+   * - sample, 3 pF on x1, k = 2
+     -
+     -
+     - 34.4 at 23.7
+     - 34.7 at 23.7
+     - 32.8 at 31.6
+
+Doubling the loop's devices lifts amplify above 60 deg, but sample stays near 34 deg, and the extra 20 uA would take tt's supply current over its row (1.485 mA measured). k = 4 gives 58 to 111 deg in amplify at the three points run, at 40 uA more. The margin in sample has to come from the loop's shape, for example a fraction of the sinks under the loop with the rest on a replica that tracks the tail and the loads, which O3 of the design review proposed. A fraction under the loop lowers the crossover and raises the vcf pole together, but the static x1 error grows as the fraction falls, which is why a quarter failed before. The decks and the scaled netlists were run outside the project and are not kept.
+
 Planned change: a low-threshold sensing pair
 --------------------------------------------
 
