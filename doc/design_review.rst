@@ -199,7 +199,7 @@ The opamp rework (doc/opamp.rst) and a new early amplify phase p2e were given wi
      - With every folding sink under the stage-1 loop at the same diode current, the loop's crossover rises and its mirror pole falls fourfold each. At plan-scale values an ideal-element model of the loop in sample had 8 to 17 degrees of margin.
      - risks gain_error, own_gain_error_history
      - A diode-to-sink ratio of 4 or less, or a fast quarter under the loop with a Vds-aware replica for the rest, and a sample-phase loop-gain run with 45 degrees at least.
-     - Not built. Loop-gain runs of the opamp's schematic (R7 of the review of the low-threshold pair, and the study in doc/opamp.rst) read 41 to 48 deg in amplify and 14 to 22 deg in sample. The loop's ring is what holds the time to 0.1% (W3). No bench runs it yet.
+     - Not built. Loop-gain runs of the opamp's schematic (R7 of the review of the low-threshold pair, and the study in doc/opamp.rst) read 41 to 48 deg in amplify and 14 to 22 deg in sample. The loop's ring is what holds the time to 0.1% (W3). The cmloop bench now runs the stage in sample on the extraction and reads 25.8, 32.2 and 21.9 deg at tt, ss_hot and ff_cold (own_stage1_loop_margin, a stretch row).
 
 
 Findings of the rework runs

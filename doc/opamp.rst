@@ -119,6 +119,64 @@ We ran the reviewer's loop-gain decks on the opamp's schematic, broken at the se
 
 Doubling the loop's devices lifts amplify above 60 deg, but sample stays near 34 deg, and the extra 20 uA would take tt's supply current over its row (1.485 mA measured). k = 4 gives 58 to 111 deg in amplify at the three points run, at 40 uA more. The margin in sample has to come from the loop's shape, for example a fraction of the sinks under the loop with the rest on a replica that tracks the tail and the loads, which O3 of the design review proposed. A fraction under the loop lowers the crossover and raises the vcf pole together, but the static x1 error grows as the fraction falls, which is why a quarter failed before. The decks and the scaled netlists were run outside the project and are not kept.
 
+The cmloop bench measures the loop in the whole stage. It holds the stage in sample by DC phase levels, as the noise bench does, breaks the loop at the sensing gates (an inductor keeps them on x1 at DC, and an AC source drives them through 1 F), and prints the return at x1's common mode. It does not run amplify, because there the floating nets get their DC through inductors that are open over the sweep, so the low frequencies would show a state that the 50 ns window never reaches. A break at vcf with Tian's two injections, on the schematic at tt, reads the same gain (45.00 dB), crossover (18.73 against 18.71 MHz) and margin (24.56 against 24.74 deg), but a first pole of 248 kHz against the bench's 319 kHz (tests/cmloop.test, a listed miss of the tests). The margin is printed against 45 deg by the stretch row own_stage1_loop_margin, which gates nothing until the loop is mended.
+
+.. list-table:: The stage-1 loop in sample, cmloop bench (signoff sim on the extraction of commit e53cfdf's layout, which later commits have not changed)
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - ss_hot
+     - ff_cold
+   * - extraction, margin (deg) at crossover (MHz)
+     - 25.8 at 16.2
+     - 32.2 at 12.5
+     - 21.9 at 19.6
+   * - extraction, DC gain (dB), first pole (kHz)
+     - 43.8, 369
+     - 40.8, 337
+     - 45.4, 418
+   * - schematic, margin (deg) at crossover (MHz)
+     - 24.6 at 18.7
+     - 30.6 at 14.2
+     - 20.3 at 23.2
+
+The same bench on copies of the schematic with the loop's devices widened shows where the margin goes:
+
+.. list-table:: Variants of the stage-1 loop in sample on the schematic (margin in deg, and x1's level against vx1 in mV)
+   :header-rows: 1
+
+   * - variant
+     - tt
+     - ss_hot
+     - ff_cold
+   * - as drawn
+     - 24.6, -1.0
+     - 30.6, -5.7
+     - 20.3, +0.2
+   * - mc1 to mc8 twice as wide
+     - 38.5, +33.3
+     - 45.8, +33.8
+     - 33.3, +36.3
+   * - mc1 to mc8 three times as wide
+     - 47.2, +43.3
+     - 55.6, +47.3
+     - 41.3, +44.9
+   * - low-threshold pair (W 4.2 um, L 0.35 um), loop as drawn
+     - 22.8, -9.7
+     - 29.1, -17.0
+     - 18.0, -6.6
+   * - low-threshold pair and loop, twice as wide
+     - 35.6, +20.7
+     - 42.4, +16.1
+     - 29.4, +24.6
+   * - low-threshold pair and loop, three times as wide
+     - 44.1, +30.2
+     - 51.5, +27.2
+     - 37.2, +33.0
+
+Widening the loop raises its margin, but x1 then settles 16 to 47 mV over vx1, which would move stage 2's current far more than the loop's error of a few mV does today. x1's level is where the pairs split their feed as the diode mc7 needs. At twice the width and tt, each feed gives 15.6 uA at Vsd 0.276 V against Vdsat 0.200 V, short of twice today's 8.7 uA, while the diode needs 18.4 uA for the sinks' 401 uA, so each pair sends 59% of its feed to the diode and x1 sits 33 mV high. The low-threshold pair gives the feed more Vsd and halves that error, but does not remove it, so the feed and the diode must be sized together for a balance at x1 = vx1 (R6 of the review). Three times the loop's current also costs 40 uA, which the supply row has no room for (1.485 mA measured at tt), so that current must come from elsewhere in the bias. O3 and C1 go together.
+
 Planned change: a low-threshold sensing pair
 --------------------------------------------
 
