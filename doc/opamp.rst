@@ -141,9 +141,9 @@ The cmloop bench measures the loop in the whole stage. It holds the stage in sam
      - 30.6 at 14.2
      - 20.3 at 23.2
 
-The same bench on copies of the schematic with the loop's devices widened shows where the margin goes:
+The same bench on copies of the schematic with more fingers in every device of the loop (mc1 to mc8, so its currents, its pair's gm and the diode's gm all scale by k) shows where the margin goes. These runs set wnflag=1, so each finger is binned as the extraction bins it, and with it the schematic as drawn reads within 1.5 deg of the extraction.
 
-.. list-table:: Variants of the stage-1 loop in sample on the schematic (margin in deg, and x1's level against vx1 in mV)
+.. list-table:: Variants of the stage-1 loop in sample on the schematic with wnflag=1 (margin in deg at crossover in MHz, and x1's level over vx1 in mV)
    :header-rows: 1
 
    * - variant
@@ -151,31 +151,21 @@ The same bench on copies of the schematic with the loop's devices widened shows 
      - ss_hot
      - ff_cold
    * - as drawn
-     - 24.6, -1.0
-     - 30.6, -5.7
-     - 20.3, +0.2
-   * - mc1 to mc8 twice as wide
-     - 38.5, +33.3
-     - 45.8, +33.8
-     - 33.3, +36.3
-   * - mc1 to mc8 three times as wide
-     - 47.2, +43.3
-     - 55.6, +47.3
-     - 41.3, +44.9
-   * - low-threshold pair (W 4.2 um, L 0.35 um), loop as drawn
-     - 22.8, -9.7
-     - 29.1, -17.0
-     - 18.0, -6.6
-   * - low-threshold pair and loop, twice as wide
-     - 35.6, +20.7
-     - 42.4, +16.1
-     - 29.4, +24.6
-   * - low-threshold pair and loop, three times as wide
-     - 44.1, +30.2
-     - 51.5, +27.2
-     - 37.2, +33.0
+     - 26.9 at 18.7, +17.9
+     - 33.7 at 14.4, +19.7
+     - 22.2 at 22.8, +19.3
+   * - k = 2
+     - 37.3 at 25.0, +17.9
+     - 45.9 at 19.2, +20.2
+     - 31.2 at 30.6, +18.6
+   * - k = 3
+     - 44.9 at 29.0, +17.9
+     - 54.4 at 22.2, +20.4
+     - 37.9 at 35.6, +18.4
 
-Widening the loop raises its margin, but x1 then settles 16 to 47 mV over vx1, which would move stage 2's current far more than the loop's error of a few mV does today. x1's level is where the pairs split their feed as the diode mc7 needs. At twice the width and tt, each feed gives 15.6 uA at Vsd 0.276 V against Vdsat 0.200 V, short of twice today's 8.7 uA, while the diode needs 18.4 uA for the sinks' 401 uA, so each pair sends 59% of its feed to the diode and x1 sits 33 mV high. The low-threshold pair gives the feed more Vsd and halves that error, but does not remove it, so the feed and the diode must be sized together for a balance at x1 = vx1 (R6 of the review). Three times the loop's current also costs 40 uA, which the supply row has no room for (1.485 mA measured at tt), so that current must come from elsewhere in the bias. O3 and C1 go together.
+The loop's gain (43.6 dB at tt) and first pole (344 kHz) stay where they are, and the vcf pole moves up by k, so the margin rises. Even k = 3 leaves ff_cold at 37.9 deg, and costs 40 uA, which the supply row has no room for (1.485 mA measured at tt). The 18 mV by which x1 sits over vx1 does not change with k, so it comes from the balance of the feed against the diode, not from the loop's gain (R6 of the review). Without wnflag, ngspice bins each device by its whole width, and runs like these read x1 from 1 mV under to 47 mV over vx1, away from the extraction's 18 mV.
+
+A mend therefore needs a model of this loop in the sizer (its gain, the x1 pole, and the vcf pole from the diode's gm and the sinks' gate capacitance), a balance of the feed against the diode at x1 = vx1, and current found elsewhere in the bias or a loop shape that needs less. The low-threshold pair of the next section gives the feed more Vsd for that balance, so O3 and C1 go together.
 
 Planned change: a low-threshold sensing pair
 --------------------------------------------
