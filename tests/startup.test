@@ -5,45 +5,57 @@ set env(SIGNOFF_CMIS) 0.01
 set env(SIGNOFF_CLOAD) 2e-12
 set env(SIGNOFF_VID) 0.5
 
-# The kit's tt models at 27 C.
-proc tt_header {folder} {
-    global env
+# CORNERS
+# The kit's models, temperature and supply of tt and of ss_hot, as the
+# sign-off writes them: {process resistors capacitors rescap temp vdd}.
+set corners {
+    tt     {tt nom nom typical__cap_typical 27 1.8}
+    ss_hot {ss high high high__cap_high 125 1.62}
+}
+
+proc header {folder corner} {
+    global env corners
     if {![info exists env(PDK_ROOT)]} {
         error "startup test: PDK_ROOT is not set"
     }
+    lassign [dict get $corners $corner] process res cap rescap temp
     set base $env(PDK_ROOT)/sky130A/libs.tech/combined
     set text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach file {
-        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
-        continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-    } {
+    foreach file [list \
+        continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_$rescap.spice rescap/res_${rescap}__lin.spice] {
+        if {![file readable $base/$file]} {
+            error "startup test: $base/$file is missing"
+        }
         append text ".include $base/$file\n"
     }
-    append text ".temp 27\n"
+    append text ".temp $temp\n"
     spit [file join $folder header.spice] $text
     return [file join $folder header.spice]
 }
 
 # Outputs at the end of the amplify windows of periods 3 to 6, after two
 # lead-in periods from the DC operating point or from the given initial
-# conditions, on the stage's extraction at tt.
-proc start_run {name levels} {
+# conditions, on the stage's extraction.
+proc start_run {name levels {corner tt}} {
+    global corners
     set folder [scratch $name]
     set netlist [file normalize build/extract/ag2_stage.spice]
     if {![file readable $netlist]} {
         error "startup test: $netlist is missing, run make layout"
     }
     set x1 [expr {[string first xopamp_x1p [slurp $netlist]] >= 0 ? "xopamp_x1" : "x1"}]
-    set run [dict create corner tt folder $folder header [tt_header $folder] netlist $netlist vdd 1.8 \
-        expect [predicted tt]]
+    set vdd [lindex [dict get $corners $corner] 5]
+    set run [dict create corner $corner folder $folder header [header $folder $corner] netlist $netlist vdd $vdd \
+        expect [predicted $corner]]
     set timing [stage::timing 10e6 1]
     set signs [lrange $stage::sequence 0 5]
     set deck [stage::deck $run [sizes] $timing $signs wave.dat]
     if {[llength $levels]} {
-        lassign $levels output stage1 summing
+        lassign [lmap level $levels {expr {$level eq "vdd" ? $vdd : $level}}] output stage1 summing
         set ic ".ic v(outp)=$output v(outn)=$output v(xdut.${x1}p)=$stage1 v(xdut.${x1}n)=$stage1"
         append ic " v(xdut.inp)=$summing v(xdut.inn)=$summing\n"
         set at [string first ".control" $deck]
@@ -69,7 +81,7 @@ proc largest_difference {a b} {
 set normal [start_run startup_normal {}]
 
 test startup-rails-high {from outputs, stage-1 outputs and summing nodes at vdd the stage reads as from its operating point after two periods} -body {
-    set high [start_run startup_high {1.8 1.8 1.8}]
+    set high [start_run startup_high {vdd vdd vdd}]
     puts [format "startup-rails-high: largest difference %.3f mV over periods 3 to 6" [expr {[largest_difference $normal $high] * 1e3}]]
     expr {[largest_difference $normal $high] < 1e-3}
 } -result 1
@@ -83,5 +95,24 @@ test startup-rails-low {from outputs, stage-1 outputs and summing nodes at groun
 test startup-normal {the stage from its operating point reads outputs near the ideal 1 V each period} -body {
     lmap value $normal {expr {abs(abs($value) - 1.0) < 0.01}}
 } -result {1 1 1 1}
+
+# SLOW AND HOT
+# The same starts at ss_hot. Periods 3 and 4 both output +1 V after a +1 V
+# period, so in the periodic state they read alike.
+set slow [start_run startup_normal_ss_hot {} ss_hot]
+
+test startup-ss_hot-rails {at ss_hot, from either rail the stage reads as from its operating point after two periods} -body {
+    set high [start_run startup_high_ss_hot {vdd vdd vdd} ss_hot]
+    set low [start_run startup_low_ss_hot {0 0 0} ss_hot]
+    puts [format "startup-ss_hot-rails: largest difference %.3f mV from vdd and %.3f mV from ground over periods 3 to 6" \
+        [expr {[largest_difference $slow $high] * 1e3}] [expr {[largest_difference $slow $low] * 1e3}]]
+    list [expr {[largest_difference $slow $high] < 1e-3}] [expr {[largest_difference $slow $low] < 1e-3}]
+} -result {1 1}
+
+test startup-ss_hot-periodic {at ss_hot, from the operating point, period 3 reads as period 4 within 1 mV} -body {
+    lassign $slow third fourth
+    puts [format "startup-ss_hot-periodic: period 3 %.5f V, period 4 %.5f V" $third $fourth]
+    expr {abs($third - $fourth) < 1e-3}
+} -result 1
 
 cleanupTests
