@@ -360,7 +360,7 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
    * - W3
      - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.23 to 1.99. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.70 to 1.27.
      - blocks predict_tau and predict_settle
-     - Not mended. The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after the CF plates' kick at the start of amplify, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign (doc/settling.rst). It goes with O2 and O3.
+     - Not mended. The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after x1's common mode is pushed 54 mV over vx1 during the slewing, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign. Runs with stage 2 turned on later and with the outputs' common mode held ideally leave the push in place (doc/settling.rst). It goes with O3.
      - The settle bench's tau_ratio and settle_time_ratio.
 
    * - W4

@@ -123,7 +123,14 @@ The wave is the stage-1 common-mode loop ringing. It stays with cmis = 0 (signof
 - The outputs' common mode follows it through stage 2 (147 mV under vcm at 22 ns, 51 mV at 52 ns, 82 mV at 79 ns, 70 mV at the end), and vg2 with it.
 - The differential output follows the output common mode: 0.10% over its final value at 40 to 52 ns and 0.03% under it at 73 ns. Relative to the final value the error has the same sign in every period, whatever the output's sign.
 
-The kick at the start of amplify is the CF outer plates' step into x1 (finding O2). Mending the stage-1 loop's margin (O3) and that kick is what the time to 0.1% waits for.
+Further copies of the same deck, each changed in one place, look for what starts the ring (period 4, x1's common mode against vx1):
+
+- As extracted, x1 falls from 15 mV over vx1 to 59 mV under it within 0.2 ns at p1's fall (48 ns into the period), is back at 18 mV under it 1 ns later, and then rises during the slewing to 54 mV over it at 19 ns into amplify.
+- With stage 2's header and foot turned on 1 ns after the set's p1 switches open, the two edges part. The plates' switches move x1 by 22 mV and stage 2's turn-on by about 50 mV, each recovered within 1 ns, and the peak at 19 ns is still 54 mV. So neither edge starts the ring.
+- With the outputs' common mode held by an ideal 50 mS servo inside the stage (within 9 mV of vcm), x1 still peaks at 45 mV and rings longer (1 mV at 34 ns, 29 mV at 52 ns, 11 mV at 73 ns), and the differential wave shrinks to about 0.05%. The outputs' common mode passes the wave on to the difference, but does not start it.
+
+The ring therefore starts during the slewing itself, while x1p and x1n are 0.15 to 0.26 V apart and the sensing pairs are far from balance, and the stage-1 loop's low margin (O3, 25.8 deg in sample on the extraction at tt) lets it ring. Mending that margin is what the time to 0.1% waits for. None of these copies was kept.
+
 
 
 Phase margin and the jumps
