@@ -369,6 +369,12 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - Not mended. 1/wc = 2 sigma / (sigma^2 + wd^2) from the same fitted pair follows beta. On the clean stage it reads 2.99 to 3.77, 3.67 to 3.82 and 2.34 to 2.41 ns over periods 4 to 10 against the model's 2.93, 4.01 and 2.06 ns, and period 3 reads 4.01 and 4.87 ns at tt and ss_hot. It needs both roots, which scatter where one of them is a slow tail.
      - The beta_third_tau fault entry.
 
+   * - W5
+     - The time-domain model has no resistance in the feedback network. The drawn stage's schematic with an ideal two-pole opamp settles with a time constant 1.093 times the model's and reaches 0.1% 1.21 times later (2.589 against 2.370 ns, 19.71 against 16.27 ns at tt). Beta and the summing node's capacitance do not explain it.
+     - weakens predict_tau and predict_settle
+     - Not mended. The switches' on-resistance, which the sizer already knows for each position, can enter the loop model as series resistance with C4 and CF.
+     - tests/settle.test (settle-two-pole-stage).
+
 Findings of the crossing runs
 -----------------------------
 

@@ -4,6 +4,7 @@ source [file join $root sizer opamp.tcl]
 source [file join $root sizer settle.tcl]
 source [file join $root benches common.tcl]
 source [file join $root benches stage_math.tcl]
+source [file join $root benches stage.tcl]
 
 set pi 3.141592653589793
 
@@ -166,6 +167,85 @@ test settle-model-slew {a limited tail slews the model's difference at twice hal
     set rate [expr {([lindex $b 1] - [lindex $a 1]) / ([lindex $b 0] - [lindex $a 0])}]
     puts [format "settle-model-slew: %.1f V/us against %.1f V/us" [expr {$rate * 1e-6}] [expr {2.0 * 50e-6 / 2.1e-12 * 1e-6}]]
     near $rate [expr {2.0 * 50e-6 / 2.1e-12}] 0.15
+} -result 1
+
+# STAGE WITH A TWO-POLE OPAMP
+# The drawn stage's schematic with ag2_opamp replaced by the ideal two-pole
+# stand-in of tests/cases/two_pole_opamp.spice, run as the settle bench's
+# ten-times reference run at tt. Its fitted time constant is held against the
+# model's, with beta from the sized capacitors (sizer::beta, no opamp input
+# and no parasitic capacitance, as the schematic has none drawn) and the
+# output loaded by the bench's load and C4 in series with the summing node.
+set two_pole {gm1 2.73e-3 r1 5e5 c1 1e-12 gm2 6.7e-3 r2 1.14e4 c2 0.5e-12 cc 2.14e-12 rz 300}
+
+proc two_pole_stage {name macro} {
+    global env root
+    set folder [scratch $name]
+    set text ""
+    foreach path [lsort [glob -nocomplain [file join $root build netlist *.spice]]] {
+        if {[file tail $path] ne "ag2_opamp.spice"} {
+            append text [slurp $path]\n
+        }
+    }
+    if {[string first ".subckt ag2_stage" $text] < 0} {
+        error "settle test: build/netlist holds no ag2_stage, run make sizes"
+    }
+    dict for {key value} $macro {
+        append text ".param tp_$key=$value\n"
+    }
+    append text ".param tp_vx1=0.7\n[slurp [file join $root tests cases two_pole_opamp.spice]]"
+    spit [file join $folder netlist.spice] $text
+
+    if {![info exists env(PDK_ROOT)]} {
+        error "settle test: PDK_ROOT is not set"
+    }
+    set base $env(PDK_ROOT)/sky130A/libs.tech/combined
+    set header ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach file {
+        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
+        continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
+        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
+    } {
+        append header ".include $base/$file\n"
+    }
+    spit [file join $folder header.spice] "$header.temp 27\n"
+
+    set env(SIGNOFF_CMIS) 0
+    set env(SIGNOFF_CLOAD) 2e-12
+    set env(SIGNOFF_VID) 0.5
+    set run [dict create corner tt folder $folder header [file join $folder header.spice] \
+        netlist [file join $folder netlist.spice] vdd 1.8 expect [predicted tt]]
+    set timing [stage::timing 10e6 10]
+    set rows [stage::transient $run [sizes] $timing [lrange $stage::sequence 0 5] reference]
+    set tau 0.0
+    set time 0.0
+    foreach k {3 4 5 6} {
+        set decay [stage::decay $rows $timing $k]
+        set final [lindex $decay end 1]
+        set tau [expr {max($tau, [settle_model::fit_tau $decay $final])}]
+        set time [expr {max($time, [settle_model::settle_time $decay $final 1e-3])}]
+    }
+    return [list $tau $time]
+}
+
+test settle-two-pole-stage {the stage with an ideal two-pole opamp meets the model's time constant within 10%} -body {
+    lassign [two_pole_stage settle_two_pole $two_pole] tau time
+    set expect [predicted tt]
+    set c [dict get $expect stage c_f]
+    set cf [dict get $expect stage cf_f]
+    set beta [sizer::beta $c $c $cf 0.0 0.0]
+    set load [expr {2e-12 + $c * ($c + $cf) / (2.0 * $c + $cf)}]
+    set model [dict create gm1 [dict get $two_pole gm1] gm2 [dict get $two_pole gm2] r1 [dict get $two_pole r1] \
+        r2 [dict get $two_pole r2] c1 [dict get $two_pole c1] c2 [expr {[dict get $two_pole c2] + $load}] \
+        cc [dict get $two_pole cc] rz [dict get $two_pole rz]]
+    set rows [settle_model::transient $model $beta 1.0 100e-9 1.0 1.0 {-10 10}]
+    set predicted [settle_model::fit_tau $rows [lindex $rows end 1]]
+    set predicted_time [settle_model::settle_time $rows [lindex $rows end 1] 1e-3]
+    puts [format "settle-two-pole-stage: tau %.3f ns against the model's %.3f ns (ratio %.3f), time to 0.1%% %.2f ns against %.2f ns, beta %.4f" \
+        [expr {$tau * 1e9}] [expr {$predicted * 1e9}] [expr {$tau / $predicted}] [expr {$time * 1e9}] [expr {$predicted_time * 1e9}] $beta]
+    near $tau $predicted 0.1
 } -result 1
 
 cleanupTests
