@@ -370,9 +370,9 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - The beta_third_tau fault entry.
 
    * - W5
-     - The time-domain model has no resistance in the feedback network. The drawn stage's schematic with an ideal two-pole opamp settles with a time constant 1.093 times the model's and reaches 0.1% 1.21 times later (2.589 against 2.370 ns, 19.71 against 16.27 ns at tt). Beta and the summing node's capacitance do not explain it.
+     - The drawn stage's schematic with an ideal two-pole opamp settles with a time constant 1.093 times the model's and reaches 0.1% 1.21 times later (2.589 against 2.370 ns, 19.71 against 16.27 ns at tt). Beta and the summing node's capacitance do not explain it, and neither does the feedback network's resistance: a trial of the model with the feedback, summing, reference and vx1 switches' resistance in series with C4, C2 and CF (not kept) read 2.300 ns and 17.45 ns.
      - weakens predict_tau and predict_settle
-     - Not mended. The switches' on-resistance, which the sizer already knows for each position, can enter the loop model as series resistance with C4 and CF.
+     - Not mended. Capacitance that the test's model leaves out is the next suspect. With 0.5 pF more on each output the model reads 2.578 ns and 16.40 ns, and with 0.5 pF more on each stage-1 output 2.853 ns and 20.54 ns. The switches' junctions on the outputs and on x1 are of that size, and the sizer's wiring figures, taken from the extracted nets, do not carry junctions either.
      - tests/settle.test (settle-two-pole-stage).
 
 Findings of the crossing runs
