@@ -348,7 +348,7 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - fix
      - covered by
    * - W1
-     - The sizing model leaves out the folding node's pole (460 to 680 MHz) and the drawn wiring, and read the open-loop margin 15 to 17 deg high. In the drawn model the present sizing gives the loop 58.4 deg at ff_cold against the 65 deg target and a time constant of 4.51 ns at ss_hot against 4.23 ns. Sized for both, the opamp needs 2.0 mA.
+     - The sizing model leaves out the folding node's pole (460 to 680 MHz) and the drawn wiring, and read the open-loop margin 15 to 17 deg high. In the drawn model the present sizing gives the loop 56.5 deg at ff_cold against the 65 deg target and a time constant of 4.58 ns at ss_hot against 4.23 ns (with the stage's switch junctions, W5). Sized for both before the junctions were counted, the opamp needed 2.0 mA.
      - blocks the sizer's own targets, risks settling
      - Predictions come from the drawn model, which reads the margin within 2 deg at every corner. Sizing is not mended: the sizer sizes with the sizing model and reports the drawn figures beside the targets.
      - The opamp bench's phase_margin_delta_deg, tests/opamp.test (opamp-model-3 to 5) and tests/extract.test (extract-opamp-wiring).
@@ -358,21 +358,21 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
      - The band is timed, and the time constant fitted, against the value 2 ns before the step (stage::decay).
      - tests/stage.test (stage-settle-1) and the settle bench's figures.
    * - W3
-     - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.23 to 1.99. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.70 to 1.27.
+     - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.18 to 1.83. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.64 to 1.14.
      - blocks predict_tau and predict_settle
      - Not mended. The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after x1's common mode is pushed 54 mV over vx1 during the slewing, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign. Runs with stage 2 turned on later and with the outputs' common mode held ideally leave the push in place (doc/settling.rst). It goes with O3.
      - The settle bench's tau_ratio and settle_time_ratio.
 
    * - W4
-     - The settle bench fits the envelope's decay. For a two-pole loop with complex closed-loop poles that decay is p2/2 and does not depend on beta, so an opamp sized for beta = 1/3 reads tau_ratio 1.066, 1.217 and 0.880 against 1.153, 1.270 and 0.699 clean. The faulty figures are lower than the clean ones at tt and ss_hot and higher at ff_cold.
+     - The settle bench fits the envelope's decay. For a two-pole loop with complex closed-loop poles that decay is p2/2 and does not depend on beta, so an opamp sized for beta = 1/3 reads tau_ratio 0.966, 1.100 and 0.803 against 1.038, 1.142 and 0.635 clean. The faulty figures are lower than the clean ones at tt and ss_hot and higher at ff_cold.
      - blocks catching the beta-third fault through predict_tau
-     - Not mended. 1/wc = 2 sigma / (sigma^2 + wd^2) from the same fitted pair follows beta. On the clean stage it reads 2.99 to 3.77, 3.67 to 3.82 and 2.34 to 2.41 ns over periods 4 to 10 against the model's 2.93, 4.01 and 2.06 ns, and period 3 reads 4.01 and 4.87 ns at tt and ss_hot. It needs both roots, which scatter where one of them is a slow tail.
+     - Not mended. 1/wc = 2 sigma / (sigma^2 + wd^2) from the same fitted pair follows beta. On the clean stage it reads 2.99 to 3.77, 3.67 to 3.82 and 2.34 to 2.41 ns over periods 4 to 10 against the model's 2.91, 3.99 and 2.05 ns, and period 3 reads 4.01 and 4.87 ns at tt and ss_hot. It needs both roots, which scatter where one of them is a slow tail.
      - The beta_third_tau fault entry.
 
    * - W5
      - The drawn stage's schematic with an ideal two-pole opamp settles with a time constant 1.093 times the model's and reaches 0.1% 1.21 times later (2.589 against 2.370 ns, 19.71 against 16.27 ns at tt). Beta and the summing node's capacitance do not explain it, and neither does the feedback network's resistance: a trial of the model with the feedback, summing, reference and vx1 switches' resistance in series with C4, C2 and CF (not kept) read 2.300 ns and 17.45 ns.
      - weakens predict_tau and predict_settle
-     - Not mended. Capacitance that the test's model leaves out is the next suspect. With 0.5 pF more on each output the model reads 2.578 ns and 16.40 ns, and with 0.5 pF more on each stage-1 output 2.853 ns and 20.54 ns. The switches' junctions on the outputs and on x1 are of that size, and the sizer's wiring figures, taken from the extracted nets, do not carry junctions either.
+     - Mended for the time constant. The drawn loop model now carries both sets' error gates on x1 and the idle set's feedback gates on each output (24 and 48 gate fingers, about 0.16 and 0.31 pF at tt), which neither the load nor the extracted wiring held. With them the test reads 0.963 of the model's time constant. The time to 0.1% still reads 1.20 of the model's, and that gap is not found.
      - tests/settle.test (settle-two-pole-stage).
 
 Findings of the crossing runs

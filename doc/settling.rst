@@ -7,6 +7,7 @@ Drawn model
 -----------
 
 - The folding node. The input pair's current meets the NMOS cascode at a node that holds the pair's and the sinks' drains and the cascode's source. Its pole, gm3 over that capacitance, sits at 580 MHz at tt (460 MHz at ss_hot, 680 MHz at ff_cold) and takes 13 to 15 deg at the open-loop crossover. The cascode's source side is taken as its whole gate capacitance plus a drain's junction again, from the gm/Id tables.
+- The stage's switch junctions. The loop figures also carry both sets' error gates on each stage-1 output and the idle set's feedback gates on each output, whose active twin the load already counted. At tt that is 24 and 48 transmission-gate fingers of about 6.5 fF each. They entered after the stage with an ideal two-pole opamp settled 1.093 times slower than the model (finding W5), and with them it reads 0.963 of the model.
 - The drawn wiring. layout/extract.tcl extracts ag2_opamp on its own beside ag2_stage, and sizer/parasitics.tcl writes each one's wiring on the stage-1 outputs and on the outputs, and the coupling between each output and its nulling node, into spec/ag2_parasitics.tcl. The open-loop figures take the opamp's own wiring, as the AC bench has it. The loop figures take the stage's, which adds the routes to the CF and feedback gates. The coupling from each output to its nulling node adds to Cc. The wiring outside the opamp replaces the 0.1 pF placeholder on each output.
 
 .. list-table:: Open-loop figures of the extracted opamp and the drawn model
@@ -51,7 +52,7 @@ Drawn model
 
 The measured figures are from a full sign-off run of commit d2292e3 in the working tree, where the bench's load takes the drawn wiring outside the opamp (0.33 pF on each output in place of the 0.1 pF placeholder). With the placeholder load, in the sign-off run of .ci/run on a clean clone of commit 731fc28, the opamp read 32.8, 37.2 and 24.6 deg and gbw_ratio 0.93 to 0.94. The opamp bench prints the predicted margin beside the measured one and their difference (phase_margin_delta_deg, -2.4, -0.8 and -1.8 deg).
 
-The sizer still sizes with the sizing model, and every prediction (GBW, unity gain, margins, noise, the time-domain figures) comes from the drawn model. In the drawn model the present sizing misses two of its own targets. The loop's margin is 63.8, 65.7 and 58.4 deg at tt, ss_hot and ff_cold against the 65 deg target, and the loop's time constant is 4.51 ns at ss_hot against 4.23 ns. Sized for both in the drawn model, the opamp needs 2.0 mA on average, over the supply row, so the sizer stops. The report prints each corner's drawn figures beside the targets (finding W1 of the design review).
+The sizer still sizes with the sizing model, and every prediction (GBW, unity gain, margins, noise, the time-domain figures) comes from the drawn model. In the drawn model the present sizing misses two of its own targets. The loop's margin is 61.7, 63.7 and 56.5 deg at tt, ss_hot and ff_cold against the 65 deg target, and the loop's time constant is 4.58 ns at ss_hot against 4.23 ns. Sized for both in the drawn model before the stage's switch junctions were counted, the opamp needed 2.0 mA on average, over the supply row, so the sizer stops. The report prints each corner's drawn figures beside the targets (finding W1 of the design review).
 
 Time-domain prediction
 ----------------------
@@ -68,14 +69,14 @@ The time constant of a transient, measured or modelled, is fitted by one procedu
 
 The band's edges are set by the circuit. Below 5% the input pair is linear (12.5 mV across it with beta of a quarter), so the slewing is over. The lower edge stays above the slow differential wave of the extracted stage, which reaches 0.12 to 0.17% of the final value (see below). An earlier fit of ln(envelope) between 2% and 0.2% had one peak of the envelope in its band at most corners and jumped between peaks, and it read the model's time constant as 4.74, 2.16 and 1.67 ns where the model's poles give 3.11, 3.83 and 2.88 ns.
 
-tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (2.592 ns fitted in both, 18.95 ns to 0.1% in both). It also runs the drawn stage's schematic at tt with ag2_opamp replaced by an ideal two-pole stand-in of known gm1, Cc and second pole (tests/cases/two_pole_opamp.spice), as the settle bench's ten-times run, against the model with beta from the sized capacitors. The stage reads 2.589 ns against the model's 2.370 ns (1.093) and 19.71 ns to 0.1% against 16.27 ns (1.21). Adding 0.4 pF to the summing node moves the model by under 1%, and adding the feedback network's switch resistance does not close the gap either (finding W5). It also fits a 3 ns decay with a 0.15% wave at 16 MHz added, the size of the extracted stage's slow wave. The fit reads 2.687 ns there, 10% fast, and that case is a listed miss of the tests.
+tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (2.592 ns fitted in both, 18.95 ns to 0.1% in both). It also runs the drawn stage's schematic at tt with ag2_opamp replaced by an ideal two-pole stand-in of known gm1, Cc and second pole (tests/cases/two_pole_opamp.spice), as the settle bench's ten-times run, against the model with beta from the sized capacitors and the switch junctions that the drawn loop model counts. The stage reads 2.589 ns against the model's 2.689 ns (0.963) and 19.71 ns to 0.1% against 16.38 ns (1.20). Without the junctions the model read 2.370 ns (1.093). Adding 0.4 pF to the summing node moves the model by under 1%, and a trial with the feedback network's switch resistance did not close the time to 0.1% either (finding W5). It also fits a 3 ns decay with a 0.15% wave at 16 MHz added, the size of the extracted stage's slow wave. The fit reads 2.687 ns there, 10% fast, and that case is a listed miss of the tests.
 
 Settle bench
 ------------
 
 The settle bench fits the time constant and times the band on the ten-times window of every measured period, and prints the slowest of each with its ratio to the prediction. The settled value is the one 2 ns before the next period's input steps in. Before, the band was timed against the window's end, and the input's step 442 ns into the window disturbed the output by up to 4.5 mV for 15 ns. The settling time then read 444 ns at every corner.
 
-.. list-table:: Settling on the extraction (signoff sim of the settle bench at tt, ss_hot and ff_cold on the extraction of commit e53cfdf's layout, with the fit of this page)
+.. list-table:: Settling on the extraction (signoff sim of the settle bench at tt, ss_hot and ff_cold on the extraction of commit e53cfdf's layout, with the fit of this page; the predictions are those of the sizer with the stage's switch junctions, which did not change the sizes)
    :header-rows: 1
 
    * - figure
@@ -91,29 +92,29 @@ The settle bench fits the time constant and times the band on the ten-times wind
      - 3.22 to 3.35
      - 1.51 to 2.01
    * - tau predicted (ns)
-     - 3.11
-     - 3.83
-     - 2.88
+     - 3.45
+     - 4.26
+     - 3.17
    * - tau_ratio (0.9 to 1.1)
-     - 1.153
-     - 1.270
-     - 0.699
+     - 1.038
+     - 1.142
+     - 0.635
    * - time to 0.1% measured (ns)
      - 49.9
      - 59.1
      - 35.5
    * - time to 0.1% predicted (ns)
-     - 27.8
-     - 29.6
-     - 28.9
+     - 28.7
+     - 32.3
+     - 30.2
    * - settle_time_ratio (0.9 to 1.1)
-     - 1.794
-     - 1.994
-     - 1.229
+     - 1.739
+     - 1.830
+     - 1.175
 
-Both rows miss at every corner and stay on the open list. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
+predict_tau is met at tt and missed at ss_hot and ff_cold, and predict_settle misses at every corner. Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
 
-The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step).
+The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model without the switch junctions rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step).
 
 The tail is not close. After the first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V, with a period of about 60 ns, whose sign changes from period to period. At tt it holds the time to 0.1% at 45 to 50 ns in six of eight periods, where the model's 27.8 ns would otherwise be met. The common mode swings between 140 and 50 mV under vcm over the same time (findings O1 and O2 of the review). The opamp sized for beta of a third (the fault below) shows much less of it at tt, where it settles in 28.7 ns against a predicted 29.0 ns.
 
@@ -136,11 +137,13 @@ The ring therefore starts during the slewing itself, while x1p and x1n are 0.15 
 Phase margin and the jumps
 --------------------------
 
-The time to 0.1% jumps where a ringing peak leaves the band. In the drawn model, with the nulling resistor moved from 0.8 to 1.3 times its size at each corner:
+The time to 0.1% jumps where a ringing peak leaves the band. In the drawn model with the stage's switch junctions, with the nulling resistor moved from 0.8 to 1.3 times its size at each corner (a run of the sizer's procedures on this commit's sizing, not kept):
 
-- tt (63.8 deg) sees no jump between 61.9 and 66.5 deg (27.4 to 27.9 ns);
-- ss_hot (65.7 deg) sits 1 deg below a jump, from 28.6 ns at 66.2 deg to 23.8 ns at 66.7 deg;
-- ff_cold (58.4 deg) sees no jump between 57.1 and 60.5 deg (27.9 to 29.3 ns).
+- tt (61.7 deg) sits 0.7 deg above a jump, from 32.8 ns at 60.8 deg to 28.7 ns at 61.3 deg;
+- ss_hot (63.7 deg) sees no jump between 61.8 and 66.4 deg, where the time falls from 33.2 to 28.8 ns, fastest above 66 deg;
+- ff_cold (56.5 deg) sees no jump between 55.2 and 58.5 deg (30.5 to 29.6 ns).
+
+Before the junctions were counted, tt (63.8 deg) saw no jump between 61.9 and 66.5 deg, and ss_hot (65.7 deg) sat 1 deg below a jump at 66.5 deg.
 
 The sizer does not yet move a corner away from a jump.
 
@@ -149,7 +152,7 @@ The beta-third fault
 
 tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows already miss on the clean stage, so the faults cannot be caught yet, and they stay on the open list.
 
-In runs of the settle bench on the patched copy's extraction (signoff sim at tt and ff_cold, and the bench's procedures on the reference waveform of a signoff sim at ss_hot, with the fit of this page) tau_ratio read 1.066, 1.217 and 0.880, and settle_time_ratio 0.990, 1.253 and 0.980, at tt, ss_hot and ff_cold. The patched opamp settled better than the clean one: 0.066%, 0.259% and 0.045% of settle_error_pct against 0.091%, 1.102% and 0.066%.
+In runs of the settle bench on the patched copy's extraction (signoff sim at each corner, with the fit of this page and the stage's switch junctions in the patched sizer's model) tau_ratio read 0.966, 1.100 and 0.803, and settle_time_ratio 0.960, 1.162 and 0.937, at tt, ss_hot and ff_cold. The patched stage meets both rows at tt, and its model is no further from it than the clean stage's is from the clean model. The patched opamp settled better than the clean one: 0.066%, 0.259% and 0.045% of settle_error_pct against 0.091%, 1.102% and 0.066%.
 
 The fitted time constant cannot see this fault while the loop rings. With the stage-1 pole p1 and the second pole p2, a loop of crossover wc has closed-loop poles at s^2 + p2 s + p2 wc = 0. Where they are complex (wc above p2/4, which holds at every corner), their real part is p2/2 whatever wc is, so beta changes the ringing frequency and not the envelope. The patched opamp rings at a lower frequency and decays at the same rate. A figure that follows beta is 1/wc = 2 sigma / (sigma^2 + wd^2), from the fitted decay sigma and ringing wd of the same pair. From the same fits (a copy of the fit that keeps both roots, run on the waveforms of the table above) it reads as follows, and the bench does not print it yet (finding W4 of the review).
 
@@ -161,9 +164,9 @@ The fitted time constant cannot see this fault while the loop rings. With the st
      - ss_hot
      - ff_cold
    * - model's transient
-     - 2.93
-     - 4.01
-     - 2.06
+     - 2.91
+     - 3.99
+     - 2.05
    * - stage, periods 4 to 10
      - 2.99 to 3.77
      - 3.67 to 3.82

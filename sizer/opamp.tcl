@@ -1,5 +1,6 @@
 namespace eval opamp {
     variable pi 3.141592653589793
+    variable sets 2 ;# capacitor sets, each with its own switches on x1 and the outputs
 }
 
 # The opamp's part of the specification and the tables of its sizing corner.
@@ -844,6 +845,11 @@ proc opamp::evaluate {spec result tables design cin vcmx corner} {
     set model [dict get $figures model]
     lassign [crossing $model 1.0] unity pm
     set loop_model [dict get [figures $spec $design $op $load stage] model]
+    if {[drawn $spec]} {
+        set junctions [stage_junctions $spec $result $tables $corner]
+        dict set loop_model c1 [expr {[dict get $loop_model c1] + [dict get $junctions x1]}]
+        dict set loop_model c2 [expr {[dict get $loop_model c2] + [dict get $junctions output]}]
+    }
     lassign [crossing $loop_model [dict get $network beta]] loop loop_pm
     set output [dict get $spec output_swing]
     set vcm [dict get $op nodes vcm]
@@ -892,6 +898,17 @@ proc opamp::tg_junction {spec tables corner} {
     set vcm [expr {[dict get $spec vcm_fraction] * $vdd}]
     return [expr {4.0 * [dict get [gmid::at $n 0.3 $vcm 0 0.15] cdd_w] \
         + 8.0 * [dict get [gmid::at $p 0.3 [expr {$vdd - $vcm}] 0 0.15] cdd_w]}]
+}
+
+# Switch junctions that the stage hangs on the opamp beyond its own load:
+# the error gates of both sets on each stage-1 output, and the idle set's
+# feedback gates on each output, whose active twin the load already counts.
+proc opamp::stage_junctions {spec result tables corner} {
+    variable sets
+    set junction [tg_junction $spec $tables $corner]
+    return [dict create \
+        x1 [expr {$sets * [sizer::position_fingers $result error] * $junction}] \
+        output [expr {($sets - 1) * [sizer::output_fingers $result] * $junction}]]
 }
 
 # Output capacitance while the hold is on: Cc to the stage-1 output, Cs to the

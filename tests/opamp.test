@@ -102,6 +102,36 @@ test opamp-model-5 {the drawn model adds the wiring: x1 of its place, the output
     list $figures [format %.3g [opamp::output_wiring $drawn]] [opamp::wiring $base stage] [format %.3g [opamp::output_wiring $base]]
 } -result {{1e-13 1e-13 2e-13 4e-13 1e-13 2e-13} 4e-13 {x1 0.0 inside 0.0 z_out 0.0} 1e-13}
 
+test opamp-model-6 {the drawn loop model carries both sets' error gates on x1 and the idle set's feedback gates on each output} -body {
+    set junction [opamp::tg_junction $base $devices tt]
+    set drawn [dict replace $base opamp_model drawn drawn {opamp_wiring {cell {x1 1e-13 out 3e-13 z_out 1e-13} stage {x1 4e-13 out 7e-13 z_out 1e-13}}}]
+    set cin [dict get $spec cin_placeholder]
+    set before [opamp::evaluate $drawn $stage $devices $design $cin [dict get $stage vcmx] tt]
+    # four more fingers in the error and the feedback cells
+    set more $stage
+    foreach position {error feedback} {
+        set cell [dict get $stage switches positions $position cell]
+        dict set more switches cells $cell fingers [expr {[dict get $stage switches cells $cell fingers] + 4}]
+    }
+    set after [opamp::evaluate $drawn $more $devices $design $cin [dict get $stage vcmx] tt]
+    set step [expr {4.0 * $junction}]
+    set changes {}
+    foreach {model node factor} {loop_model c1 2 loop_model c2 2 model c1 0 model c2 1} {
+        set change [expr {[dict get $after $model $node] - [dict get $before $model $node]}]
+        lappend changes [expr {abs($change - $factor * $step) < 1e-18}]
+    }
+    set changes
+} -result {1 1 1 1}
+
+test opamp-model-7 {a stage without an error position or an output position stops the junction count} -body {
+    set no_error [dict remove $stage switches]
+    dict set no_error switches [dict remove [dict get $stage switches] positions]
+    dict set no_error switches positions [dict remove [dict get $stage switches positions] error]
+    set no_output $stage
+    dict set no_output switches positions [dict remove [dict get $stage switches positions] feedback]
+    list [error_of {opamp::stage_junctions $base $no_error $devices tt}] [error_of {opamp::stage_junctions $base $no_output $devices tt}]
+} -result {{sizer: no switch position 'error'} {sizer: no switch position passes the output}}
+
 # VX1
 test opamp-vx1-1 {the vx1 capacitor holds the step of both sets' CF charge to vx1_step at its weakest corner} -body {
     # ss_hot has the largest CF; 9.54 pF moved by 10 mV of offset and 21 mV of

@@ -174,8 +174,10 @@ test settle-model-slew {a limited tail slews the model's difference at twice hal
 # stand-in of tests/cases/two_pole_opamp.spice, run as the settle bench's
 # ten-times reference run at tt. Its fitted time constant is held against the
 # model's, with beta from the sized capacitors (sizer::beta, no opamp input
-# and no parasitic capacitance, as the schematic has none drawn) and the
-# output loaded by the bench's load and C4 in series with the summing node.
+# and no parasitic capacitance, as the schematic has none drawn), the output
+# loaded by the bench's load, C4 in series with the summing node and both
+# sets' feedback gates, and x1 by both sets' error gates, as the sizer's drawn
+# loop model counts them.
 set two_pole {gm1 2.73e-3 r1 5e5 c1 1e-12 gm2 6.7e-3 r2 1.14e4 c2 0.5e-12 cc 2.14e-12 rz 300}
 
 proc two_pole_stage {name macro} {
@@ -236,10 +238,19 @@ test settle-two-pole-stage {the stage with an ideal two-pole opamp meets the mod
     set c [dict get $expect stage c_f]
     set cf [dict get $expect stage cf_f]
     set beta [sizer::beta $c $c $cf 0.0 0.0]
-    set load [expr {2e-12 + $c * ($c + $cf) / (2.0 * $c + $cf)}]
+    set spec [load_spec spec/ag2.tcl]
+    set tables [dict create]
+    foreach corner {tt ss_hot ff_cold} {
+        dict set tables $corner [ron::load sizer/tables $corner]
+    }
+    set sized [sizer::size_stage $spec [kit::mim sky130] $tables]
+    set devices [dict create tt [dict create nfet [gmid::load sizer/tables nfet tt] pfet [gmid::load sizer/tables pfet tt]]]
+    set junctions [opamp::stage_junctions $spec $sized $devices tt]
+    set gates [expr {[sizer::output_fingers $sized] * [opamp::tg_junction $spec $devices tt]}]
+    set load [expr {2e-12 + $c * ($c + $cf) / (2.0 * $c + $cf) + $gates + [dict get $junctions output]}]
     set model [dict create gm1 [dict get $two_pole gm1] gm2 [dict get $two_pole gm2] r1 [dict get $two_pole r1] \
-        r2 [dict get $two_pole r2] c1 [dict get $two_pole c1] c2 [expr {[dict get $two_pole c2] + $load}] \
-        cc [dict get $two_pole cc] rz [dict get $two_pole rz]]
+        r2 [dict get $two_pole r2] c1 [expr {[dict get $two_pole c1] + [dict get $junctions x1]}] \
+        c2 [expr {[dict get $two_pole c2] + $load}] cc [dict get $two_pole cc] rz [dict get $two_pole rz]]
     set rows [settle_model::transient $model $beta 1.0 100e-9 1.0 1.0 {-10 10}]
     set predicted [settle_model::fit_tau $rows [lindex $rows end 1]]
     set predicted_time [settle_model::settle_time $rows [lindex $rows end 1] 1e-3]
