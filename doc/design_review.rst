@@ -432,7 +432,7 @@ The change mends C1 in the opamp alone. At ss, 1.62 V and -40 C the W 3 um pair 
      - blocks the stage at the slow-cold crossing
      - Check the vx1 branch and the tail at that crossing in the sizer, and run the stage bench there before the crossing becomes a row.
    * - R5
-     - Over 100 mismatch pairs at 5 uA the offset's sigma is 20.3 mV for the W 3 um low-threshold pair, 17.2 mV for today's pair and 14.3 mV for W 6 um. By hand that moves stage 2's current by about 23% against 20% today.
+     - Over 100 mismatch pairs at 5 uA the offset's sigma is 20.3 mV for the W 3 um low-threshold pair, 17.2 mV for today's pair and 14.3 mV for W 6 um. Estimated from the drivers' gm/Id of 16 per volt, that moves stage 2's current by about 23% against 20% today.
      - weakens
      - Use about 1.45 um2 or more of gate at L 0.35 um.
    * - R6

@@ -114,7 +114,7 @@ The settle bench fits the time constant and times the band on the ten-times wind
 
 predict_tau is met at tt and missed at ss_hot and ff_cold, and predict_settle misses at every corner. Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
 
-The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model without the switch junctions rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step).
+The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model without the switch junctions rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step). There the slow wave below reaches 0.35% of the final value, close to the fit band's lower edge of 0.5%, so the fitted figure at ff_cold carries more of the wave than at tt.
 
 The tail is not close. After the first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V, with a period of about 60 ns, whose sign changes from period to period. At tt it holds the time to 0.1% at 45 to 50 ns in six of eight periods, where the model's 27.8 ns would otherwise be met. The common mode swings between 140 and 50 mV under vcm over the same time (findings O1 and O2 of the review). The opamp sized for beta of a third (the fault below) shows much less of it at tt, where it settles in 28.7 ns against a predicted 29.0 ns.
 
