@@ -397,7 +397,7 @@ These came from the crossing runs (doc/crossings.rst) and from operating points 
    * - C2
      - At ss_hot the stage is not periodic after its two lead-in periods. From the operating point period 3 reads 1.01192 V and period 4 1.00228 V (both +1 V after a +1 V period), and starts with outputs, x1 and summing nodes at vdd or at ground read 3.7 and 9.8 mV away from it in period 3. vx1 is the slow node. From the operating point it starts at 0.655 V, is pushed to 0.80 V in the first period and falls back only slowly (0.730 V at 249 ns, 0.673 V at 597 ns), and every start follows the same path after about 200 ns. In the first two periods x1's common mode sits 40 to 480 mV over vx1, and the CF outer plates, which meet x1 in sample and vx1 in reset and amplify, can then carry charge onto vx1 every period, while vx1 is the level that the stage-1 loop holds x1 to. These figures came from copies of the start-up test's runs at ss_hot with vx1, vg2 and both common modes saved, which were not kept.
      - blocks the start-up at ss_hot
-     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, would open the path by which the plates' charge moves the loop's own reference.
+     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, is planned in doc/stage.rst. A trial on a copy of the extraction cut the spread of period 3 over the starts from 13.6 to 2.1 mV and the step from period 3 to 4 from 9.6 to 1.6 mV.
      - tests/startup.test at ss_hot (startup-ss_hot-rails and startup-ss_hot-periodic, listed misses of the tests).
 
 Review of the low-threshold sensing pair

@@ -210,6 +210,53 @@ vx1
 
 vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-1 loop compares x1p and x1n with), brought out as a port and decoupled by an nfet gate capacitor to vdd (doc/opamp.rst). CF1 and CF2 of both sets meet on it, so their differential charges cancel there. What is left each period is a common-mode charge, which the sizer takes as 2 CF times the sum of a 10 mV stage-1 output offset and a 21 mV summing-node shift in amplify. The capacitor holds the step from that charge to 50 mV at its weakest corner, which takes 11.8 pF.
 
+Planned change: a separate net for the CF outer plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This change is not built. It mends finding C2 of the design review, where at ss_hot the stage is not periodic after its two lead-in periods, and it is the split that O2 proposed. Today the CF outer plates bring their common-mode charge onto vx1 each period, vx1 is the level the stage-1 loop holds x1 to, and x1 is the level the plates take back in the next sample, so the plates' charge and vx1's settling feed each other.
+
+We plan these changes:
+
+- The four CF outer-plate switches to vx1 (position vx1) join a new net, vp, in place of vx1.
+- vp gets its own copy of the vx1 branch, a pfet of the mb8 family into a replica of mbr over a diode of the mb9 family, at the same 20 uA, so that vp sits at vx1's level at every corner.
+- The 11.8 pF decoupling moves from vx1 to vp, because vp now takes the plates' charge. vx1 keeps the gates of the sensing pair and of mbr.
+- The sizer counts the new branch in the supply, sizes the decoupling on vp as it sizes it on vx1 today, and checks vp's level against the stage-1 level as it checks vx1.
+
+A trial on a copy of the extracted stage (the four switches' vx1 ends and the decoupling moved to a new net, and a copy of the branch added from the kit's devices, not kept) at ss_hot, as tests/startup.test runs it:
+
+.. list-table:: Outputs after the lead-in at ss_hot (V)
+   :header-rows: 1
+
+   * - start
+     - period 3 as drawn
+     - period 4 as drawn
+     - period 3 split
+     - period 4 split
+   * - operating point
+     - 1.01192
+     - 1.00228
+     - 1.00327
+     - 1.00484
+   * - rails at ground
+     - 1.00209
+     - 1.00246
+     - 1.00395
+     - 1.00509
+   * - rails at vdd
+     - 1.01565
+     - 1.00219
+     - 1.00533
+     - 1.00518
+
+The spread of period 3 over the three starts falls from 13.6 to 2.1 mV, and the difference between periods 3 and 4 from the operating point from 9.6 to 1.6 mV. Both are still over the test's 1 mV. Period 4 reads 2.5 mV higher with the split, which the stage bench's gain and history figures would have to explain before anything is built.
+
+Things that may go wrong:
+
+- The extra 20 uA takes tt's supply current, 1.485 mA measured, over its 1.5 mA row, unless the branch is found elsewhere in the bias.
+- vx1 loses its 11.8 pF, so the stage-1 loop's reference is only held by its diode and a few gates. Its coupling to x1p (45 fF in the extraction) and to x1n (28 fF) is not equal, so a kick on vx1 reaches x1 as a difference.
+- vp and vx1 differ by the mismatch of two diodes, which leaves the plates a common-mode step each period.
+
+
 Layout
 ------
 
