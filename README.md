@@ -57,4 +57,4 @@ The stage benches run on the project's own extraction of ag2_stage (layout/extra
 
 ## Sizer
 
-The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance, gm/Id and channel-noise tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current, and predicts each noise term at each corner (sizer/noise.tcl) and the amplify transient (sizer/settle.tcl) with the folding pole and the drawn wiring of the opamp and the stage.
+The sizer runs as `tclsh sizer/size.tcl spec/ag2.tcl` and writes build/sizes/ag2.tcl (sizes and layout parameters read by Magic), build/sizes/prediction.tcl (the figures the benches compare against), build/sizes/report.txt and the schematics in build/netlist/, among them the whole stage (ag2_stage.spice). It reads the MiM parameters and the matching coefficient from the kit, switch on-resistance, gm/Id and channel-noise tables from sizer/tables/, and sizes the capacitors from the noise budget, each switch position from its share of the settling time constant, and the opamp from its noise share, time constant, phase margin and gain targets. It keeps the noise split that needs the least supply current, and predicts each noise term at each corner (sizer/noise.tcl) and the amplify transient (sizer/settle.tcl) with the folding pole, the drawn wiring of the opamp and the stage, and the junctions of the stage's switches on x1 and the outputs.
