@@ -395,10 +395,10 @@ These came from the crossing runs (doc/crossings.rst) and from operating points 
      - Not mended. At this crossing x1 (about 0.71 V, one nfet Vgs for stage 2) plus a pfet's Vsg (about 0.95 V) is above the supply, and an nfet pair on x1 would leave its tail about 0.03 V. Nfet followers ahead of the pfet pair shift by about 0.7 V there and would leave their own sinks no headroom. A pair of the kit's low-threshold devices (nfet_01v8_lvt or pfet_01v8_lvt) fits, but the sizer has no gm/Id tables for them and the opamp's layout draws none. Any of these changes the opamp and goes through the plan and a review first.
      - The crossing runs' stage bench at ss_1v62_cold.
    * - C2
-     - At ss_hot the stage is not periodic after its two lead-in periods. From the operating point period 3 reads 1.01192 V and period 4 1.00228 V (both +1 V after a +1 V period), and starts with outputs, x1 and summing nodes at vdd or at ground read 3.7 and 9.8 mV away from it in period 3. vx1 is the slow node. From the operating point it starts at 0.655 V, is pushed to 0.80 V in the first period and falls back only slowly (0.730 V at 249 ns, 0.673 V at 597 ns), and every start follows the same path after about 200 ns. In the first two periods x1's common mode sits 40 to 480 mV over vx1, and the CF outer plates, which meet x1 in sample and vx1 in reset and amplify, can then carry charge onto vx1 every period, while vx1 is the level that the stage-1 loop holds x1 to. These figures came from copies of the start-up test's runs at ss_hot with vx1, vg2 and both common modes saved, which were not kept.
+     - At ss_hot the stage is not periodic after its two lead-in periods. From the operating point period 3 reads 1.01192 V against 1.00257 V in period 13, which repeats its set, sign and history, and starts with outputs, x1 and summing nodes at vdd or at ground read 3.7 and 9.8 mV away from it in period 3. vx1 is the slow node. From the operating point it starts at 0.655 V, is pushed to 0.80 V in the first period and falls back only slowly (0.730 V at 249 ns, 0.673 V at 597 ns), and every start follows the same path after about 200 ns. In the first two periods x1's common mode sits 40 to 480 mV over vx1, and the CF outer plates, which meet x1 in sample and vx1 in reset and amplify, can then carry charge onto vx1 every period, while vx1 is the level that the stage-1 loop holds x1 to. These figures came from copies of the start-up test's runs at ss_hot with vx1, vg2 and both common modes saved, which were not kept.
      - blocks the start-up at ss_hot
-     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, is planned in doc/stage.rst. A trial on a copy of the extraction cut the spread of period 3 over the starts from 13.6 to 2.1 mV and the step from period 3 to 4 from 9.6 to 1.6 mV.
-     - tests/startup.test at ss_hot (startup-ss_hot-rails and startup-ss_hot-periodic, listed misses of the tests).
+     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, is planned in doc/stage.rst. A trial on a copy of the extraction made the stage periodic by period 3 from the operating point (0.09 mV against period 13), but its review (S1 to S8) found that it raises the gain error at tt from 0.121 to 0.199% and leaves the start from vdd 2.1 mV off, so it is not built.
+     - tests/startup.test at ss_hot (startup-ss_hot-rails and startup-ss_hot-repeat, listed misses of the tests).
 
 Review of the low-threshold sensing pair
 ----------------------------------------
@@ -457,3 +457,50 @@ The change mends C1 in the opamp alone. At ss, 1.62 V and -40 C the W 3 um pair 
      - None.
 
 The plan is not built. R4 and R7 show that the slow-cold crossing needs more than the pair, and that the stage-1 loop's margin (O3) has to be mended in the same change.
+
+Review of the separate CF-plate net
+-----------------------------------
+
+The plan in doc/stage.rst (section "Planned change: a separate net for the CF outer plates") went to a fresh reviewer with the specification's ranges, the rows that must hold, the netlists and the trial's copy of the extraction. The reviewer repeated the trial, ran the start-up transient at tt, ss_hot and ff_cold as drawn and split, ran variants at ss_hot, ran 16-period transients in which periods 11 to 16 repeat the signs of periods 1 to 6, and ran the stage bench on both netlists at the three corners. It did not run the settle, mismatch, noise or opamp benches with the split, any variant from the start at ground, or any layout. Its runs were kept in its own run folder, not in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - S1
+     - The split raises the gain error at tt from 0.121 to 0.199% (gain_s1 2.00129 to 2.00315, gain_s2 2.00241 to 2.00399) and the history row from 0.134 to 0.210%. At ss_hot the gain error falls from 0.291 to 0.169% and at ff_cold from 0.099 to 0.045%. The cause was not found.
+     - blocks
+     - Find why the split raises the gain by about 0.09% at tt before building, and hold the stage bench at all three corners as the acceptance.
+   * - S2
+     - The start-up test that compares period 3 with period 4 cannot pass even in the periodic state, because the two periods use different sets with different gains and histories. Split, periods 13 and 14 differ by 1.01 mV while period 3 meets period 13 within 0.09 mV. As drawn, period 3 reads 1.01192 V against period 13's 1.00257 V.
+     - blocks the test, not the stage
+     - Compare like periods. tests/startup.test now also runs startup-ss_hot-repeat (period 3 against 13, 4 against 14), and the old case stays as a listed miss with this reason.
+   * - S3
+     - From vdd the split stage's period 3 is still 2.06 mV off the start at the operating point (1.86 mV with 2.9 pF on vp, 1.50 mV with a 40 uA branch and 2.9 pF, 1.96 mV with 3 pF left on vx1). From vdd the summing nodes' common mode goes to -0.15 V at 49 ns and -0.16 V at 98 ns, which forward-biases the switch junctions on them. The split does not touch that path.
+     - blocks C2's mend by the split alone
+     - Look at the summing nodes in the first period from vdd, for example a clamp or a reset through the first sample.
+   * - S4
+     - The supply row already misses at ff_cold (1.5301 mA, 1.5312 mA split). The split lowers tt from 1.4850 to 1.4670 mA and ss_hot from 1.5001 to 1.3845 mA, because as drawn vx1 holds x1's level, stage 2's gate, high while it settles (0.697 against 0.679 V at 598 ns at ss_hot), and the per-period current falls from 1.78 to 1.455 mA over periods 3 to 6.
+     - weakens
+     - Budget the branch against ff_cold, and rerun the opamp and settling rows with the split, since it moves stage 2's bias.
+   * - S5
+     - Without decoupling vx1 ripples 18.9, 24.7 and 32.6 mV peak to peak within a period at ss_hot, tt and ff_cold (17.2, 15.5 and 16.1 mV as drawn). At ss_hot 1 pF left on vx1 gives 8.7 mV and 3 pF 4.8 mV. The outputs of periods 3 to 6 move by 0.33 mV at most.
+     - weakens
+     - Keep about 3 pF (43 fingers) on vx1 if the area allows. The area row has about 445 um2 left.
+   * - S6
+     - A vp diode 5.3 mV over or 5.5 mV under vx1 moves the outputs of periods 3 to 6 by 0.16 mV at most at ss_hot.
+     - note
+     - None.
+   * - S7
+     - The trial's 2.5 mV rise in period 4 is mostly a gain change of set 2 (its two-point gain from periods 4 and 6 goes from 2.00314 to 2.00576 at ss_hot). Periods 3 to 6 give one sample per set and sign pair, so they cannot give the history rows.
+     - note
+     - Judge gain and history on the stage bench.
+   * - S8
+     - The outputs' common mode at the end of amplify moves from -58 to -89 mV at tt, from -80 to -109 mV at ss_hot and from -62 to -71 mV at ff_cold.
+     - note
+     - Check it against the next stage's input range.
+

@@ -213,7 +213,7 @@ vx1 is the opamp's stage-1 common-mode reference (the diode node that the stage-
 Planned change: a separate net for the CF outer plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This change is not built. It mends finding C2 of the design review, where at ss_hot the stage is not periodic after its two lead-in periods, and it is the split that O2 proposed. Today the CF outer plates bring their common-mode charge onto vx1 each period, vx1 is the level the stage-1 loop holds x1 to, and x1 is the level the plates take back in the next sample, so the plates' charge and vx1's settling feed each other.
+This change is not built. It mends finding C2 of the design review, where at ss_hot the stage is not periodic after its two lead-in periods, and it is the split that O2 proposed. Its review (S1 to S8 of the design review) found that it raises the gain error at tt from 0.121 to 0.199% and does not mend the start from vdd, whose summing nodes are driven under ground in the first period, so the plan will be redrawn. Today the CF outer plates bring their common-mode charge onto vx1 each period, vx1 is the level the stage-1 loop holds x1 to, and x1 is the level the plates take back in the next sample, so the plates' charge and vx1's settling feed each other.
 
 We plan these changes:
 
@@ -248,7 +248,7 @@ A trial on a copy of the extracted stage (the four switches' vx1 ends and the de
      - 1.00533
      - 1.00518
 
-The spread of period 3 over the three starts falls from 13.6 to 2.1 mV, and the difference between periods 3 and 4 from the operating point from 9.6 to 1.6 mV. Both are still over the test's 1 mV. Period 4 reads 2.5 mV higher with the split, which the stage bench's gain and history figures would have to explain before anything is built.
+The spread of period 3 over the three starts falls from 13.6 to 2.1 mV, still over the test's 1 mV. Periods 3 and 4 use different sets, so their difference says nothing about periodicity (S2), and period 4's 2.5 mV rise is mostly a gain change of set 2 (S7).
 
 Things that may go wrong:
 

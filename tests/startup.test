@@ -115,4 +115,26 @@ test startup-ss_hot-periodic {at ss_hot, from the operating point, period 3 read
     expr {abs($third - $fourth) < 1e-3}
 } -result 1
 
+# Periods 11 to 16 repeat the signs of periods 1 to 6 with the same set, so
+# in the periodic state period 3 reads as period 13 and period 4 as period 14.
+test startup-ss_hot-repeat {at ss_hot, from the operating point, periods 3 and 4 read as periods 13 and 14 within 1 mV} -body {
+    set folder [scratch startup_repeat_ss_hot]
+    set netlist [file normalize build/extract/ag2_stage.spice]
+    set vdd [lindex [dict get $corners ss_hot] 5]
+    set run [dict create corner ss_hot folder $folder header [header $folder ss_hot] netlist $netlist vdd $vdd \
+        expect [predicted ss_hot]]
+    set timing [stage::timing 10e6 1]
+    set signs [concat [lrange $stage::sequence 0 9] [lrange $stage::sequence 0 5]]
+    simulate $folder [stage::deck $run [sizes] $timing $signs wave.dat]
+    set rows [read_columns [file join $folder wave.dat] 4]
+    set values {}
+    foreach k {3 13 4 14} {
+        lappend values [stage::value_at $rows [lindex [stage::amplify $timing $k] 1] 1]
+    }
+    lassign $values third thirteenth fourth fourteenth
+    puts [format "startup-ss_hot-repeat: period 3 %.5f V against period 13 %.5f V, period 4 %.5f V against period 14 %.5f V" \
+        $third $thirteenth $fourth $fourteenth]
+    list [expr {abs($third - $thirteenth) < 1e-3}] [expr {abs($fourth - $fourteenth) < 1e-3}]
+} -result {1 1}
+
 cleanupTests
