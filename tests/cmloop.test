@@ -217,4 +217,76 @@ test cmloop-second-pole {the bench's first pole on the schematic at tt meets a b
     near [expr {[dict get $bench pole_khz] * 1e3}] [dict get $figures pole_hz] 0.05
 } -result 1
 
+# HAND CALCULATION
+# The loop's gain and first pole on the schematic at tt from the devices'
+# operating point in the bench's own deck. A common-mode volt on x1 moves the
+# sinks' current by gm_c gm2 / gm7, x1 is loaded by the two cascodes' output
+# resistance and by the input pair's common-mode path (CF over C1, C2 and CF
+# moves the summing nodes, and the tail's gds turns that into current), and
+# its capacitance is the devices' own, Cc to the held output and CF in series
+# with C1 and C2.
+proc operating {folder devices} {
+    set deck [slurp [file join $folder bench.sp]]
+    set at [string first ".control" $deck]
+    set control ".control\nset num_threads=1\nop\n"
+    foreach {device model} $devices {
+        foreach quantity {gm gds gmbs cdd cgg} {
+            append control "echo $device $quantity \$&@m.xdut.xopamp.$device.msky130_fd_pr__${model}_01v8\[$quantity\]\n"
+        }
+    }
+    append control "quit\n.endc\n.end\n"
+    set run [scratch cmloop_hand]
+    simulate $run "[string range $deck 0 [expr {$at - 1}]]$control"
+    set values [dict create]
+    foreach line [split [slurp [file join $run bench.out]] \n] {
+        if {[regexp {^(xm\S+) (gm|gds|gmbs|cdd|cgg) (\S+)$} $line -> device quantity value]} {
+            dict set values $device $quantity [stage::number $value "$device $quantity"]
+        }
+    }
+    foreach {device model} $devices {
+        if {![dict exists $values $device cgg]} {
+            error "cmloop test: the operating point printed nothing for $device"
+        }
+    }
+    return $values
+}
+
+test cmloop-hand {the bench's gain and first pole on the schematic at tt meet a hand calculation within 25%} -body {
+    lassign $tian bench figures
+    set folder [file join $root build signoff ag2.sim.cmloop spec cmloop tt sample]
+    set op [operating $folder {xmc1 pfet xmc7 nfet xm0 pfet xm1a pfet xm2a nfet xm3a nfet xm4a pfet xm5a pfet xm6a nfet}]
+    foreach device [dict keys $op] {
+        dict with op $device {}
+        set gm_of($device) $gm
+        set gds_of($device) $gds
+        set gmbs_of($device) $gmbs
+        set cdd_of($device) $cdd
+        set cgg_of($device) $cgg
+    }
+    set down [expr {1.0 / $gds_of(xm3a) + (1.0 + ($gm_of(xm3a) + $gmbs_of(xm3a)) / $gds_of(xm3a)) / ($gds_of(xm1a) + $gds_of(xm2a))}]
+    set up [expr {1.0 / $gds_of(xm4a) + (1.0 + ($gm_of(xm4a) + $gmbs_of(xm4a)) / $gds_of(xm4a)) / $gds_of(xm5a)}]
+    set expect [predicted tt]
+    set c [dict get $expect stage c_f]
+    set cf [dict get $expect stage cf_f]
+    set share [expr {$cf / ($cf + 2.0 * $c)}]
+    set conductance [expr {1.0 / $down + 1.0 / $up + $share * $gds_of(xm0) / 2.0}]
+    set gain [expr {$gm_of(xmc1) * $gm_of(xm2a) / $gm_of(xmc7) / $conductance}]
+    set cc 0.0
+    dict for {name capacitor} [dict get [sizes] opamp capacitors] {
+        if {$name eq "cca"} {
+            set cc [expr {[dict get $capacitor pieces] * [sizer::unit_c [kit::mim sky130] nom [dict get $capacitor side_um]]}]
+        }
+    }
+    if {$cc <= 0} {
+        error "cmloop test: the sizes hold no Cc"
+    }
+    set node [expr {$cdd_of(xm3a) + $cdd_of(xm4a) + $cgg_of(xm6a) + $cgg_of(xmc1) + $cc + $cf * 2.0 * $c / ($cf + 2.0 * $c)}]
+    set pole [expr {$conductance / (2.0 * $pi * $node)}]
+    set measured_gain [expr {10 ** ([dict get $bench dc_gain_db] / 20.0)}]
+    set measured_pole [expr {[dict get $bench pole_khz] * 1e3}]
+    puts [format "cmloop-hand: gain %.1f by hand against %.1f, first pole %.1f kHz by hand against %.1f kHz (x1 %.2f pF, %.2f uS)" \
+        $gain $measured_gain [expr {$pole * 1e-3}] [expr {$measured_pole * 1e-3}] [expr {$node * 1e12}] [expr {$conductance * 1e6}]]
+    list [near $gain $measured_gain 0.25] [near $pole $measured_pole 0.25]
+} -result {1 1}
+
 cleanupTests
