@@ -284,7 +284,7 @@ test cmloop-hand {the bench's gain and first pole on the schematic at tt meet a 
     set pole [expr {$conductance / (2.0 * $pi * $node)}]
     set measured_gain [expr {10 ** ([dict get $bench dc_gain_db] / 20.0)}]
     set measured_pole [expr {[dict get $bench pole_khz] * 1e3}]
-    puts [format "cmloop-hand: gain %.1f by hand against %.1f, first pole %.1f kHz by hand against %.1f kHz (x1 %.2f pF, %.2f uS)" \
+    puts [format "cmloop-hand: gain %.1f calculated against %.1f simulated, first pole %.1f kHz calculated against %.1f kHz (x1 %.2f pF, %.2f uS)" \
         $gain $measured_gain [expr {$pole * 1e-3}] [expr {$measured_pole * 1e-3}] [expr {$node * 1e12}] [expr {$conductance * 1e6}]]
     list [near $gain $measured_gain 0.25] [near $pole $measured_pole 0.25]
 } -result {1 1}
