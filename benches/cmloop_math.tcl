@@ -24,11 +24,13 @@ proc cmloop::broken {text} {
     set lines [fingers::lines $text]
     set subckt ""
     set found [dict create]
+    set headers [dict create]
     set index 0
     foreach line $lines {
         set word [string tolower [lindex $line 0]]
         if {$word eq ".subckt"} {
             set subckt [lindex $line 1]
+            dict set headers $subckt $index
         } elseif {$word eq ".ends"} {
             set subckt ""
         } elseif {[string index $line 0] in {x X m M}} {
@@ -66,14 +68,7 @@ proc cmloop::broken {text} {
     }
 
     # break lines after the subcircuit's header
-    set header -1
-    set index 0
-    foreach line $lines {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $subckt} {
-            set header $index
-        }
-        incr index
-    }
+    set header [expr {[dict exists $headers $subckt] ? [dict get $headers $subckt] : -1}]
     set added [lmap line $break_lines {string map [list %X1P% [dict get $nets p] %X1N% [dict get $nets n]] $line}]
     set lines [concat [lrange $lines 0 $header] $added [lrange $lines [expr {$header + 1}] end]]
     return [join $lines \n]\n
@@ -91,7 +86,6 @@ proc cmloop::figures {rows} {
     }
     set previous_f -Inf
     set points {}
-    set phase 0.0
     set last_raw {}
     foreach row $rows {
         if {[llength $row] != 3} {

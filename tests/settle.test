@@ -198,21 +198,7 @@ proc two_pole_stage {name macro} {
     append text ".param tp_vx1=0.7\n[slurp [file join $root tests cases two_pole_opamp.spice]]"
     spit [file join $folder netlist.spice] $text
 
-    if {![info exists env(PDK_ROOT)]} {
-        error "settle test: PDK_ROOT is not set"
-    }
-    set base $env(PDK_ROOT)/sky130A/libs.tech/combined
-    set header ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach file {
-        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
-        continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-    } {
-        append header ".include $base/$file\n"
-    }
-    spit [file join $folder header.spice] "$header.temp 27\n"
+    corner_header $folder tt
 
     set env(SIGNOFF_CMIS) 0
     set env(SIGNOFF_CLOAD) 2e-12

@@ -5,51 +5,19 @@ set env(SIGNOFF_CMIS) 0.01
 set env(SIGNOFF_CLOAD) 2e-12
 set env(SIGNOFF_VID) 0.5
 
-# CORNERS
-# The kit's models, temperature and supply of tt and of ss_hot, as the
-# sign-off writes them: {process resistors capacitors rescap temp vdd}.
-set corners {
-    tt     {tt nom nom typical__cap_typical 27 1.8}
-    ss_hot {ss high high high__cap_high 125 1.62}
-}
-
-proc header {folder corner} {
-    global env corners
-    if {![info exists env(PDK_ROOT)]} {
-        error "startup test: PDK_ROOT is not set"
-    }
-    lassign [dict get $corners $corner] process res cap rescap temp
-    set base $env(PDK_ROOT)/sky130A/libs.tech/combined
-    set text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach file [list \
-        continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/res_$rescap.spice rescap/res_${rescap}__lin.spice] {
-        if {![file readable $base/$file]} {
-            error "startup test: $base/$file is missing"
-        }
-        append text ".include $base/$file\n"
-    }
-    append text ".temp $temp\n"
-    spit [file join $folder header.spice] $text
-    return [file join $folder header.spice]
-}
-
 # Outputs at the end of the amplify windows of periods 3 to 6, after two
 # lead-in periods from the DC operating point or from the given initial
 # conditions, on the stage's extraction.
 proc start_run {name levels {corner tt}} {
-    global corners
+    global kit_corners
     set folder [scratch $name]
     set netlist [file normalize build/extract/ag2_stage.spice]
     if {![file readable $netlist]} {
         error "startup test: $netlist is missing, run make layout"
     }
     set x1 [expr {[string first xopamp_x1p [slurp $netlist]] >= 0 ? "xopamp_x1" : "x1"}]
-    set vdd [lindex [dict get $corners $corner] 5]
-    set run [dict create corner $corner folder $folder header [header $folder $corner] netlist $netlist vdd $vdd \
+    set vdd [lindex [dict get $kit_corners $corner] 5]
+    set run [dict create corner $corner folder $folder header [corner_header $folder $corner] netlist $netlist vdd $vdd \
         expect [predicted $corner]]
     set timing [stage::timing 10e6 1]
     set signs [lrange $stage::sequence 0 5]
@@ -120,8 +88,8 @@ test startup-ss_hot-periodic {at ss_hot, from the operating point, period 3 read
 test startup-ss_hot-repeat {at ss_hot, from the operating point, periods 3 and 4 read as periods 13 and 14 within 1 mV} -body {
     set folder [scratch startup_repeat_ss_hot]
     set netlist [file normalize build/extract/ag2_stage.spice]
-    set vdd [lindex [dict get $corners ss_hot] 5]
-    set run [dict create corner ss_hot folder $folder header [header $folder ss_hot] netlist $netlist vdd $vdd \
+    set vdd [lindex [dict get $kit_corners ss_hot] 5]
+    set run [dict create corner ss_hot folder $folder header [corner_header $folder ss_hot] netlist $netlist vdd $vdd \
         expect [predicted ss_hot]]
     set timing [stage::timing 10e6 1]
     set signs [concat [lrange $stage::sequence 0 9] [lrange $stage::sequence 0 5]]
