@@ -167,6 +167,60 @@ The loop's gain (43.6 dB at tt) and first pole (344 kHz) stay where they are, an
 
 A mend therefore needs a model of this loop in the sizer (its gain, the x1 pole, and the vcf pole from the diode's gm and the sinks' gate capacitance), a balance of the feed against the diode at x1 = vx1, and current found elsewhere in the bias or a loop shape that needs less. The low-threshold pair of the next section gives the feed more Vsd for that balance, so O3 and C1 go together.
 
+Planned change: part of each sink under the stage-1 loop
+---------------------------------------------------------
+
+This change is planned and not built yet. It mends O3 of the design review and, we expect, the ringing of x1's common mode after slewing (W3).
+
+Read as a loop of two poles, the margins above put the second pole at the vcf node. At tt on the schematic with wnflag=1 the crossover is 18.71 MHz at 26.9 deg, so the second pole sits at 9.3 MHz. A hand figure gives the same: the diode mc7 carries 10 uA at gm/Id 12 (about 120 uS), and vcf carries the gates of 92 sink fingers of W 3.58 um and L 1 um (about 2 pF). Every sink finger on vcf adds to both the loop's crossover and the capacitance of that pole, so the ratio of the two falls with the square of the share of fingers under the loop.
+
+We plan these changes:
+
+- Each folding sink is split. k fingers stay on vcf as m2a and m2b, and the other 46 - k become m8a and m8b with their gates on vbn1. vbn1 is the diode mb3 at the sinks' own finger density, from which the sizer already counts the sink fingers at the folding node's Vds, so the fixed part costs no current. mc7 keeps one finger at 10 uA.
+- The sizer gets a model of the loop in sample. Its DC gain is gm(mc1) gm(m2a) / gm(mc7) over x1's conductance (the cascodes' output conductance and the input pair's common-mode path, as in the hand calculation of the cmloop test), its first pole is that conductance over x1's capacitance (the devices, Cc, and CF in series with C1 and C2), and its second pole is gm(mc7) over the capacitance of vcf (the gates of mc7 and of the 2k loop fingers, with the drains on vcf). The sizer takes the largest k whose margin in this model is at least 55 deg at every corner, and writes the margin to prediction.tcl. The cmloop bench prints the prediction beside its reading.
+- The netlist names m8a and m8b with the other devices. They are a pair on the folding nodes with one source, so the layout places them in the centre column in common centroid, as it does m2a and m2b, and routes vbn1 from the west block.
+
+Runs of the cmloop bench on copies of today's schematic, with the split made by hand and wnflag=1 set through [spice] options, gave these figures (margin in deg, and x1's common mode over vx1 in mV). The copies were made outside the project and are not kept.
+
+.. list-table:: The stage-1 loop in sample with k of the 46 sink fingers under it (schematic, wnflag=1)
+   :header-rows: 1
+
+   * - k
+     - DC gain at tt (dB)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 46 (as drawn)
+     - 43.6
+     - 26.9, +17.9
+     - 33.7, +19.7
+     - 22.2, +19.3
+   * - 23
+     - 37.6
+     - 50.2, +16.2
+     - 57.1, +12.9
+     - 45.5, +22.4
+   * - 18
+     - 35.5
+     - 60.1, +15.3
+     - 66.3, +9.1
+     - 56.0, +24.2
+   * - 15
+     - 33.9
+     - 67.0, +14.5
+     - 72.4, +5.6
+     - 63.5, +25.8
+
+x1's level moves by less than 15 mV against today's, so the fixed part follows the need as closely as the whole sink did. Without wnflag, copies with k = 18 and 15 could not hold x1 within 50 mV of vx1 at ss_hot, because each part is then binned by its own total width, which is why a quarter under the loop failed before.
+
+Things that may go wrong and that the review should try:
+
+- vbn1 also biases mb6 and mb11, which set vbp2 and vbl. The folding nodes kick vbn1 through the fixed part's gate-drain capacitance, and vbn1 recovers with 1/gm of mb3 against about 1.7 pF of gates (some 14 ns).
+- A mismatch of mb3 against the fixed fingers moves their current, and the loop's part must take up the difference, so x1 moves against vx1.
+- The loop's DC gain falls by 8 dB at k = 18, so x1 follows a disturbance less closely. The loop's part must still cover the difference between the need and the fixed part at every corner and crossing, including the slow-cold one (C1).
+- The margin in amplify, the settling of x1 after slewing (W3), and the start-up from the rails (C2) have not been run with the split.
+- The centre column grows by the rows of a second pair, and the planned stage is 99555 um2 against 100000 um2.
+
 Planned change: a low-threshold sensing pair
 --------------------------------------------
 
