@@ -54,6 +54,10 @@ proc cmloop::cmloop_bench {run sizes} {
     puts [format "sample_pole_khz = %.2f" [expr {[dict get $figures pole_hz] * 1e-3}]]
     puts [format "sample_crossover_mhz = %.2f" [expr {[dict get $figures crossover_hz] * 1e-6}]]
     puts [format "sample_margin_deg = %.2f" [dict get $figures margin_deg]]
+    set expect [dict get $run expect cmloop]
+    foreach name {sample_dc_gain_db sample_pole_khz sample_crossover_mhz sample_margin_deg loop_fingers} {
+        puts [format "predicted_%s = %.4g" $name [dict get $expect $name]]
+    }
 }
 
 proc main {} {

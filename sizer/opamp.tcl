@@ -409,6 +409,7 @@ proc opamp::size {spec result tables vcmx cin} {
         dict set corners $corner [evaluate $spec $result $tables $design $cin $vcmx $corner]
     }
     dict set design corners $corners
+    set design [loop_share $spec $result $tables $design]
     dict set design cin [dict get [bias [dict get $tables $sizing pfet] [dict get $design devices m1 w] \
         [dict get $design devices m1 l] [dict get $design devices m1 id] [expr {0.9 - $fold_target}] 0] cgg]
     dict set design supply [supply $spec $design]
@@ -564,6 +565,94 @@ proc opamp::sinks {spec design tables vcmx} {
     dict set design sink_need $need
     dict set design sink_finger $each
     return $design
+}
+
+# STAGE-1 COMMON-MODE LOOP
+# The loop in sample at one corner with the given number of sink fingers on
+# vcf. The sensing device over the vcf diode carries x1's common mode to the
+# sinks' gates; x1's conductance and capacitance set the first pole and the
+# diode against the gates on vcf the second.
+proc opamp::cm_loop {spec result tables design corner fingers} {
+    variable pi
+    set p [dict get $tables $corner pfet]
+    set n [dict get $tables $corner nfet]
+    set devices [dict get $design devices]
+    set op [dict get $design corners $corner operating]
+    set d [dict get $op devices]
+    foreach name {m0 m1 m2 m3 m4 m5 m6} {
+        set $name [dict get $d $name]
+    }
+    set count [dict get $devices m2 fingers]
+    if {$fingers < 1 || $fingers > $count} {
+        error "opamp: $fingers sink fingers under the stage-1 loop, where the sink has $count"
+    }
+    set share [expr {double($fingers) / $count}]
+    set device [dict get $devices mc1]
+    set sense [bias $p [dict get $device w] [dict get $device l] [dict get $device id] 0.6 0.3]
+    set device [dict get $devices mc2]
+    set feed [bias $p [dict get $device w] [dict get $device l] [dict get $device id] 0.6 0.3]
+    set device [dict get $devices mc7]
+    set diode [bias $n [dict get $device w] [dict get $device l] [dict get $device id] [dict get $op nodes vbn1] 0]
+
+    # x1 in sample: the cascodes' output conductance and the input pair's
+    # common-mode path, where CF over C1 and C2 moves the summing nodes
+    set cap [dict get $result cap $corner]
+    set c [dict get $cap c]
+    set cf [dict get $cap cf]
+    set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
+    set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
+    set conductance [expr {1.0 / $down + 1.0 / $up + $cf / ($cf + 2.0 * $c) * [dict get $m0 gds] / 2.0}]
+    set node [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $sense cgg] \
+        + [dict get $design corners $corner cc] + $cf * 2.0 * $c / ($cf + 2.0 * $c)}]
+    set vcf [expr {[dict get $diode cgg] + [dict get $diode cdd] + 2.0 * [dict get $feed cdd] \
+        + 2.0 * $share * [dict get $m2 cgg]}]
+
+    set gain [expr {[dict get $sense gm] * $share * [dict get $m2 gm] / [dict get $diode gm] / $conductance}]
+    set first [expr {$conductance / $node}]
+    set second [expr {[dict get $diode gm] / $vcf}]
+
+    # crossover of the two-pole loop
+    set a [expr {1.0 / ($first * $first * $second * $second)}]
+    set b [expr {1.0 / ($first * $first) + 1.0 / ($second * $second)}]
+    set constant [expr {1.0 - $gain * $gain}]
+    if {$constant >= 0.0} {
+        error "opamp: the stage-1 loop's gain is [format %.3g $gain], which never crosses one"
+    }
+    set square [expr {(-$b + sqrt($b * $b - 4.0 * $a * $constant)) / (2.0 * $a)}]
+    set crossover [expr {sqrt($square)}]
+    set margin [expr {180.0 - (atan($crossover / $first) + atan($crossover / $second)) * 180.0 / $pi}]
+    return [dict create fingers $fingers dc_gain_db [expr {20.0 * log10($gain)}] \
+        pole_hz [expr {$first / (2.0 * $pi)}] vcf_pole_hz [expr {$second / (2.0 * $pi)}] \
+        crossover_hz [expr {$crossover / (2.0 * $pi)}] margin_deg $margin]
+}
+
+# The most sink fingers on vcf that leave the loop its margin at every
+# corner. The rest take their gate from vbn1, the diode at the sinks' own
+# density, so they carry their share without the loop.
+proc opamp::loop_share {spec result tables design} {
+    set o [dict get $spec opamp]
+    if {![dict exists $o cmfb1_margin]} {
+        error "opamp: the specification gives no margin for the stage-1 loop (opamp cmfb1_margin)"
+    }
+    set want [dict get $o cmfb1_margin]
+    set count [dict get $design devices m2 fingers]
+    for {set fingers $count} {$fingers >= 1} {incr fingers -1} {
+        set loops [dict create]
+        set least Inf
+        foreach corner [dict keys [dict get $design corners]] {
+            set loop [cm_loop $spec $result $tables $design $corner $fingers]
+            dict set loops $corner $loop
+            set least [expr {min($least, [dict get $loop margin_deg])}]
+        }
+        if {$least >= $want} {
+            dict set design devices m2 loop_fingers $fingers
+            dict for {corner loop} $loops {
+                dict set design corners $corner cmloop $loop
+            }
+            return $design
+        }
+    }
+    sizer::stop own_stage1_loop_margin "even one sink finger on vcf leaves the stage-1 loop [format %.1f $least] deg, under the $want deg designed for"
 }
 
 # The residue of the previous output against its share of the gain error.

@@ -37,6 +37,14 @@ proc write::prediction {path result} {
                 residue_pct [dict get $result opamp corners $corner residue residue_pct] \
                 supply_ma [expr {[dict get $result opamp supply average] * 1e3}] \
                 network_f [expr {[dict get $figures bench_load] - [dict get $result spec load]}]]
+            set loop [dict get $result opamp corners $corner cmloop]
+            dict set predict $corner cmloop [dict create \
+                loop_fingers [dict get $loop fingers] \
+                sample_dc_gain_db [dict get $loop dc_gain_db] \
+                sample_pole_khz [expr {[dict get $loop pole_hz] / 1e3}] \
+                sample_vcf_pole_mhz [expr {[dict get $loop vcf_pole_hz] / 1e6}] \
+                sample_crossover_mhz [expr {[dict get $loop crossover_hz] / 1e6}] \
+                sample_margin_deg [dict get $loop margin_deg]]
         }
     }
     if {[dict exists $result noise_prediction]} {
@@ -163,6 +171,8 @@ namespace eval write {
         m1b {fb inn tail tail}
         m2a {fa vcf vss vss}
         m2b {fb vcf vss vss}
+        m8a {fa vbn1 vss vss}
+        m8b {fb vbn1 vss vss}
         m3a {x1p vbn2 fa vss}
         m3b {x1n vbn2 fb vss}
         m4a {x1p vbp2 pa vdd}
@@ -202,6 +212,24 @@ namespace eval write {
     }
 }
 
+# A folding sink's fingers on vcf (m2) and those off the stage-1 loop, on
+# vbn1 (m8).
+proc write::sink_parts {sink} {
+    set count [dict get $sink fingers]
+    set loop [dict get $sink loop_fingers]
+    if {$loop >= $count} {
+        error "write: all $count sink fingers are on the stage-1 loop, which leaves m8a and m8b without fingers"
+    }
+    set parts [dict create]
+    foreach {name fingers} [list m2 $loop m8 [expr {$count - $loop}]] {
+        set part [dict merge $sink [dict create fingers $fingers w [expr {$fingers * [dict get $sink finger]}] \
+            id [expr {[dict get $sink id] * $fingers / $count}]]]
+        dict unset part loop_fingers
+        dict set parts $name $part
+    }
+    return $parts
+}
+
 # Sizes of the drawn opamp devices, each split into fingers.
 proc write::opamp_devices {spec result tables} {
     set o [dict get $spec opamp]
@@ -218,6 +246,12 @@ proc write::opamp_devices {spec result tables} {
             dict set sized $name$half [dict get $d $name]
         }
         dict unset sized $name
+    }
+
+    dict for {name part} [sink_parts [dict get $d m2]] {
+        foreach half {a b} {
+            dict set sized $name$half $part
+        }
     }
 
     set l [dict get $spec switch_l]

@@ -95,6 +95,7 @@ dict set spec opamp {
     gain_db 80
     bias_branch 10e-6
     cmfb1_tail 10e-6
+    cmfb1_margin 55
     vx1_current 20e-6
     sense_gain 0.6
     replica_current 20e-6

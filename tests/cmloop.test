@@ -254,7 +254,7 @@ proc operating {folder devices} {
 test cmloop-hand {the bench's gain and first pole on the schematic at tt meet a hand calculation within 25%} -body {
     lassign $tian bench figures
     set folder [file join $root build signoff ag2.sim.cmloop spec cmloop tt sample]
-    set op [operating $folder {xmc1 pfet xmc7 nfet xm0 pfet xm1a pfet xm2a nfet xm3a nfet xm4a pfet xm5a pfet xm6a nfet}]
+    set op [operating $folder {xmc1 pfet xmc7 nfet xm0 pfet xm1a pfet xm2a nfet xm8a nfet xm3a nfet xm4a pfet xm5a pfet xm6a nfet}]
     foreach device [dict keys $op] {
         dict with op $device {}
         set gm_of($device) $gm
@@ -263,7 +263,7 @@ test cmloop-hand {the bench's gain and first pole on the schematic at tt meet a 
         set cdd_of($device) $cdd
         set cgg_of($device) $cgg
     }
-    set down [expr {1.0 / $gds_of(xm3a) + (1.0 + ($gm_of(xm3a) + $gmbs_of(xm3a)) / $gds_of(xm3a)) / ($gds_of(xm1a) + $gds_of(xm2a))}]
+    set down [expr {1.0 / $gds_of(xm3a) + (1.0 + ($gm_of(xm3a) + $gmbs_of(xm3a)) / $gds_of(xm3a)) / ($gds_of(xm1a) + $gds_of(xm2a) + $gds_of(xm8a))}]
     set up [expr {1.0 / $gds_of(xm4a) + (1.0 + ($gm_of(xm4a) + $gmbs_of(xm4a)) / $gds_of(xm4a)) / $gds_of(xm5a)}]
     set expect [predicted tt]
     set c [dict get $expect stage c_f]

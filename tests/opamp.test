@@ -132,6 +132,82 @@ test opamp-model-7 {a stage without an error position or an output position stop
     list [error_of {opamp::stage_junctions $base $no_error $devices tt}] [error_of {opamp::stage_junctions $base $no_output $devices tt}]
 } -result {{sizer: no switch position 'error'} {sizer: no switch position passes the output}}
 
+# STAGE-1 LOOP
+proc least_margin {design fingers} {
+    global base stage devices
+    set least Inf
+    foreach corner [dict keys [dict get $design corners]] {
+        set loop [opamp::cm_loop $base $stage $devices $design $corner $fingers]
+        set least [expr {min($least, [dict get $loop margin_deg])}]
+    }
+    return $least
+}
+
+proc loop_fingers_for {margin} {
+    global base stage devices design
+    set opamp [dict replace [dict get $base opamp] cmfb1_margin $margin]
+    set shared [opamp::loop_share [dict replace $base opamp $opamp] $stage $devices $design]
+    return [dict get $shared devices m2 loop_fingers]
+}
+
+test opamp-cmloop-1 {the sinks keep the most fingers on vcf whose loop holds its margin at every corner} -body {
+    set fingers [dict get $design devices m2 loop_fingers]
+    set want [dict get $base opamp cmfb1_margin]
+    list [expr {$fingers < [dict get $design devices m2 fingers]}] \
+        [expr {[least_margin $design $fingers] >= $want}] [expr {[least_margin $design [expr {$fingers + 1}]] < $want}]
+} -result {1 1 1}
+
+test opamp-cmloop-2 {a margin just over the chosen count's least takes a finger off the loop, and one just under keeps it} -body {
+    set fingers [dict get $design devices m2 loop_fingers]
+    set least [least_margin $design $fingers]
+    list [expr {[loop_fingers_for [expr {$least + 0.01}]] < $fingers}] [loop_fingers_for [expr {$least - 0.01}]]
+} -result [list 1 [dict get $design devices m2 loop_fingers]]
+
+test opamp-cmloop-3 {the least margin is found whichever corner comes first} -body {
+    set forward [dict get $design corners]
+    set backward [dict create]
+    foreach corner [lreverse [dict keys $forward]] {
+        dict set backward $corner [dict get $forward $corner]
+    }
+    set fingers [dict get $design devices m2 loop_fingers]
+    list [least_margin $design $fingers] [least_margin [dict replace $design corners $backward] $fingers] \
+        [dict get [opamp::loop_share $base $stage $devices [dict replace $design corners $backward]] devices m2 loop_fingers]
+} -match glob -result [list [least_margin $design [dict get $design devices m2 loop_fingers]] \
+    [least_margin $design [dict get $design devices m2 loop_fingers]] [dict get $design devices m2 loop_fingers]]
+
+test opamp-cmloop-4 {half the fingers on vcf halve the loop's gain and shorten vcf's gate load} -body {
+    set all [dict get $design devices m2 fingers]
+    set half [expr {$all / 2}]
+    set whole [opamp::cm_loop $base $stage $devices $design tt [expr {2 * $half}]]
+    set part [opamp::cm_loop $base $stage $devices $design tt $half]
+    list [format %.2f [expr {[dict get $whole dc_gain_db] - [dict get $part dc_gain_db]}]] \
+        [expr {[dict get $part vcf_pole_hz] > 1.5 * [dict get $whole vcf_pole_hz]}] \
+        [expr {[dict get $part margin_deg] > [dict get $whole margin_deg]}]
+} -result {6.02 1 1}
+
+test opamp-cmloop-5 {no margin target, a finger count outside the sink, or a margin no count meets fails} -body {
+    set opamp [dict remove [dict get $base opamp] cmfb1_margin]
+    set none [error_of {opamp::loop_share [dict replace $base opamp $opamp] $stage $devices $design}]
+    set over [error_of {opamp::cm_loop $base $stage $devices $design tt [expr {[dict get $design devices m2 fingers] + 1}]}]
+    set zero [error_of {opamp::cm_loop $base $stage $devices $design tt 0}]
+    set opamp [dict replace [dict get $base opamp] cmfb1_margin 179]
+    set never [error_of {opamp::loop_share [dict replace $base opamp $opamp] $stage $devices $design}]
+    list [string match {*cmfb1_margin*} $none] [string match {*sink fingers under the stage-1 loop*} $over] \
+        [string match {*sink fingers under the stage-1 loop*} $zero] [string match {*row own_stage1_loop_margin*} $never]
+} -result {1 1 1 1}
+
+test opamp-cmloop-6 {the written sink puts its loop fingers on vcf and the rest on vbn1, and a sink wholly on the loop fails} -body {
+    set sink [dict get $design devices m2]
+    set parts [write::sink_parts $sink]
+    set whole [dict replace $sink loop_fingers [dict get $sink fingers]]
+    list [expr {[dict get $parts m2 fingers] == [dict get $sink loop_fingers]}] \
+        [expr {[dict get $parts m2 fingers] + [dict get $parts m8 fingers] == [dict get $sink fingers]}] \
+        [expr {abs([dict get $parts m2 w] + [dict get $parts m8 w] - [dict get $sink w]) < 1e-9}] \
+        [expr {abs([dict get $parts m2 id] + [dict get $parts m8 id] - [dict get $sink id]) < 1e-12}] \
+        [lindex [dict get $write::opamp_terminals m2a] 1] [lindex [dict get $write::opamp_terminals m8a] 1] \
+        [string match {*without fingers*} [error_of {write::sink_parts $whole}]]
+} -result {1 1 1 1 vcf vbn1 1}
+
 # VX1
 test opamp-vx1-1 {the vx1 capacitor holds the step of both sets' CF charge to vx1_step at its weakest corner} -body {
     # ss_hot has the largest CF; 9.54 pF moved by 10 mV of offset and 21 mV of
