@@ -56,7 +56,7 @@ Cs loads each output whole for differential signals, because vg2 is a virtual gr
 Stage 1 and its common-mode loop
 --------------------------------
 
-Two PMOS pairs compare x1p and x1n with vx1, and their vx1 halves feed the diode that sets every folding sink. The mirrors of the tail and the loads do not carry their nominal currents at their own Vds in this kit (the tail's 46-finger mirror gives 0.88 of the diode's current at 0.54 V, against 0.94 in the W = 5 um tables), so a loop acting on a quarter of the sinks left x1 40 to 70 mV below vx1 and starved stage 2. With every sink under the loop the stage-1 level stays within about 20 mV of vx1. The PMOS cascode gate comes from a stacked replica like the NMOS one, in place of a narrow diode whose Vgs the tables did not predict.
+Two PMOS pairs compare x1p and x1n with vx1, and their vx1 halves feed the diode that sets every folding sink. The mirrors of the tail and the loads do not carry their nominal currents at their own Vds in this kit (the tail's 46-finger mirror gives 0.88 of the diode's current at 0.54 V, against 0.94 in the W = 5 um tables), and a first trial with a quarter of the sinks under the loop left x1 40 to 70 mV below vx1 and starved stage 2. That trial was simulated with each device binned at its whole width. Today 16 of each sink's 46 fingers answer the loop and the rest sit on vbn1 (below), and in sample on the extraction x1 sits 14.8, 12.9 and 19.5 mV over vx1 at tt, ss_hot and ff_cold (cmloop bench, operating point). The PMOS cascode gate comes from a stacked replica like the NMOS one, in place of a narrow diode whose Vgs the tables did not predict.
 
 vx1 is a diode of the stage-2 driver family at 20 uA. At 10 uA it took about eight periods to settle from the DC operating point, so each measured period saw a different stage-1 level. At 20 uA its time constant is about 40 ns.
 
@@ -67,7 +67,7 @@ Note that the capacitor ties vx1 to vdd, not to vss, so supply noise on vdd reac
 Margin of the stage-1 loop
 --------------------------
 
-The stage-1 loop rings. In the settle bench its common mode undershoots by 30% at about 17 MHz after the kick at the start of amplify (doc/settling.rst), and the review of the low-threshold pair measured 41 to 44 deg in amplify and 13 to 22 deg in sample (R7). The second pole sits at vcf, where the 10 uA diode mc7 drives the gates of both 46-finger sinks.
+Before the split described below, the stage-1 loop rang. In the settle bench its common mode undershot by 30% at about 17 MHz after the kick at the start of amplify (doc/settling.rst), and the review of the low-threshold pair measured 41 to 44 deg in amplify and 13 to 22 deg in sample (R7). The second pole sits at vcf, where the 10 uA diode mc7 drives the gates of both 46-finger sinks.
 
 We ran the reviewer's loop-gain decks on the opamp's schematic, broken at the sensing gates, with every device of the loop (mc1 to mc8) widened by k at the same length, so that its currents, its pair's gm and the diode's gm all scale by k. The loop's crossover stays about where it was and the vcf pole moves up by k. In sample, stage 2 is off and the outputs are held, and x1p and x1n carry either nothing or 3 pF each, standing in for CF in series with its summing node.
 
@@ -167,22 +167,24 @@ The loop's gain (43.6 dB at tt) and first pole (344 kHz) stay where they are, an
 
 A mend therefore needs a model of this loop in the sizer (its gain, the x1 pole, and the vcf pole from the diode's gm and the sinks' gate capacitance), a balance of the feed against the diode at x1 = vx1, and current found elsewhere in the bias or a loop shape that needs less. The low-threshold pair of the next section gives the feed more Vsd for that balance, so O3 and C1 go together.
 
-Planned change: part of each sink under the stage-1 loop
----------------------------------------------------------
+Part of each sink under the stage-1 loop
+----------------------------------------
 
-This change is planned and not built yet. It mends O3 of the design review and, we expect, the ringing of x1's common mode after slewing (W3).
+Read as a loop of two poles, the margins above put the second pole at the vcf node. At tt on the schematic with wnflag=1 the crossover is 18.71 MHz at 26.9 deg, so the second pole sits at 9.3 MHz. A hand figure gives the same: the diode mc7 carries 10 uA at gm/Id 12 (about 120 uS), and vcf carried the gates of 92 sink fingers of W 3.58 um and L 1 um (about 2 pF). Every sink finger on vcf adds to both the loop's crossover and the capacitance of that pole, so the ratio of the two falls with the square of the share of fingers under the loop.
 
-Read as a loop of two poles, the margins above put the second pole at the vcf node. At tt on the schematic with wnflag=1 the crossover is 18.71 MHz at 26.9 deg, so the second pole sits at 9.3 MHz. A hand figure gives the same: the diode mc7 carries 10 uA at gm/Id 12 (about 120 uS), and vcf carries the gates of 92 sink fingers of W 3.58 um and L 1 um (about 2 pF). Every sink finger on vcf adds to both the loop's crossover and the capacitance of that pole, so the ratio of the two falls with the square of the share of fingers under the loop.
+Each folding sink is therefore split. k fingers stay on vcf as m2a and m2b, and the other 46 - k are m8a and m8b with their gates on vbn1. vbn1 is the diode mb3 at the sinks' own finger density, from which the sizer already counts the sink fingers at the folding node's Vds, so the fixed part costs no current. mc7 keeps one finger at 10 uA. m8a and m8b are a pair on the folding nodes with one source, so the layout places them in the centre column in common centroid, as it does m2a and m2b.
 
-We plan these changes:
+The sizer models the loop in sample at each corner (opamp::cm_loop):
 
-- Each folding sink is split. k fingers stay on vcf as m2a and m2b, and the other 46 - k become m8a and m8b with their gates on vbn1. vbn1 is the diode mb3 at the sinks' own finger density, from which the sizer already counts the sink fingers at the folding node's Vds, so the fixed part costs no current. mc7 keeps one finger at 10 uA.
-- The sizer gets a model of the loop in sample. Its DC gain is gm(mc1) gm(m2a) / gm(mc7) over x1's conductance (the cascodes' output conductance and the input pair's common-mode path, as in the hand calculation of the cmloop test), its first pole is that conductance over x1's capacitance (the devices, Cc, and CF in series with C1 and C2), and its second pole is gm(mc7) over the capacitance of vcf (the gates of mc7 and of the 2k loop fingers, with the drains on vcf). The sizer takes the largest k whose margin in this model is at least 55 deg at every corner, and writes the margin to prediction.tcl. The cmloop bench prints the prediction beside its reading.
-- The netlist names m8a and m8b with the other devices. They are a pair on the folding nodes with one source, so the layout places them in the centre column in common centroid, as it does m2a and m2b, and routes vbn1 from the west block.
+- DC gain gm(mc1) gm(m2a) / gm(mc7) over x1's conductance, which is the cascodes' output conductance and the input pair's common-mode path (CF over C1, C2 and CF moves the summing nodes, and the tail's gds turns that into current).
+- First pole: that conductance over x1's capacitance (the devices, Cc, and CF in series with C1 and C2).
+- Second pole: gm(mc7) over vcf's capacitance (mc7 and the 2k loop fingers, with the feed's drains).
 
-Runs of the cmloop bench on copies of today's schematic, with the split made by hand and wnflag=1 set through [spice] options, gave these figures (margin in deg, and x1's common mode over vx1 in mV). The copies were made outside the project and are not kept.
+It keeps the most fingers on vcf whose margin in this model is at least cmfb1_margin (55 deg) at every corner, which is 16 of 46, and writes the model's figures to prediction.tcl. The cmloop bench prints them beside its own.
 
-.. list-table:: The stage-1 loop in sample with k of the 46 sink fingers under it (schematic, wnflag=1)
+Before the split was drawn, copies of the schematic with the split made by hand were run through the cmloop bench with wnflag=1 (margin in deg, and x1's common mode over vx1 in mV). Without wnflag each part is binned by its own total width, and copies with k = 18 and 15 then could not hold x1 within 50 mV of vx1 at ss_hot, which is why a quarter under the loop failed before. The copies are not kept.
+
+.. list-table:: The stage-1 loop in sample with k of the 46 sink fingers under it (hand-split schematic, wnflag=1)
    :header-rows: 1
 
    * - k
@@ -190,7 +192,7 @@ Runs of the cmloop bench on copies of today's schematic, with the split made by 
      - tt
      - ss_hot
      - ff_cold
-   * - 46 (as drawn)
+   * - 46 (before)
      - 43.6
      - 26.9, +17.9
      - 33.7, +19.7
@@ -211,15 +213,33 @@ Runs of the cmloop bench on copies of today's schematic, with the split made by 
      - 72.4, +5.6
      - 63.5, +25.8
 
-x1's level moves by less than 15 mV against today's, so the fixed part follows the need as closely as the whole sink did. Without wnflag, copies with k = 18 and 15 could not hold x1 within 50 mV of vx1 at ss_hot, because each part is then binned by its own total width, which is why a quarter under the loop failed before.
+The drawn split (k = 16) was run through the cmloop bench on the extraction of commit 324d274's layout with signoff sim:
 
-Things that may go wrong and that the review should try:
+.. list-table:: The stage-1 loop in sample, extraction against the sizer's model
+   :header-rows: 1
 
-- vbn1 also biases mb6 and mb11, which set vbp2 and vbl. The folding nodes kick vbn1 through the fixed part's gate-drain capacitance, and vbn1 recovers with 1/gm of mb3 against about 1.7 pF of gates (some 14 ns).
-- A mismatch of mb3 against the fixed fingers moves their current, and the loop's part must take up the difference, so x1 moves against vx1.
-- The loop's DC gain falls by 8 dB at k = 18, so x1 follows a disturbance less closely. The loop's part must still cover the difference between the need and the fixed part at every corner and crossing, including the slow-cold one (C1).
-- The margin in amplify, the settling of x1 after slewing (W3), and the start-up from the rails (C2) have not been run with the split.
-- The centre column grows by the rows of a second pair, and the planned stage is 99555 um2 against 100000 um2.
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - margin (deg), measured / model
+     - 62.6 / 59.1
+     - 68.3 / 63.0
+     - 58.9 / 55.6
+   * - crossover (MHz), measured / model
+     - 11.3 / 17.2
+     - 8.3 / 13.0
+     - 14.1 / 21.9
+   * - DC gain (dB), measured / model
+     - 34.7 / 35.7
+     - 31.6 / 32.7
+     - 36.3 / 37.6
+   * - first pole (kHz), measured / model
+     - 272 / 332
+     - 272 / 344
+     - 293 / 354
+
+The model reads the margin 3 to 5 deg low and the crossover about 1.5 times high, so it errs on the safe side. The row own_stage1_loop_margin (45 deg) is met at the three corners by 14 deg or more.
 
 Planned change: a low-threshold sensing pair
 --------------------------------------------
