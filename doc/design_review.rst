@@ -199,7 +199,7 @@ The opamp rework (doc/opamp.rst) and a new early amplify phase p2e were given wi
      - With every folding sink under the stage-1 loop at the same diode current, the loop's crossover rises and its mirror pole falls fourfold each. At plan-scale values an ideal-element model of the loop in sample had 8 to 17 degrees of margin.
      - risks gain_error, own_gain_error_history
      - A diode-to-sink ratio of 4 or less, or a fast quarter under the loop with a Vds-aware replica for the rest, and a sample-phase loop-gain run with 45 degrees at least.
-     - Not built. Loop-gain runs of the opamp's schematic (R7 of the review of the low-threshold pair, and the study in doc/opamp.rst) read 41 to 48 deg in amplify and 14 to 22 deg in sample. The loop's ring is what holds the time to 0.1% (W3). The cmloop bench now runs the stage in sample on the extraction and reads 25.8, 32.2 and 21.9 deg at tt, ss_hot and ff_cold (own_stage1_loop_margin, a stretch row).
+     - Built as a fast share under the loop: 16 of each sink's 46 fingers stay on vcf and the rest sit on vbn1, with the share chosen by the sizer's model of the loop in sample (doc/opamp.rst, and the review of that plan below). Before, the cmloop bench read 25.8, 32.2 and 21.9 deg on the extraction at tt, ss_hot and ff_cold. With the split it reads 62.6, 68.3 and 58.9 deg (own_stage1_loop_margin, a stretch row). The margin in amplify has not been run.
 
 
 Findings of the rework runs
@@ -360,7 +360,7 @@ These came from the opamp bench of the sign-off against the sizer's model, and f
    * - W3
      - After its first overshoot the extracted stage's differential output carries a slow wave of 0.12 to 0.17% of 1 V with a period of about 60 ns, while its common mode swings between 140 and 50 mV under vcm at tt. The drawn model has neither, so its time to 0.1% misses by factors of 1.18 to 1.83. Its time constant, fitted as in doc/settling.rst, misses by factors of 0.64 to 1.14.
      - blocks predict_tau and predict_settle
-     - Not mended. The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after x1's common mode is pushed 54 mV over vx1 during the slewing, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign. Runs with stage 2 turned on later and with the outputs' common mode held ideally leave the push in place (doc/settling.rst). It goes with O3.
+     - The wave is the stage-1 common-mode loop (about 17 MHz, 30% undershoot) ringing after x1's common mode is pushed 54 mV over vx1 during the slewing, carried to the outputs' common mode by stage 2 and from there into the difference with the signal's sign. Runs with stage 2 turned on later and with the outputs' common mode held ideally leave the push in place (doc/settling.rst). Mended with O3: with 16 of 46 sink fingers under the loop the extracted stage reaches 0.1% in 32.1, 34.2 and 24.9 ns at tt, ss_hot and ff_cold (49.9, 59.1 and 35.5 ns before), and the time constant and time to 0.1% now differ from the model in both senses (doc/settling.rst).
      - The settle bench's tau_ratio and settle_time_ratio.
 
    * - W4
@@ -504,3 +504,43 @@ The plan in doc/stage.rst (section "Planned change: a separate net for the CF ou
      - note
      - Check it against the next stage's input range.
 
+
+Review of part of each sink under the stage-1 loop
+--------------------------------------------------
+
+The plan in doc/opamp.rst (section "Part of each sink under the stage-1 loop", then still a plan) went to a fresh reviewer with the specification's ranges, the rows that must hold and the schematic. The reviewer made the split by hand on copies of the schematic with wnflag=1, at k = 46, 34, 28, 23, 18 and 12, and ran the cmloop, stage and settle benches at the three corners, the stage bench at the crossings ss 1.98 V -40 C and ff 1.98 V 125 C, 40 mismatch samples at tt, offsets on the fixed fingers' gates, ideal buffers and phase switches on the fixed fingers, and starts from either rail at the three corners. It did not run the extraction, the layout, an AC margin in amplify, mismatch away from tt, or the sizer's code. Its decks were kept in its own run folder, not in the project. The split was drawn (k = 16) while the review ran, and the last column gives what the sign-off run on the extraction then read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - id
+     - failing case
+     - severity
+     - fix, and the extraction
+   * - Q1
+     - On the schematic the gain error at tt rises as k falls, from 0.022% at k = 46 to 0.100% at k = 18 and 0.118% at k = 12, and at ss 1.98 V -40 C from 0.056% to 0.171% at k = 18. At k = 18, 9 of 40 mismatch samples at tt read over 0.1%. The loss is static (the long window's settled output shrinks by about 0.5 mV each way), does not follow vbn1's kicks, C1's mismatch or x1's level, and follows the split in sample more than in amplify. The mechanism was not found.
+     - breaks gain_error on the schematic
+     - Find the sample-phase mechanism, and bound k by the gain error at tt and at the crossings as well as by the margin. On the extraction at k = 16 the gain error reads 0.048% at tt, 0.035% at ss_hot and 0.142% at ff_cold (0.121, 0.291 and 0.099% before), and all 40 mismatch samples at tt are under 0.1%. The rise at ff_cold may be this mechanism. Not mended, and gain_error stays listed at ff_cold.
+   * - Q2
+     - A mismatch of mb3 moves the fixed fingers' current, and x1 moves 4.1 mV per mV of it (2.6 mV per mV with every finger on vcf). With 40 samples at tt, x1's spread over vx1 grows from 15.3 to 17.3 mV sigma, and at ff_cold 3 of 40 samples leave x1 over 50 mV from vx1. Stage 2's current follows x1, and the worst of 40 samples reads 1.828 mA against 1.708 mA.
+     - weakens
+     - Draw mb3 inside the common centroid of m8a and m8b, and lengthen mb3 and the fixed fingers together. Not built.
+   * - Q3
+     - The supply current follows x1's level, which moves with the split by -2.6 to +6.4 mV. At ff 1.98 V 125 C the schematic reads 1.513 mA against 1.492 mA as drawn.
+     - weakens, and breaks supply_current at that crossing
+     - Balance the feed at x1 = vx1 with the split, and predict idd at the level reached. Not built. On the extraction idd reads 1.458, 1.417 and 1.538 mA (1.485, 1.500 and 1.530 mA before).
+   * - Q4
+     - A hand model that keeps the first pole fixed reads 5 to 7 deg under the bench at k = 18, and would pick about k = 15.
+     - note
+     - The sizer's model takes the first pole from each corner's operating point. At k = 16 it reads 59.1, 63.0 and 55.6 deg against 62.6, 68.3 and 58.9 deg on the extraction (doc/opamp.rst).
+   * - Q5
+     - The opamp bench's open-loop margin moves from 36.4 to 34.7 deg at tt, 39.3 to 32.5 deg at ss_hot and 29.4 to 32.6 deg at ff_cold. No row judges it.
+     - note
+     - None yet.
+   * - Q6
+     - At ff, 1.62 V and -40 C the cmloop bench's operating point fails with x1 139 mV over vx1 as drawn and 113 mV with the split, though mc7 still carries about 9.5 uA. The pair's feed probably runs out of headroom, as in C1. This point of the ranges is not among the crossings run.
+     - note
+     - Add it to the crossings.
+
+What held: the margin in sample at k = 18 read 60.1, 66.3 and 56.0 deg at the three corners and 57.7 to 61.8 deg at three crossings, mc7 carried 9.2 to 10.7 uA everywhere except the slow-cold crossing (C1), vbn1's kicks stayed within 3 mV, x1's common mode after slewing peaked at 19 to 39 mV over vx1 against 45 to 52 mV and no longer rang, starts from either rail landed within 0.59 mV of the start from the operating point by period 3, and the opamp's DC gain and the amplify noise term did not move.

@@ -112,7 +112,7 @@ The settle bench fits the time constant and times the band on the ten-times wind
      - 1.830
      - 1.175
 
-predict_tau is met at tt and missed at ss_hot and ff_cold, and predict_settle misses at every corner. Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
+These figures are from before the stage-1 loop was mended (next section). predict_tau was met at tt and missed at ss_hot and ff_cold, and predict_settle missed at every corner. Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
 
 The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model without the switch junctions rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step). There the slow wave below reaches 0.35% of the final value, close to the fit band's lower edge of 0.5%, so the fitted figure at ff_cold carries more of the wave than at tt.
 
@@ -134,6 +134,45 @@ The ring therefore starts during the slewing itself, while x1p and x1n are 0.15 
 
 
 
+With the stage-1 loop mended
+----------------------------
+
+With 16 of each sink's 46 fingers under the stage-1 loop (doc/opamp.rst), the loop's margin in sample rose from 25.8, 32.2 and 21.9 deg to 62.6, 68.3 and 58.9 deg, and the slow wave above is gone. The sign-off run of that change on its extraction (commit 324d274, the predictions unchanged) read:
+
+.. list-table:: Settling on the extraction with the mended stage-1 loop (sign-off run)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tau measured, slowest period (ns)
+     - 3.18
+     - 6.46
+     - 2.70
+   * - tau measured, periods 4 to 10 (ns)
+     - 2.63 to 2.99
+     - 4.88 to 4.98
+     - 2.10 to 2.47
+   * - tau_ratio (0.9 to 1.1)
+     - 0.921
+     - 1.515
+     - 0.850
+   * - time to 0.1% measured (ns)
+     - 32.1
+     - 34.2
+     - 24.9
+   * - settle_time_ratio (0.9 to 1.1)
+     - 1.119
+     - 1.059
+     - 0.826
+   * - settle_error_pct (0.1% row)
+     - 0.056
+     - 0.213
+     - 0.061
+
+predict_tau is met at tt, and predict_settle at ss_hot. The slowest period is period 3 at every corner. At ss_hot it reads 6.46 ns where the later periods read about 4.9 ns, because the stage is not yet periodic there (C2). The model is now slower than the stage at ff_cold and faster at ss_hot, in both figures. The opamp bench points the same way at ss_hot, where its open-loop margin reads 31.3 deg against the model's 37.5 deg (30.4 against 34.7 at tt, 25.6 against 26.0 at ff_cold). The supply current, which carries stage 2's, reads 0.99, 0.96 and 1.04 of the sizer's at tt, ss_hot and ff_cold, and stage 2's current moves with x1's level, which the stage-1 loop holds 13 to 20 mV over vx1 in sample. A model at stage 2's real current is the next step for both rows.
+
 Phase margin and the jumps
 --------------------------
 
@@ -150,7 +189,9 @@ The sizer does not yet move a corner away from a jump.
 The beta-third fault
 --------------------
 
-tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows already miss on the clean stage, so the faults cannot be caught yet, and they stay on the open list.
+tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows still miss on the clean stage at some corner, so the faults cannot be caught yet, and they stay on the open list. With the stage-1 loop mended, the sign-off run read tau_ratio 1.211, 1.405 and 0.965 and settle_time_ratio 1.219, 1.205 and 0.987 on the patched copy at tt, ss_hot and ff_cold, against 0.921, 1.515 and 0.850 and 1.119, 1.059 and 0.826 on the clean stage. At tt the patched copy misses both rows where the clean stage is within 0.02 of them, so the faults would be caught there once the clean rows hold.
+
+The paragraphs below are from before the stage-1 loop was mended.
 
 In runs of the settle bench on the patched copy's extraction (signoff sim at each corner, with the fit of this page and the stage's switch junctions in the patched sizer's model) tau_ratio read 0.966, 1.100 and 0.803, and settle_time_ratio 0.960, 1.162 and 0.937, at tt, ss_hot and ff_cold. The patched stage meets both rows at tt, and its model is no further from it than the clean stage's is from the clean model. The patched opamp settled better than the clean one: 0.066%, 0.259% and 0.045% of settle_error_pct against 0.091%, 1.102% and 0.066%.
 
