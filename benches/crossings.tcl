@@ -13,6 +13,8 @@ namespace eval crossings {
         ss_1v98_cold   ag2       ss_hot          {temp=-40 vdd=1.98} ss 1.98 -40 high
         ff_1v62_hot    ag2       ff_cold         {temp=125 vdd=1.62} ff 1.62 125 low
         ff_1v98_hot    ag2       ff_cold         {temp=125}          ff 1.98 125 low
+        ss_1v98_hot    ag2       ss_hot          {vdd=1.98}          ss 1.98 125 high
+        ff_1v62_cold   ag2       ff_cold         {vdd=1.62}          ff 1.62 -40 low
         ss_passive_low crossings ss_passive_low  {}                  ss 1.8  27  low
         ff_passive_high crossings ff_passive_high {}                 ff 1.8  27  high
     }
@@ -20,7 +22,7 @@ namespace eval crossings {
     # The shortest bench of every block.
     variable benches {
         switch_n switch_n_reset switch_tg switch_tg_input switch_tg_reference
-        switch_tg_bottom_reset switch_tg_error switch_tg_vx1 opamp turnon stage settle
+        switch_tg_bottom_reset switch_tg_error switch_tg_vx1 opamp turnon cmloop stage settle
     }
 
     # Figures printed in the table for each bench
@@ -28,6 +30,7 @@ namespace eval crossings {
         switch {ron_ohm worst_v}
         opamp {dc_gain_db unity_gain_mhz phase_margin_deg}
         turnon {cm_recovery_ns cm_error_end_mv}
+        cmloop {sample_margin_deg sample_crossover_mhz}
         stage {gain_error_pct gain_error_history_pct idd_ma cm_end_mv}
         settle {settle_error_pct settle_time_ns}
     }

@@ -4,7 +4,7 @@ source [file join $root benches crossings.tcl]
 # CROSSING LIST
 test crossings-list {every crossing of the list lies inside the specification's ranges, once each} -body {
     crossings::check $crossings::list
-} -result {ss_1v62_cold ss_1v98_cold ff_1v62_hot ff_1v98_hot ss_passive_low ff_passive_high}
+} -result {ss_1v62_cold ss_1v98_cold ff_1v62_hot ff_1v98_hot ss_1v98_hot ff_1v62_cold ss_passive_low ff_passive_high}
 
 test crossings-outside {a supply of 1.5 V, a temperature of 150 C, an unknown process or a twice-listed crossing is refused} -body {
     list [error_of {crossings::check {low ag2 ss_hot {vdd=1.5} ss 1.5 -40 high}}] \
@@ -49,6 +49,6 @@ test crossings-table-failure {a crossing without a figure is written as such in 
     }
     set text [crossings::table $results {a ag2 tt {} tt 1.8 27 nom} abc1234]
     list [string match {*commit abc1234*} $text] [regexp -all {no figure: no figure at all} $text]
-} -result {1 12}
+} -result {1 13}
 
 cleanupTests
