@@ -411,7 +411,52 @@ The stage rows are judged on the gathered extraction. The figures below are from
      - -62
      -
 
-Over the 40 mismatch samples at tt, every one reads over 0.1% (0.109% to 0.293%, worst sample 28). The ss_hot residue is the largest open item. It is not the reset kick of finding L1, which rste removed at tt, and no run has yet shown its cause.
+Over the 40 mismatch samples at tt, every one reads over 0.1% (0.109% to 0.293%, worst sample 28). The ss_hot residue is the largest open item. It is not the reset kick of finding L1, which rste removed at tt.
+
+With 16 of each folding sink's 46 fingers under the stage-1 loop (doc/opamp.rst), the sign-off run on the extraction of commit 324d274 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - gain_error_pct
+     - 0.048
+     - 0.035
+     - 0.142
+     - 0.1
+   * - gain_error_history_pct
+     - 0.052
+     - 0.161
+     - 0.153
+     - 0.1
+   * - residue_pct
+     - 0.024
+     - 0.170
+     - 0.019
+     -
+   * - settle_error_pct
+     - 0.056
+     - 0.213
+     - 0.061
+     - 0.1
+   * - idd_ma
+     - 1.458
+     - 1.417
+     - 1.538
+     - 1.5
+   * - cm_end_mv
+     - -80
+     - -77
+     - -95
+     -
+
+All 40 mismatch samples at tt now read under 0.1%. The gain error at ff_cold rose, and the output common mode ends further under vcm at tt and ff_cold than before.
+
+The ss_hot residue has two parts. A copy of that run's stage deck with the inputs of periods 1 to 10 repeated in periods 11 to 20 reads, over periods 13 to 20, a gain error of 0.035%, a history of 0.118% and a residue of 0.084%, against 0.035%, 0.161% and 0.170% over periods 3 to 10. Periods 4 to 9 repeat in periods 14 to 19 within 0.15 mV, and period 3 differs from period 13 by 1.5 mV. So about half of the residue at ss_hot is the start-up (C2), because the history compares period 3 with period 7. In the same deck at ss_hot vx1 falls from 0.776 V in period 2 to 0.703 V in period 3 and 0.660 V in period 10, still moving 1 mV a period, and vg2 follows it through the vb2 replica. The first period pumps vx1 up, because the summing nodes start at 0 V in the operating point, x1p is driven to the supply, and the CF plates carry x1's level to vx1. The other half is a memory that the later periods keep: an output after a + output reads 1.6 mV higher than after a - output, in both sets and for both signs. Its cause is not found. The copy is not kept.
 
 Gain of the ideal stage
 -----------------------
