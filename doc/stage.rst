@@ -456,7 +456,37 @@ With 16 of each folding sink's 46 fingers under the stage-1 loop (doc/opamp.rst)
 
 All 40 mismatch samples at tt now read under 0.1%. The gain error at ff_cold rose, and the output common mode ends further under vcm at tt and ff_cold than before.
 
-The ss_hot residue has two parts. A copy of that run's stage deck with the inputs of periods 1 to 10 repeated in periods 11 to 20 reads, over periods 13 to 20, a gain error of 0.035%, a history of 0.118% and a residue of 0.084%, against 0.035%, 0.161% and 0.170% over periods 3 to 10. Periods 4 to 9 repeat in periods 14 to 19 within 0.15 mV, and period 3 differs from period 13 by 1.5 mV. So about half of the residue at ss_hot is the start-up (C2), because the history compares period 3 with period 7. In the same deck at ss_hot vx1 falls from 0.776 V in period 2 to 0.703 V in period 3 and 0.660 V in period 10, still moving 1 mV a period, and vg2 follows it through the vb2 replica. The first period pumps vx1 up, because the summing nodes start at 0 V in the operating point, x1p is driven to the supply, and the CF plates carry x1's level to vx1. The other half is a memory that the later periods keep: an output after a + output reads 1.6 mV higher than after a - output, in both sets and for both signs. Its cause is not found. The copy is not kept.
+The ss_hot residue has two parts. A copy of that run's stage deck with the inputs of periods 1 to 10 repeated in periods 11 to 20 reads, over periods 13 to 20, a gain error of 0.035%, a history of 0.118% and a residue of 0.084%, against 0.035%, 0.161% and 0.170% over periods 3 to 10. Periods 4 to 9 repeat in periods 14 to 19 within 0.15 mV, and period 3 differs from period 13 by 1.5 mV. So about half of the residue at ss_hot is the start-up (C2), because the history compares period 3 with period 7. In the same deck at ss_hot vx1 falls from 0.776 V in period 2 to 0.703 V in period 3 and 0.660 V in period 10, still moving 1 mV a period, and vg2 follows it through the vb2 replica. The first period pumps vx1 up, because the summing nodes start at 0 V in the operating point, x1p is driven to the supply, and the CF plates carry x1's level to vx1. The other half is a memory that the later periods keep: an output after a + output reads 1.6 mV higher than after a - output, in both sets and for both signs.
+
+The memory comes from the outputs still moving when the equalizer opens. Copies of the same 20-period deck, each changed in one place, read over periods 13 to 20 at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - outputs' difference 8 ns into sample (mV)
+     - residue_pct
+     - gain_error_history_pct
+   * - as extracted
+     - 25.8
+     - 0.084
+     - 0.118
+   * - equalizer held to 20 ns in place of 8 ns
+     - 
+     - 0.003
+     - 0.036
+   * - hold switches four times as wide
+     - 5.6
+     - 0.058
+     - 0.091
+
+A copy that saves the inside of the opamp shows why, in period 4 at ss_hot:
+
+- When the header and the foot turn off at the start of sample, stage 2 goes on conducting from the charge on its own source nodes. The header node falls from 1.59 to 1.15 V and the foot rises from 0.03 to 0.30 V over about 10 ns, so the outputs are still driven while the hold pulls them to vcm. Their difference is 65 mV at 4 ns and 29 mV at 8 ns, where the sizer's hold model gives a time constant of 0.92 ns.
+- The outputs' fall reaches x1 through Cc, and the equalizer does not hold x1p and x1n together against it. At ss_hot x1 sits at 0.72 V, where the pfet of the equalizer's transmission gate has 0.72 V of Vsg and hardly conducts. x1's difference reads 95 mV at 0.5 ns, 42 mV at 2 ns and 14 mV at 8 ns.
+- What is left on x1 when the equalizer opens decays in the sample loop, and the part that remains at the end of sample is stored on CF with the sign of the previous output.
+
+At tt and ff_cold the same change to the equalizer moves nothing (residue 0.026% and 0.017% against 0.024% and 0.019%), and the outputs' difference at 8 ns is 2.6 mV at tt and none at ff_cold. The mend (a later equalizer edge, a stronger hold, or a path that empties the header and foot nodes at power-down) changes a phase or the power-down scheme, so it goes into the plan and to a fresh reviewer first, and is not built yet. None of these copies is kept.
 
 Gain of the ideal stage
 -----------------------
