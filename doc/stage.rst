@@ -464,7 +464,7 @@ The memory comes from the outputs still moving when the equalizer opens. Copies 
    :header-rows: 1
 
    * - copy
-     - outputs' difference 8 ns into sample (mV)
+     - outputs' difference 8 ns into period 15's sample (mV)
      - residue_pct
      - gain_error_history_pct
    * - as extracted
@@ -472,11 +472,11 @@ The memory comes from the outputs still moving when the equalizer opens. Copies 
      - 0.084
      - 0.118
    * - equalizer held to 20 ns in place of 8 ns
-     - 
+     - 26.1
      - 0.003
      - 0.036
    * - hold switches four times as wide
-     - 5.6
+     - 5.2
      - 0.058
      - 0.091
 
