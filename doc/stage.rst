@@ -563,3 +563,24 @@ The same three runs at the other corners, outside CI with the sign-off's headers
      - 0.271 mV
 
 At ss_hot the stage still carries its start into periods 3 to 6, as it carries 0.58% of each previous output there (doc/design_review.rst, L1). The crossings have not been run from the rails.
+
+Planned change: the equalizer held to 20 ns
+-------------------------------------------
+
+This change is planned and not built. It mends the memory that the stage keeps at ss_hot (section "Rows on the extraction").
+
+At the start of sample the hold pulls the outputs to vcm, and stage 2, whose header and foot have just turned off, goes on conducting from the charge on its source nodes for about 10 ns. The outputs' fall reaches x1 through Cc. At ss_hot the equalizer, whose pfet hardly conducts with x1 at 0.72 V and the supply at 1.62 V, lets x1p and x1n part by 95 mV, and it opens at 8 ns while the outputs still move (26 mV apart). What is left on x1 is stored on CF with the previous output's sign. Held to 20 ns, the equalizer removed the memory in a copy of the extracted stage's deck (residue 0.084% to 0.003%, history 0.118% to 0.036% over periods 13 to 20), and at tt and ff_cold it moved nothing.
+
+We plan these changes:
+
+- peq and peqb are high from 0 to 20 ns of every period (0.2 T at 10 MHz) in place of 8 ns, in the phase table of the stage, settle, noise and cmloop benches (through stage::timing) and in the turn-on bench.
+- The specification's equalizer_time becomes 20 ns. The tie between vg2 and vb2 keeps its own time of 2 ns (today a quarter of the equalizer time), so its fingers do not change.
+- The sizer's residue model gets the drive that stage 2 keeps after power-down: the header and foot nodes' charge through M7 and M6, decaying as those nodes settle, added to the hold's own fall. It checks the residue at the end of sample against its budget at every corner, and prints the outputs' difference at the equalizer's edge.
+- The sample loop then has 28 ns in place of 40 ns after the equalizer opens. Its time constant in the sizer is 3.6, 4.8 and 2.7 ns at tt, ss_hot and ff_cold.
+
+Things that may go wrong and that the review should try:
+
+- The error that CF stores in sample settles for 12 ns less. Check the gain error and the history at the three corners and at the crossings, with mismatch at tt.
+- The equalizer now spans stage 2's power-down, the hold and the tie. x1's common mode, vg2 and the outputs' common mode at the end of sample may end elsewhere (own_cm_recovery, cm_end_mv).
+- Start-up from the operating point and from the rails (C2), where x1 starts at a rail and the equalizer holds it longer.
+- The noise sampled at the end of sample, and the residue at the slow-cold crossing, where the equalizer is weaker still.
