@@ -508,7 +508,7 @@ The plan in doc/stage.rst (section "Planned change: a separate net for the CF ou
 Review of part of each sink under the stage-1 loop
 --------------------------------------------------
 
-The plan in doc/opamp.rst (section "Part of each sink under the stage-1 loop", then still a plan) went to a fresh reviewer with the specification's ranges, the rows that must hold and the schematic. The reviewer made the split by hand on copies of the schematic with wnflag=1, at k = 46, 34, 28, 23, 18 and 12, and ran the cmloop, stage and settle benches at the three corners, the stage bench at the crossings ss 1.98 V -40 C and ff 1.98 V 125 C, 40 mismatch samples at tt, offsets on the fixed fingers' gates, ideal buffers and phase switches on the fixed fingers, and starts from either rail at the three corners. It did not run the extraction, the layout, an AC margin in amplify, mismatch away from tt, or the sizer's code. Its decks were kept in its own run folder, not in the project. The split was drawn (k = 16) while the review ran, and the last column gives what the sign-off run on the extraction then read.
+The plan in doc/opamp.rst (section "Part of each sink under the stage-1 loop", then still a plan) went to a fresh reviewer with the specification's ranges, the rows that must hold and the schematic. The reviewer wrote the split into copies of the schematic netlist, with wnflag=1, at k = 46, 34, 28, 23, 18 and 12, and ran the cmloop, stage and settle benches at the three corners, the stage bench at the crossings ss 1.98 V -40 C and ff 1.98 V 125 C, 40 mismatch samples at tt, offsets on the fixed fingers' gates, ideal buffers and phase switches on the fixed fingers, and starts from either rail at the three corners. It did not run the extraction, the layout, an AC margin in amplify, mismatch away from tt, or the sizer's code. Its decks were kept in its own run folder, not in the project. The split was drawn (k = 16) while the review ran, and the last column gives what the sign-off run on the extraction then read.
 
 .. list-table::
    :header-rows: 1

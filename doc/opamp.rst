@@ -182,9 +182,9 @@ The sizer models the loop in sample at each corner (opamp::cm_loop):
 
 It keeps the most fingers on vcf whose margin in this model is at least cmfb1_margin (55 deg) at every corner, which is 16 of 46, and writes the model's figures to prediction.tcl. The cmloop bench prints them beside its own.
 
-Before the split was drawn, copies of the schematic with the split made by hand were run through the cmloop bench with wnflag=1 (margin in deg, and x1's common mode over vx1 in mV). Without wnflag each part is binned by its own total width, and copies with k = 18 and 15 then could not hold x1 within 50 mV of vx1 at ss_hot, which is why a quarter under the loop failed before. The copies are not kept.
+Before the split was drawn, copies of the schematic netlist with the split written into them were run through the cmloop bench with wnflag=1 (margin in deg, and x1's common mode over vx1 in mV). Without wnflag each part is binned by its own total width, and copies with k = 18 and 15 then could not hold x1 within 50 mV of vx1 at ss_hot, which is why a quarter under the loop failed before. The copies are not kept.
 
-.. list-table:: The stage-1 loop in sample with k of the 46 sink fingers under it (hand-split schematic, wnflag=1)
+.. list-table:: The stage-1 loop in sample with k of the 46 sink fingers under it (edited copies of the schematic, wnflag=1)
    :header-rows: 1
 
    * - k
