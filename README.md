@@ -50,7 +50,7 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 | benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
 | benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns and tau_ns (the slowest period, timed and fitted before the next input's step) with the sizer's figures, settle_time_ratio, tau_ratio, slew_v_per_us, cm_recovery_ns |
 | benches/noise.tcl (deck benches/noise.sp) | ag2_stage | vn_in_uv, each term (reset_uv, sampling_uv, opamp_sample_uv, carried_uv, amplify_uv) with the sizer's figure beside it, noise_ratio |
-| benches/cmloop.tcl (deck benches/cmloop.sp) | ag2_stage | sample_margin_deg, sample_crossover_mhz, sample_dc_gain_db and sample_pole_khz of the stage-1 common-mode loop, broken at its sensing gates with the stage held in sample |
+| benches/cmloop.tcl (deck benches/cmloop.sp) | ag2_stage | sample_margin_deg, sample_crossover_mhz, sample_dc_gain_db and sample_pole_khz of the stage-1 common-mode loop, broken at its sensing gates with the stage held in sample, each beside the sizer's prediction (predicted_*) |
 | benches/area.tcl | ag2_stage | area_drawn_um2 (the outline of the drawn stage), area_planned_um2 (the sizer's plan), area_ratio |
 
 The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, the noise bench's method and terms in doc/noise.rst, and the loop model and settling prediction in doc/settling.rst.
