@@ -11,7 +11,7 @@ namespace eval stage {
 
 # CLOCK
 # Edges of one period of T = 1/fs, as fractions of T: p1 high to 0.48 T, p1e
-# falling at 0.47 T, peq high to 0.08 T, p2 from 0.5 T for the amplify window
+# falling at 0.47 T, peq high to 0.2 T, p2 from 0.5 T for the amplify window
 # and p2e with it until 0.005 T before its end. A set's reset covers its idle
 # period less 0.01 T at each end. The window may be stretched, which stretches
 # the period by the same time.
@@ -20,7 +20,7 @@ proc stage::timing {fs stretch} {
     set window [expr {0.48 * $base * $stretch}]
     set p2_start [expr {0.5 * $base}]
     return [dict create base $base window $window p2e_window [expr {$window - 0.005 * $base}] \
-        p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.08 * $base}] \
+        p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.2 * $base}] \
         p2_start $p2_start guard [expr {0.01 * $base}] top_early [expr {0.015 * $base}] period [expr {$p2_start + $window + 0.02 * $base}]]
 }
 

@@ -6,7 +6,7 @@ namespace eval turnon {
 }
 
 # CLOCK
-# p1 is high from 0 to 48 ns, p2 from 50 to 98 ns and peq from 0 to 8 ns of
+# p1 is high from 0 to 48 ns, p2 from 50 to 98 ns and peq from 0 to 20 ns of
 # each period. In the wrong order the opamp's p1 falls 1 ns after p2 rises, so
 # the header and foot close after the vg2 tie has let go.
 proc turnon::p1_end {order} {
@@ -32,8 +32,8 @@ proc turnon::phase_sources {vdd order} {
     append text [pulse p1b $vdd 0 $p1_end 1]
     append text [pulse p2 $vdd 50e-9 98e-9]
     append text [pulse p2b $vdd 50e-9 98e-9 1]
-    append text [pulse peq $vdd 0 8e-9]
-    append text [pulse peqb $vdd 0 8e-9 1]
+    append text [pulse peq $vdd 0 20e-9]
+    append text [pulse peqb $vdd 0 20e-9 1]
     return $text
 }
 

@@ -544,3 +544,47 @@ The plan in doc/opamp.rst (section "Part of each sink under the stage-1 loop", t
      - Add it to the crossings.
 
 What held: the margin in sample at k = 18 read 60.1, 66.3 and 56.0 deg at the three corners and 57.7 to 61.8 deg at three crossings, mc7 carried 9.2 to 10.7 uA everywhere except the slow-cold crossing (C1), vbn1's kicks stayed within 3 mV, x1's common mode after slewing peaked at 19 to 39 mV over vx1 against 45 to 52 mV and no longer rang, starts from either rail landed within 0.59 mV of the start from the operating point by period 3, and the opamp's DC gain and the amplify noise term did not move.
+
+Review of the equalizer held to 20 ns
+-------------------------------------
+
+The plan in doc/stage.rst (then "Planned change: the equalizer held to 20 ns") went to a fresh reviewer with the specification's rows and the stage's extraction. The reviewer ran the stage, settle and turn-on benches through signoff sim on the extraction at the three corners with and without the change, the stage bench at two crossings and with 6 mismatch samples at tt, and copies of the stage deck of its own with 20 periods, starts from the rails, the header and foot pinned to vcm in sample, switches four times as wide, the mismatch on C4, other temperatures at ss and 1.62 V, and an equalizer edge from 8 to 36 ns. It did not run the noise bench, 40 mismatch samples, the cmloop bench, the settle bench at the crossings or starts from the rails at the crossings. Its runs were kept in its own run folder, not in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 12 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - E1
+     - At ss, 1.62 V and 100 C the stage reads a gain error of 0.236%, a history of 0.512% and a residue of 0.534% over periods 3 to 10 with the change (0.234, 0.643 and 0.672% without it), and period 3 is 10.2 mV from period 13 (1.7 mV at 125 C). Over periods 13 to 20 it reads 0.035, 0.042 and 0.007%, so it is the start-up (C2).
+     - breaks gain_error and own_gain_error_history inside the ranges
+     - Add ss at 1.62 V and 75 and 100 C to the crossings, and mend C2. Not done.
+   * - E2
+     - At ss and 1.62 V the stage reads a gain error of 0.63% at 75 C, 22.56% at 27 C and 33.6% at 0 C, with x1's common mode 55, 470 and 540 mV over vx1 at the end of sample and 2.59 mA at 27 C (27 C confirmed with signoff sim --at temp=27).
+     - breaks gain_error and the supply inside the ranges
+     - C1 reaches along the ss, 1.62 V edge up to at least 75 C, not only at -40 C. Add these points to the crossings. Not done.
+   * - E3
+     - From the rails at ss_hot, periods 3 to 6 differ from the start at the operating point by 3.505 mV from vdd and 0.788 mV from ground with the change (4.665 and 1.544 mV without it), against 1 mV. vx1 follows the same path either way.
+     - breaks the start-up (C2), as before
+     - Mend C2 on its own.
+   * - E4
+     - With the header and foot pinned to vcm in sample, the outputs were still 27.7 mV apart at 8 ns (26.4 mV as extracted), and the history and residue read worse (0.127 and 0.103%). With hold switches four times as wide they were 5.4 mV apart while the header fell as before. So the plan's reason, stage 2 conducting from its header and foot, does not hold, and the residue term that the plan gave the sizer for it would model a drive that barely matters.
+     - weakens the plan
+     - Model the hold and x1 under the equalizer at their measured rates (about 2.0 and 5.5 ns at ss_hot, against the model's 0.92 and 1 ns). The plan's residue term was not built, and doc/stage.rst now gives the measured reason.
+   * - E5
+     - After the equalizer opens, x1's difference settles with 7.7, 10.4 and 5.8 ns at tt, ss_hot and ff_cold, against the sizer's sample-loop 3.6, 4.8 and 2.7 ns. 28 ns is 2.7 time constants at ss_hot, and x1 is about 6% short of its final value at 48 ns. With the change the sizer predicts 2e-9% of residue at ss_hot against 0.013% measured, so its residue check cannot fail.
+     - weakens
+     - Fit the sample-loop and hold models to the extraction, and print x1's settling at the end of sample beside the residue. Not done.
+   * - E6
+     - ff_cold still reads 0.140% of gain error and 0.151% of history, own_cm_recovery still 48 ns at every corner, and cm_end moves 0.4 to 1.3 mV further under vcm.
+     - note
+     - These rows stay on the open list with their figures.
+   * - E7
+     - The noise bench holds the stage in sample by DC levels and cannot show the change. By hand, the sample-phase noise reaches its steady state within 0.5% of its variance in 28 ns at ss_hot, and the equalizer's own kT/C at its opening decays to about 2.5 uV on x1.
+     - note
+     - None.
+
+What held: at tt, ss_hot and ff_cold the stage read 0.051, 0.030 and 0.140% of gain error, 0.056, 0.037 and 0.151% of history and 0.026, 0.013 and 0.019% of residue with the change, and settle_error 0.058, 0.025 and 0.061%. Six mismatch samples at tt moved by less than 0.005%. At ss 1.98 V -40 C, ff 1.62 V 125 C and ss 1.98 V 125 C the figures moved by less than 0.01%. From the operating point at ss_hot, period 3 came within 0.22 mV of period 13 (1.69 mV before), and at tt and ff_cold the starts from the rails stayed within 0.048 mV. x1's common mode, vx1 and vg2 at the end of sample moved by less than 1 mV, and the vg2 tie kept its one finger.

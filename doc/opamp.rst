@@ -35,7 +35,7 @@ Ports
      - output holds and the tie of vg2 to vb2, on while p2 is low
    * - peq, peqb
      - south
-     - equalizer across x1p and x1n, on from 0 to 8 ns
+     - equalizer across x1p and x1n, on from 0 to 20 ns
    * - vdd, vss
      - south
      - supply
@@ -288,7 +288,7 @@ Things that may go wrong and that the review should try:
 Sample phase
 ------------
 
-At the start of sample the output holds pull op and on back to vcm from up to 0.5 V, and Cc carries that edge into x1. The equalizer shorts x1p and x1n until 8 ns, and the hold is sized for a time constant of 1 ns or less at ss_hot, so the edge is over before the equalizer opens. The sizer predicts the residue that reaches the next sample from the hold time constant, the stage-1 slew current and the sample-loop time constant, and writes it as residue_pct. The stage bench prints the measured residue beside it.
+At the start of sample the output holds pull op and on back to vcm from up to 0.5 V, and Cc carries that edge into x1. The equalizer shorts x1p and x1n until 20 ns, and the hold is sized for a time constant of 1 ns or less at ss_hot. On the extraction the hold's fall and x1's difference under the equalizer decay more slowly than the sizer's model says (about 2 and 5.5 ns at ss_hot), which is why the equalizer opens at 20 ns and not at 8 ns (doc/stage.rst). The sizer predicts the residue that reaches the next sample from the hold time constant, the stage-1 slew current and the sample-loop time constant, and writes it as residue_pct. The stage bench prints the measured residue beside it.
 
 Supply
 ------

@@ -44,7 +44,7 @@ Ports
      - opamp phases, every period
    * - peq, peqb
      - in
-     - stage-1 output equalizer, high from 0 to 8 ns of every period
+     - stage-1 output equalizer, high from 0 to 20 ns of every period
    * - vdd, vss
      - supply
      -
@@ -480,13 +480,9 @@ The memory comes from the outputs still moving when the equalizer opens. Copies 
      - 0.058
      - 0.091
 
-A copy that saves the inside of the opamp shows why, in period 4 at ss_hot:
+A copy that saves the inside of the opamp shows, in period 4 at ss_hot, the header node falling from 1.59 to 1.15 V and the foot rising from 0.03 to 0.30 V over about 10 ns after stage 2's power-down, while x1's difference reads 95 mV at 0.5 ns, 42 mV at 2 ns and 14 mV at 8 ns under the equalizer. At ss_hot x1 sits at 0.72 V, where the pfet of the equalizer's transmission gate has 0.72 V of Vsg and hardly conducts. The review of the change below found that stage 2's conduction is not the cause: with the header and foot pinned to vcm in sample, the outputs were still 27.7 mV apart at 8 ns. The outputs' difference first decays with about 2.0 ns (the sizer's hold model gives 0.92 ns), and x1's difference under the equalizer with about 5.5 ns once the outputs have settled (equalizer_tau is 1 ns). What is left on x1 when the equalizer opens decays in the sample loop, whose time constant reads 7.7, 10.4 and 5.8 ns at tt, ss_hot and ff_cold against the sizer's 3.6, 4.8 and 2.7 ns, and the part that remains at the end of sample is stored on CF with the sign of the previous output.
 
-- When the header and the foot turn off at the start of sample, stage 2 goes on conducting from the charge on its own source nodes. The header node falls from 1.59 to 1.15 V and the foot rises from 0.03 to 0.30 V over about 10 ns, so the outputs are still driven while the hold pulls them to vcm. Their difference is 65 mV at 4 ns and 29 mV at 8 ns, where the sizer's hold model gives a time constant of 0.92 ns.
-- The outputs' fall reaches x1 through Cc, and the equalizer does not hold x1p and x1n together against it. At ss_hot x1 sits at 0.72 V, where the pfet of the equalizer's transmission gate has 0.72 V of Vsg and hardly conducts. x1's difference reads 95 mV at 0.5 ns, 42 mV at 2 ns and 14 mV at 8 ns.
-- What is left on x1 when the equalizer opens decays in the sample loop, and the part that remains at the end of sample is stored on CF with the sign of the previous output.
-
-At tt and ff_cold the same change to the equalizer moves nothing (residue 0.026% and 0.017% against 0.024% and 0.019%), and the outputs' difference at 8 ns is 2.6 mV at tt and none at ff_cold. The mend (a later equalizer edge, a stronger hold, or a path that empties the header and foot nodes at power-down) changes a phase or the power-down scheme, so it goes into the plan and to a fresh reviewer first, and is not built yet. None of these copies is kept.
+At tt and ff_cold the same change to the equalizer moves nothing (residue 0.026% and 0.017% against 0.024% and 0.019%), and the outputs' difference at 8 ns is 2.6 mV at tt and none at ff_cold. The equalizer now opens at 20 ns (next section). None of these copies is kept.
 
 Gain of the ideal stage
 -----------------------
@@ -564,23 +560,39 @@ The same three runs at the other corners, outside CI with the sign-off's headers
 
 At ss_hot the stage still carries its start into periods 3 to 6, as it carries 0.58% of each previous output there (doc/design_review.rst, L1). The crossings have not been run from the rails.
 
-Planned change: the equalizer held to 20 ns
--------------------------------------------
+The equalizer held to 20 ns
+---------------------------
 
-This change is planned and not built. It mends the memory that the stage keeps at ss_hot (section "Rows on the extraction").
+The equalizer (peq) is high from 0 to 20 ns of every period, in place of 8 ns, so that the outputs' fall at the start of sample is over before x1p and x1n are let go. The tie between vg2 and vb2 keeps its own 2 ns (tie_time), so no device changed. The change went to a fresh reviewer first (doc/design_review.rst, E1 to E7). In the reviewer's copies of the stage bench's deck on the extraction, an equalizer edge swept from 8 to 36 ns at ss_hot read, over periods 3 to 10:
 
-At the start of sample the hold pulls the outputs to vcm, and stage 2, whose header and foot have just turned off, goes on conducting from the charge on its source nodes for about 10 ns. The outputs' fall reaches x1 through Cc. At ss_hot the equalizer, whose pfet hardly conducts with x1 at 0.72 V and the supply at 1.62 V, lets x1p and x1n part by 95 mV, and it opens at 8 ns while the outputs still move (26 mV apart). What is left on x1 is stored on CF with the previous output's sign. Held to 20 ns, the equalizer removed the memory in a copy of the extracted stage's deck (residue 0.084% to 0.003%, history 0.118% to 0.036% over periods 13 to 20), and at tt and ff_cold it moved nothing.
+.. list-table::
+   :header-rows: 1
 
-We plan these changes:
+   * - equalizer edge (ns)
+     - 8
+     - 12
+     - 16
+     - 20
+     - 24
+     - 28
+     - 36
+   * - gain_error_history_pct
+     - 0.161
+     - 0.093
+     - 0.045
+     - 0.037
+     - 0.037
+     - 0.052
+     - 0.101
+   * - residue_pct
+     - 0.170
+     - 0.099
+     - 0.050
+     - 0.013
+     - 0.019
+     - 0.042
+     - 0.067
 
-- peq and peqb are high from 0 to 20 ns of every period (0.2 T at 10 MHz) in place of 8 ns, in the phase table of the stage, settle, noise and cmloop benches (through stage::timing) and in the turn-on bench.
-- The specification's equalizer_time becomes 20 ns. The tie between vg2 and vb2 keeps its own time of 2 ns (today a quarter of the equalizer time), so its fingers do not change.
-- The sizer's residue model gets the drive that stage 2 keeps after power-down: the header and foot nodes' charge through M7 and M6, decaying as those nodes settle, added to the hold's own fall. It checks the residue at the end of sample against its budget at every corner, and prints the outputs' difference at the equalizer's edge.
-- The sample loop then has 28 ns in place of 40 ns after the equalizer opens. Its time constant in the sizer is 3.6, 4.8 and 2.7 ns at tt, ss_hot and ff_cold.
+20 ns sits in the flat part from 16 to 28 ns. Later than that, the sample loop has too little of the 48 ns left. At tt and ff_cold the edge moves the gain error and the history by less than 0.005%. Stronger hold or equalizer switches at the old edge did less. Over periods 13 to 20 of the 20-period deck, switches four times as wide left 0.058% of residue (hold) and 0.051% (equalizer), and both together 0.028%, against 0.003% with the 20 ns edge.
 
-Things that may go wrong and that the review should try:
-
-- The error that CF stores in sample settles for 12 ns less. Check the gain error and the history at the three corners and at the crossings, with mismatch at tt.
-- The equalizer now spans stage 2's power-down, the hold and the tie. x1's common mode, vg2 and the outputs' common mode at the end of sample may end elsewhere (own_cm_recovery, cm_end_mv).
-- Start-up from the operating point and from the rails (C2), where x1 starts at a rail and the equalizer holds it longer.
-- The noise sampled at the end of sample, and the residue at the slow-cold crossing, where the equalizer is weaker still.
+The sizer's residue model still takes the hold's and the sample loop's time constants from its own tables, which read 2 to 2.2 times faster than the extraction (above). With the 20 ns edge it predicts 2e-9% at ss_hot against 0.013% measured, so its residue check cannot fail yet. Fitting those two rates is open work (review finding E5).

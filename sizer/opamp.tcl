@@ -1057,15 +1057,15 @@ proc opamp::switches {spec design ron result tables} {
     dict set design hold_fingers [switch_fingers $spec $ron tg $vcm $hold [dict get $o hold_tau] $junction]
     dict set design equalizer_fingers [switch_fingers $spec $ron tg $x1 $node [dict get $o equalizer_tau]]
 
-    # The tie brings the sense node back to vb2 well inside the equalizer
-    # time, so the replica's own recovery sets the rest.
+    # The tie brings the sense node back to vb2 early in sample, so the
+    # replica's own recovery sets the rest.
     set tie {}
     set vb2 {}
     foreach corner [dict keys $ron] {
         dict set tie $corner [sense_node $spec $design $tables $corner]
         dict set vb2 $corner [dict get $design corners $corner vb2]
     }
-    dict set design tie_fingers [switch_fingers $spec $ron tg $vb2 $tie [expr {[dict get $o equalizer_time] / 4.0}]]
+    dict set design tie_fingers [switch_fingers $spec $ron tg $vb2 $tie [dict get $o tie_time]]
     return $design
 }
 

@@ -102,7 +102,8 @@ dict set spec opamp {
     vb2_decoupling 1.0
     hold_tau 1e-9
     equalizer_tau 1e-9
-    equalizer_time 8e-9
+    equalizer_time 20e-9
+    tie_time 2e-9
     residue_pct 0.015
     output_wiring 0.1e-12
     vx1_step 0.05
