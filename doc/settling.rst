@@ -171,6 +171,8 @@ With 16 of each sink's 46 fingers under the stage-1 loop (doc/opamp.rst), the lo
      - 0.213
      - 0.061
 
+With the equalizer then held to 20 ns (doc/stage.rst), the sign-off run of that change read settle_error_pct 0.058, 0.025 and 0.061%, and both ratios within 0.01 of the table's.
+
 predict_tau is met at tt, and predict_settle at ss_hot. The slowest period is period 3 at every corner. At ss_hot it reads 6.46 ns where the later periods read about 4.9 ns, because the stage is not yet periodic there (C2). The model is now slower than the stage at ff_cold and faster at ss_hot, in both figures. The opamp bench points the same way at ss_hot, where its open-loop margin reads 31.3 deg against the model's 37.5 deg (30.4 against 34.7 at tt, 25.6 against 26.0 at ff_cold). The supply current, which carries stage 2's, reads 0.99, 0.96 and 1.04 of the sizer's at tt, ss_hot and ff_cold, and stage 2's current moves with x1's level, which the stage-1 loop holds 13 to 20 mV over vx1 in sample. A model at stage 2's real current is the next step for both rows. A first trial, run on a scratch copy of the sizer and not kept, took the vx1 branch's feed (mb8, 0.19 to 0.43 V across it), vbn1's feed (mb2) and the sensing pairs' feed (mc5) at their own Vsd from the tables, and found x1's level where the loop's diode takes what the feed gives. It put vx1 at 0.690, 0.654 and 0.712 V (the stage reads 0.692, 0.658 to 0.666 and 0.714 to 0.719 V) and x1 16.6, 18.3 and 15.1 mV over it (14.8, 12.9 and 19.5 mV in the cmloop bench's operating point), but stage 2's current at that level read 0.99, 0.85 and 1.02 mA against the 0.82, 0.69 and 0.96 mA that the stage draws in amplify. The foot switch's drop under stage 2, which the model leaves out, is one term it still lacks.
 
 Phase margin and the jumps

@@ -454,7 +454,7 @@ With 16 of each folding sink's 46 fingers under the stage-1 loop (doc/opamp.rst)
      - -95
      -
 
-All 40 mismatch samples at tt now read under 0.1%. The gain error at ff_cold rose, and the output common mode ends further under vcm at tt and ff_cold than before.
+All 40 mismatch samples at tt now read under 0.1%. The gain error at ff_cold rose, and the output common mode ends further under vcm at tt and ff_cold than before. With the equalizer then held to 20 ns (below), the sign-off run read a gain error of 0.051, 0.030 and 0.140%, a history of 0.056, 0.037 and 0.151%, a residue of 0.026, 0.013 and 0.019%, settle_error 0.058, 0.025 and 0.061%, 1.458, 1.416 and 1.538 mA and cm_end -81, -77 and -96 mV at tt, ss_hot and ff_cold.
 
 The ss_hot residue has two parts. A copy of that run's stage deck with the inputs of periods 1 to 10 repeated in periods 11 to 20 reads, over periods 13 to 20, a gain error of 0.035%, a history of 0.118% and a residue of 0.084%, against 0.035%, 0.161% and 0.170% over periods 3 to 10. Periods 4 to 9 repeat in periods 14 to 19 within 0.15 mV, and period 3 differs from period 13 by 1.5 mV. So about half of the residue at ss_hot is the start-up (C2), because the history compares period 3 with period 7. In the same deck at ss_hot vx1 falls from 0.776 V in period 2 to 0.703 V in period 3 and 0.660 V in period 10, still moving 1 mV a period, and vg2 follows it through the vb2 replica. The first period pumps vx1 up, because the summing nodes start at 0 V in the operating point, x1p is driven to the supply, and the CF plates carry x1's level to vx1. The other half is a memory that the later periods keep: an output after a + output reads 1.6 mV higher than after a - output, in both sets and for both signs.
 
