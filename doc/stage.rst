@@ -540,7 +540,7 @@ Start-up
 
 Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 differ from the first run's by 0.061 mV from vdd and 0.596 mV from ground (the test allows 1 mV), so the stage reaches its periodic state within the two lead-in periods at tt.
 
-The same three runs at the other corners, outside CI with the sign-off's headers:
+The same three runs at the other corners, outside CI with the sign-off's headers, before the stage-1 loop was mended:
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +558,7 @@ The same three runs at the other corners, outside CI with the sign-off's headers
      - 0.023 mV
      - 0.271 mV
 
-At ss_hot the stage still carries its start into periods 3 to 6, as it carries 0.58% of each previous output there (doc/design_review.rst, L1). The crossings have not been run from the rails.
+At ss_hot the stage still carried its start into periods 3 to 6. With 16 of 46 sink fingers under the stage-1 loop and the equalizer held to 20 ns, tests/startup.test reads 0.048 and 0.014 mV at tt, and at ss_hot 3.505 mV from vdd and 0.788 mV from ground (a listed miss of the tests), while from the operating point period 3 now reads within 0.21 mV of period 13. The start from vdd is what remains of C2: vx1 follows the same slow path from either start. The crossings have not been run from the rails.
 
 The equalizer held to 20 ns
 ---------------------------

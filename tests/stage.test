@@ -395,13 +395,13 @@ test stage-clock-3 {p1e falls 1 ns before p1, and set 2 is in reset through the 
         [pulse_level [dict get $sources rst_s2] 98.9e-9] [pulse_level [dict get $sources rst_s2] 99.3e-9]
 } -result {1.8 0 1.8 1.8 1.8 0}
 
-test stage-clock-4 {peq is high for the first 8 ns of every period and never meets p2, at the normal and the long window} -body {
+test stage-clock-4 {peq is high for the first 20 ns of every period and never meets p2, at the normal and the long window} -body {
     set timing [stage::timing 10e6 10]
     set sources [phase_lines $timing]
     set start [expr {2.0 * [dict get $timing period]}]
     list [overlaps 1 peq p2] [overlaps 10 peq p2] \
-        [lmap offset {0.3e-9 7.7e-9 8.3e-9} {pulse_level [dict get $sources peq] [expr {$start + $offset}]}] \
-        [lmap offset {0.3e-9 7.7e-9 8.3e-9} {pulse_level [dict get $sources peqb] [expr {$start + $offset}]}]
+        [lmap offset {0.3e-9 19.7e-9 20.3e-9} {pulse_level [dict get $sources peq] [expr {$start + $offset}]}] \
+        [lmap offset {0.3e-9 19.7e-9 20.3e-9} {pulse_level [dict get $sources peqb] [expr {$start + $offset}]}]
 } -result {0 0 {1.8 1.8 0} {0 0 1.8}}
 
 test stage-clock-5 {p2e rises with p2 and falls 0.5 ns before it, at the normal and the long window} -body {

@@ -32,15 +32,15 @@ proc levels {order name times} {
 }
 
 # CLOCK
-test turnon-clock-1 {in the normal order p1 falls 2 ns before p2 rises, and peq covers the first 8 ns} -body {
+test turnon-clock-1 {in the normal order p1 falls 2 ns before p2 rises, and peq covers the first 20 ns} -body {
     list [levels normal p1 {47.9e-9 48.3e-9 99.9e-9}] [levels normal p1b {47.9e-9 48.3e-9}] \
         [levels normal p2 {49.9e-9 50.3e-9 97.9e-9 98.3e-9}] [levels normal p2b {49.9e-9 50.3e-9}] \
-        [levels normal peq {0.3e-9 7.9e-9 8.3e-9 50.3e-9}] [levels normal peqb {0.3e-9 8.3e-9}]
+        [levels normal peq {0.3e-9 19.9e-9 20.3e-9 50.3e-9}] [levels normal peqb {0.3e-9 20.3e-9}]
 } -result {{1.8 0 0} {0 1.8} {0 1.8 1.8 0} {1.8 0} {1.8 1.8 0 0} {0 1.8}}
 
 test turnon-clock-2 {in the wrong order p1 falls 1 ns after p2 rises, and p2 and peq keep their edges} -body {
     list [levels wrong_order p1 {48.3e-9 50.9e-9 51.3e-9 99.9e-9}] [levels wrong_order p1b {50.9e-9 51.3e-9}] \
-        [levels wrong_order p2 {49.9e-9 50.3e-9 97.9e-9 98.3e-9}] [levels wrong_order peq {7.9e-9 8.3e-9}]
+        [levels wrong_order p2 {49.9e-9 50.3e-9 97.9e-9 98.3e-9}] [levels wrong_order peq {19.9e-9 20.3e-9}]
 } -result {{1.8 1.8 0 0} {0 1.8} {0 1.8 1.8 0} {1.8 0}}
 
 test turnon-clock-3 {an unknown edge order or a second argument fails} -body {
