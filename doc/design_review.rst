@@ -397,7 +397,7 @@ These came from the crossing runs (doc/crossings.rst) and from operating points 
    * - C2
      - At ss_hot the stage is not periodic after its two lead-in periods. From the operating point period 3 reads 1.01192 V against 1.00257 V in period 13, which repeats its set, sign and history, and starts with outputs, x1 and summing nodes at vdd or at ground read 3.7 and 9.8 mV away from it in period 3. vx1 is the slow node. From the operating point it starts at 0.655 V, is pushed to 0.80 V in the first period and falls back only slowly (0.730 V at 249 ns, 0.673 V at 597 ns), and every start follows the same path after about 200 ns. In the first two periods x1's common mode sits 40 to 480 mV over vx1, and the CF outer plates, which meet x1 in sample and vx1 in reset and amplify, can then carry charge onto vx1 every period, while vx1 is the level that the stage-1 loop holds x1 to. These figures came from copies of the start-up test's runs at ss_hot with vx1, vg2 and both common modes saved, which were not kept.
      - blocks the start-up at ss_hot
-     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, is planned in doc/stage.rst. A trial on a copy of the extraction made the stage periodic by period 3 from the operating point (0.09 mV against period 13), but its review (S1 to S8) found that it raises the gain error at tt from 0.121 to 0.199% and leaves the start from vdd 2.1 mV off, so it is not built. With 16 of 46 sink fingers under the stage-1 loop (O3), tests/startup.test reads period 3 1.68 mV from period 13, and the starts from vdd and ground 4.67 and 1.54 mV from the operating point's, and vx1 at ss_hot still falls from 0.776 V in period 2 to 0.660 V in period 10 (doc/stage.rst).
+     - Not mended. O2's split of vx1, into a quiet reference for the stage-1 loop and a separately decoupled net for the CF plates, is planned in doc/stage.rst. A trial on a copy of the extraction made the stage periodic by period 3 from the operating point (0.09 mV against period 13), but its review (S1 to S8) found that it raises the gain error at tt from 0.121 to 0.199% and leaves the start from vdd 2.1 mV off, so it is not built. With 16 of 46 sink fingers under the stage-1 loop (O3), tests/startup.test reads period 3 1.68 mV from period 13, and the starts from vdd and ground 4.67 and 1.54 mV from the operating point's, and vx1 at ss_hot still falls from 0.776 V in period 2 to 0.660 V in period 10 (doc/stage.rst). With the equalizer then held to 20 ns, period 3 reads within 0.21 mV of period 13, and the starts from vdd and ground 3.51 and 0.79 mV from the operating point's (E3).
      - tests/startup.test at ss_hot (startup-ss_hot-rails and startup-ss_hot-repeat, listed misses of the tests).
 
 Review of the low-threshold sensing pair
