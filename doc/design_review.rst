@@ -583,7 +583,7 @@ The plan in doc/stage.rst (then "Planned change: the equalizer held to 20 ns") w
      - note
      - These rows stay on the open list with their figures.
    * - E7
-     - The noise bench holds the stage in sample by DC levels and cannot show the change. By hand, the sample-phase noise reaches its steady state within 0.5% of its variance in 28 ns at ss_hot, and the equalizer's own kT/C at its opening decays to about 2.5 uV on x1.
+     - The noise bench holds the stage in sample by DC levels and cannot show the change. Worked from the measured sample-loop time constant, the sample-phase noise reaches its steady state within 0.5% of its variance in 28 ns at ss_hot, and the equalizer's own kT/C at its opening decays to about 2.5 uV on x1.
      - note
      - None.
 
