@@ -563,6 +563,12 @@ proc write::report {spec result} {
         apply $add "opamp Cin             %.3f pF" [expr {[dict get $design cin] * 1e12}]
         apply $add "Cc                    %.3f pF" [expr {[dict get $design cc] * 1e12}]
         apply $add "tail current          %.1f uA" [expr {[dict get $design tail_current] * 1e6}]
+        set margins {}
+        dict for {corner figures} [dict get $design corners] {
+            lappend margins [format "%.1f deg at %s" [dict get $figures cmloop margin_deg] $corner]
+        }
+        apply $add "stage-1 loop          sink fingers %d on vcf, margin in sample %s" \
+            [dict get $design devices m2 loop_fingers] [join $margins ", "]
         apply $add "folding branch        %.1f uA" [expr {[dict get $design branch_current] * 1e6}]
         apply $add "second stage          %.1f uA each side" [expr {[dict get $design devices m6 id] * 1e6}]
         set decoupling [dict get $design decoupling]
