@@ -199,7 +199,7 @@ The opamp rework (doc/opamp.rst) and a new early amplify phase p2e were given wi
      - With every folding sink under the stage-1 loop at the same diode current, the loop's crossover rises and its mirror pole falls fourfold each. At plan-scale values an ideal-element model of the loop in sample had 8 to 17 degrees of margin.
      - risks gain_error, own_gain_error_history
      - A diode-to-sink ratio of 4 or less, or a fast quarter under the loop with a Vds-aware replica for the rest, and a sample-phase loop-gain run with 45 degrees at least.
-     - Built as a fast share under the loop: 16 of each sink's 46 fingers stay on vcf and the rest sit on vbn1, with the share chosen by the sizer's model of the loop in sample (doc/opamp.rst, and the review of that plan below). Before, the cmloop bench read 25.8, 32.2 and 21.9 deg on the extraction at tt, ss_hot and ff_cold. With the split it reads 62.6, 68.3 and 58.9 deg (own_stage1_loop_margin, a stretch row). The margin in amplify has not been run.
+     - Built as a fast share under the loop: 16 of each sink's 46 fingers stay on vcf and the rest sit on vbn1, with the share chosen by the sizer's model of the loop in sample (doc/opamp.rst, and the review of that plan below). Before, the cmloop bench read 25.8, 32.2 and 21.9 deg on the extraction at tt, ss_hot and ff_cold. With the split it reads 62.6, 68.3 and 58.9 deg (own_stage1_loop_margin, which now gates the sign-off). The margin in amplify has not been run.
 
 
 Findings of the rework runs

@@ -119,7 +119,7 @@ We ran the reviewer's loop-gain decks on the opamp's schematic, broken at the se
 
 Doubling the loop's devices lifts amplify above 60 deg, but sample stays near 34 deg, and the extra 20 uA would take tt's supply current over its row (1.485 mA measured). k = 4 gives 58 to 111 deg in amplify at the three points run, at 40 uA more. The margin in sample has to come from the loop's shape, for example a fraction of the sinks under the loop with the rest on a replica that tracks the tail and the loads, which O3 of the design review proposed. A fraction under the loop lowers the crossover and raises the vcf pole together, but the static x1 error grows as the fraction falls, which is why a quarter failed before. The decks and the scaled netlists were run outside the project and are not kept.
 
-The cmloop bench measures the loop in the whole stage. It holds the stage in sample by DC phase levels, as the noise bench does, breaks the loop at the sensing gates (an inductor keeps them on x1 at DC, and an AC source drives them through 1 F), and prints the return at x1's common mode. It does not run amplify, because there the floating nets get their DC through inductors that are open over the sweep, so the low frequencies would show a state that the 50 ns window never reaches. A break at vcf with Tian's two injections, on the schematic at tt, reads the same gain (45.00 dB), crossover (18.73 against 18.71 MHz) and margin (24.56 against 24.74 deg), but a first pole of 248 kHz against the bench's 319 kHz (tests/cmloop.test, a listed miss of the tests). A hand calculation from the devices' operating point in the bench's own deck reads a gain of 190 against the bench's 178 and a first pole of 308 kHz against 319 kHz. It counts the sinks' current per volt on x1 (gm_c gm2 / gm7), the cascodes' output resistance at x1 and the input pair's common-mode path, where CF over C1, C2 and CF moves the summing nodes and the tail's gds turns that into current (together 12.95 uS), and 6.70 pF on x1 (the devices' own, Cc, and CF in series with C1 and C2). The margin is printed against 45 deg by the stretch row own_stage1_loop_margin, which gates nothing until the loop is mended.
+The cmloop bench measures the loop in the whole stage. It holds the stage in sample by DC phase levels, as the noise bench does, breaks the loop at the sensing gates (an inductor keeps them on x1 at DC, and an AC source drives them through 1 F), and prints the return at x1's common mode. It does not run amplify, because there the floating nets get their DC through inductors that are open over the sweep, so the low frequencies would show a state that the 50 ns window never reaches. A break at vcf with Tian's two injections, on the schematic at tt, reads the same gain (45.00 dB), crossover (18.73 against 18.71 MHz) and margin (24.56 against 24.74 deg), but a first pole of 248 kHz against the bench's 319 kHz (tests/cmloop.test, a listed miss of the tests). A hand calculation from the devices' operating point in the bench's own deck reads a gain of 190 against the bench's 178 and a first pole of 308 kHz against 319 kHz. It counts the sinks' current per volt on x1 (gm_c gm2 / gm7), the cascodes' output resistance at x1 and the input pair's common-mode path, where CF over C1, C2 and CF moves the summing nodes and the tail's gds turns that into current (together 12.95 uS), and 6.70 pF on x1 (the devices' own, Cc, and CF in series with C1 and C2). The row own_stage1_loop_margin holds the margin to 45 deg at every corner. It was a stretch row until the loop was mended (below), and now gates the sign-off.
 
 .. list-table:: The stage-1 loop in sample, cmloop bench (signoff sim on the extraction of commit e53cfdf's layout, which later commits have not changed)
    :header-rows: 1
