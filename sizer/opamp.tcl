@@ -310,18 +310,27 @@ proc opamp::wiring {spec where} {
         inside [expr {[dict get $drawn cell out] - [dict get $drawn cell z_out]}]]
 }
 
+# Stage 1's output resistance: the NMOS cascode over the pair's and the sink's
+# drains, against the PMOS cascode over the load.
+proc opamp::stage1_resistance {devices} {
+    foreach name {m1 m2 m3 m4 m5} {
+        set $name [dict get $devices $name]
+    }
+    set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
+    set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
+    return [expr {$down * $up / ($down + $up)}]
+}
+
 # Open-loop figures at one corner from its operating point, with the wiring of
 # the opamp alone or of the stage.
 proc opamp::figures {spec design op load {where cell}} {
     variable pi
     set d [dict get $op devices]
-    foreach name {m1 m2 m3 m4 m5 m6 m7} {
+    foreach name {m1 m2 m3 m4 m6 m7} {
         set $name [dict get $d $name]
     }
     set wiring [wiring $spec $where]
-    set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
-    set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
-    set r1 [expr {$down * $up / ($down + $up)}]
+    set r1 [stage1_resistance $d]
     set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m7 gds])}]
     # the share of the input pair's current that the cascode passes on; the
     # rest goes into the pair's and the sink's output conductance
@@ -579,7 +588,7 @@ proc opamp::cm_loop {spec result tables design corner fingers} {
     set devices [dict get $design devices]
     set op [dict get $design corners $corner operating]
     set d [dict get $op devices]
-    foreach name {m0 m1 m2 m3 m4 m5 m6} {
+    foreach name {m0 m2 m3 m4 m6} {
         set $name [dict get $d $name]
     }
     set count [dict get $devices m2 fingers]
@@ -599,9 +608,7 @@ proc opamp::cm_loop {spec result tables design corner fingers} {
     set cap [dict get $result cap $corner]
     set c [dict get $cap c]
     set cf [dict get $cap cf]
-    set down [expr {[dict get $m3 gm] / [dict get $m3 gds] / ([dict get $m1 gds] + [dict get $m2 gds])}]
-    set up [expr {[dict get $m4 gm] / [dict get $m4 gds] / [dict get $m5 gds]}]
-    set conductance [expr {1.0 / $down + 1.0 / $up + $cf / ($cf + 2.0 * $c) * [dict get $m0 gds] / 2.0}]
+    set conductance [expr {1.0 / [stage1_resistance $d] + $cf / ($cf + 2.0 * $c) * [dict get $m0 gds] / 2.0}]
     set node [expr {[dict get $m3 cdd] + [dict get $m4 cdd] + [dict get $m6 cgg] + [dict get $sense cgg] \
         + [dict get $design corners $corner cc] + $cf * 2.0 * $c / ($cf + 2.0 * $c)}]
     set vcf [expr {[dict get $diode cgg] + [dict get $diode cdd] + 2.0 * [dict get $feed cdd] \
