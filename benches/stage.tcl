@@ -6,7 +6,9 @@ source [file join [file dirname $bench_folder] sizer settle.tcl]
 namespace eval stage {
     variable periods 10
     variable first 3
-    variable edge 0.2e-9
+    # Every phase line moves from rail to rail in 0.1 ns, 0.08 ns from 10 to
+    # 90%, the edge with which the gain-error rows hold (doc/stage.rst).
+    variable edge 0.1e-9
 }
 
 # CLOCK
@@ -15,13 +17,17 @@ namespace eval stage {
 # and p2e with it until 0.005 T before its end. A set's reset covers its idle
 # period less 0.01 T at each end. The window may be stretched, which stretches
 # the period by the same time.
+# The output is read where an identical next stage samples it: that stage's
+# sample phase is this one's amplify window, and its p1e falls 0.01 T before
+# the window ends, 0.005 T before p2e lets go of the summing nodes here.
 proc stage::timing {fs stretch} {
     set base [expr {1.0 / $fs}]
     set window [expr {0.48 * $base * $stretch}]
     set p2_start [expr {0.5 * $base}]
     return [dict create base $base window $window p2e_window [expr {$window - 0.005 * $base}] \
         p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.2 * $base}] \
-        p2_start $p2_start guard [expr {0.01 * $base}] top_early [expr {0.015 * $base}] period [expr {$p2_start + $window + 0.02 * $base}]]
+        p2_start $p2_start guard [expr {0.01 * $base}] top_early [expr {0.015 * $base}] period [expr {$p2_start + $window + 0.02 * $base}] \
+        read [expr {$window - 0.01 * $base}]]
 }
 
 proc stage::pulse {name node vdd start width period {inverted 0}} {
@@ -124,15 +130,20 @@ proc stage::amplify {timing k} {
     return [list $start [expr {$start + $window}]]
 }
 
-# Output at the end of each measured period's amplify window, and at the end
-# of the window before it.
+# The instant in period k's amplify window where the next stage samples.
+proc stage::read_time {timing k} {
+    return [expr {[lindex [amplify $timing $k] 0] + [dict get $timing read]}]
+}
+
+# Output where the next stage samples it in each measured period, and where
+# it sampled the period before.
 proc stage::samples {rows timing schedule column} {
     set samples {}
     foreach entry $schedule {
         set period [dict get $entry period]
-        set end [lindex [amplify $timing $period] 1]
-        set before [lindex [amplify $timing [expr {$period - 1}]] 1]
-        lappend samples [dict merge $entry [dict create vout [value_at $rows $end $column] time $end \
+        set time [read_time $timing $period]
+        set before [read_time $timing [expr {$period - 1}]]
+        lappend samples [dict merge $entry [dict create vout [value_at $rows $time $column] time $time \
             before [value_at $rows $before $column]]]
     }
     return $samples
@@ -234,10 +245,14 @@ proc stage::settle_bench {run sizes fs vid} {
     puts "# worst settling in period [dict get $worst period], set [dict get $worst set]"
 
     # The time constant is the slowest of the periods' fits, and a transient
-    # that cannot be fitted fails the bench.
+    # that cannot be fitted fails the bench. Each period's figures are printed
+    # as a comment, since the first measured period still carries the start.
     set tau 0.0
-    foreach transient $transients {
-        set tau [expr {max($tau, [settle_model::fit_tau $transient [lindex $transient end 1]])}]
+    foreach transient $transients sample $measured {
+        set fitted [settle_model::fit_tau $transient [lindex $transient end 1]]
+        set tau [expr {max($tau, $fitted)}]
+        puts [format "# period %d: tau %.3f ns, within 0.1%% after %.2f ns" [dict get $sample period] \
+            [expr {$fitted * 1e9}] [expr {[settle_model::settle_time $transient [lindex $transient end 1] 1e-3] * 1e9}]]
     }
     set predicted_tau [expected $run settle_tau_ns]
     set predicted_settle [expected $run settle_time_ns]

@@ -2,7 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval turnon {
     variable period 100e-9
-    variable edge 0.2e-9
+    # The stage bench's phase-line edge (benches/stage.tcl)
+    variable edge 0.1e-9
 }
 
 # CLOCK

@@ -155,10 +155,10 @@ test stage-ideal-5 {with matched capacitors nothing is carried over from the pre
 
 # In amplify this macro's differential output rises to 1 V with a 4 ns time
 # constant and its common mode falls from 50 mV with 2 ns, both starting when
-# p2 crosses mid-supply, 0.1 ns after its edge begins. The differential output
-# is within 0.1% after 0.1 + 4 ln 1000 = 27.73 ns, its steepest slope from 2 ns
-# on is 0.25 exp(-1.9/4) V/ns, and the common mode is within 10 mV after
-# 0.1 + 2 ln 5 = 3.32 ns.
+# p2 crosses mid-supply, 0.05 ns after its edge begins. The differential
+# output is within 0.1% after 0.05 + 4 ln 1000 = 27.68 ns, its steepest slope
+# from 2 ns on is 0.25 exp(-1.95/4) V/ns, and the common mode is within 10 mV
+# after 0.05 + 2 ln 5 = 3.27 ns.
 set lag_opamp {
 .subckt ag2_opamp inp inn op on x1p x1n vx1 vg2 vcm ibias p1 p1b p2 p2b peq peqb vdd vss
 Vx1 vx1 vss 0.6
@@ -179,16 +179,18 @@ Rbias ibias vdd 90k
 .ends
 }
 
-test stage-settle-1 {the settle bench reads a known time constant, slope and common-mode recovery} -body {
+test stage-settle-1 {the settle bench reads a known time constant, slope and common-mode recovery, and prints each period's fit} -body {
     set out [run_ideal lag_settle $lag_opamp 0.01 0 settle $lag_prediction]
     list [dict get $out status] [expr {[dict get $out settle_error_pct] < 1e-3}] \
-        [expr {abs([dict get $out settle_time_ns] - (0.1 + 4.0 * log(1000.0))) < 0.15}] \
-        [expr {abs([dict get $out slew_v_per_us] / (250.0 * exp(-1.9 / 4.0)) - 1.0) < 0.03}] \
-        [expr {abs([dict get $out cm_recovery_ns] - (0.1 + 2.0 * log(5.0))) < 0.15}] \
+        [expr {abs([dict get $out settle_time_ns] - (0.05 + 4.0 * log(1000.0))) < 0.15}] \
+        [expr {abs([dict get $out slew_v_per_us] / (250.0 * exp(-1.95 / 4.0)) - 1.0) < 0.03}] \
+        [expr {abs([dict get $out cm_recovery_ns] - (0.05 + 2.0 * log(5.0))) < 0.15}] \
         [expr {abs([dict get $out tau_ns] - 4.0) < 0.04}] \
         [dict get $out predicted_tau_ns] [expr {abs([dict get $out tau_ratio] - 4.0 / 4.4) < 0.01}] \
-        [expr {abs([dict get $out settle_time_ratio] - (0.1 + 4.0 * log(1000.0)) / 25.0) < 0.01}]
-} -result {0 1 1 1 1 1 4.4000 1 1}
+        [expr {abs([dict get $out settle_time_ratio] - (0.05 + 4.0 * log(1000.0)) / 25.0) < 0.01}] \
+        [lmap {- period tau time} [regexp -all -inline -line {^# period (\d+): tau (\S+) ns, within 0.1% after (\S+) ns$} \
+            [dict get $out output]] {expr {abs($tau - 4.0) < 0.04 && abs($time - (0.05 + 4.0 * log(1000.0))) < 0.15 ? $period : "x$period"}}]
+} -result {0 1 1 1 1 1 4.4000 1 1 {3 4 5 6 7 8 9 10}}
 
 test stage-settle-2 {a prediction without the settling figures fails the settle bench after its own figures} -body {
     set out [run_ideal lag_settle_bare $lag_opamp 0.01 0 settle]
@@ -417,6 +419,23 @@ test stage-clock-5 {p2e rises with p2 and falls 0.5 ns before it, at the normal 
     set result
 } -result {{0 0} {1.8 1.8} {1.8 1.8} {0 1.8} {0 0} {1.8 1.8} {1.8 1.8} {0 1.8}}
 
+test stage-clock-6 {every phase line and complement moves from rail to rail in 0.1 ns, at the normal and the long window} -body {
+    set result {}
+    foreach stretch {1 10} {
+        set timing [stage::timing 10e6 $stretch]
+        set sources [phase_lines $timing]
+        set fall [expr {[lindex [stage::amplify $timing 3] 1] - 0.5e-9}]
+        foreach offset {-0.01e-9 0.01e-9 0.09e-9 0.11e-9} {
+            lappend result [format %.3g [pulse_level [dict get $sources p2e_s1] [expr {$fall + $offset}]]]
+        }
+    }
+    set sources [phase_lines [stage::timing 10e6 1]]
+    foreach name {p1 p1b} {
+        lappend result [format %.3g [pulse_level [dict get $sources $name] 48.05e-9]]
+    }
+    set result
+} -result {1.8 1.62 0.18 0 1.8 1.62 0.18 0 0.9 0.9}
+
 # SAMPLES
 test stage-samples-1 {each measured output is read with the output that ended the period before} -body {
     # a waveform that reads k throughout period k
@@ -429,5 +448,41 @@ test stage-samples-1 {each measured output is read with the output that ended th
         list [dict get $sample period] [format %g [dict get $sample vout]] [format %g [dict get $sample before]]
     }
 } -result {{3 3 2} {4 4 3} {5 5 4} {6 6 5} {7 7 6} {8 8 7} {9 9 8} {10 10 9}}
+
+# An identical next stage samples while this one amplifies: its period starts
+# with this one's p2, and its p1e falls 47 ns later.
+test stage-read-1 {the output is read where an identical next stage's p1e falls, before p2e starts to fall, at the normal and the long window} -body {
+    set result {}
+    foreach stretch {1 10} {
+        set timing [stage::timing 10e6 $stretch]
+        set sources [phase_lines $timing]
+        lassign [stage::amplify $timing 3] start stop
+        set read [stage::read_time $timing 3]
+        lappend result [format %.4g [expr {($read - $start) * 1e9}]] [format %.4g [expr {($stop - $read) * 1e9}]] \
+            [pulse_level [dict get $sources p2e_s1] $read] [pulse_level [dict get $sources p2e_s1] [expr {$read + 0.45e-9}]]
+    }
+    set timing [stage::timing 10e6 1]
+    lappend result [expr {abs([stage::read_time $timing 1] - [dict get $timing p2_start] - [dict get $timing p1e_end]) < 1e-15}]
+} -result {47 1 1.8 1.8 479 1 1.8 1.8 1}
+
+# A waveform that steps by 0.5 at 97.05 ns of every period is read before the
+# step, and one that steps at 96.95 ns after it.
+proc stepped_rows {step} {
+    set rows {}
+    for {set period 0} {$period < 10} {incr period} {
+        set base [expr {$period * 100e-9}]
+        lappend rows [list [expr {$base + 1e-9}] [expr {$period + 1}]] \
+            [list [expr {$base + $step}] [expr {$period + 1}]] \
+            [list [expr {$base + $step + 0.01e-9}] [expr {$period + 1.5}]] \
+            [list [expr {$base + 99e-9}] [expr {$period + 1.5}]]
+    }
+    return $rows
+}
+
+test stage-read-2 {a step just after the read instant is not read, and one just before it is} -body {
+    set timing [stage::timing 10e6 1]
+    list [lmap sample [stage::samples [stepped_rows 97.05e-9] $timing [stage::schedule 10 3] 1] {format %g [dict get $sample vout]}] \
+        [lmap sample [stage::samples [stepped_rows 96.95e-9] $timing [stage::schedule 10 3] 1] {format %g [dict get $sample vout]}]
+} -result {{3 4 5 6 7 8 9 10} {3.5 4.5 5.5 6.5 7.5 8.5 9.5 10.5}}
 
 cleanupTests
