@@ -105,7 +105,9 @@ proc stage::deck {run sizes timing signs file} {
     }
     append deck [phase_sources $timing $vdd]
     append deck [input_sources $timing [expr {$vdd / 2.0}] [need SIGNOFF_VID] $signs]
-    append deck ".control\nset num_threads=1\nset wr_singlescale\noption numdgt=7\n"
+    # Times are printed to 12 digits: 5 us into the long run, 7 digits would
+    # print two steps less than 0.1 ps apart at one time.
+    append deck ".control\nset num_threads=1\nset wr_singlescale\noption numdgt=12\n"
     # Only the nodes read back are kept, since an extracted stage has
     # thousands and every one would be stored at every step.
     append deck "save outp outn vcm vdd#branch\n"

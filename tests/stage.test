@@ -449,6 +449,20 @@ test stage-samples-1 {each measured output is read with the output that ended th
     }
 } -result {{3 3 2} {4 4 3} {5 5 4} {6 6 5} {7 7 6} {8 8 7} {9 9 8} {10 10 9}}
 
+test stage-deck-1 {the stage deck prints its rows to 12 digits, so steps 0.01 ps apart 5 us into the long run keep their own times} -setup {
+    set env(SIGNOFF_CMIS) 0.01
+    set env(SIGNOFF_CLOAD) 2e-12
+    set env(SIGNOFF_VID) 0.5
+} -body {
+    set run [dict create corner tt folder [scratch stage_deck] header header.spice netlist cells.spice vdd 1.8 \
+        expect {stage {c_f 4e-12}}]
+    set deck [stage::deck $run {vcmx 0.3 ibias 20e-6} [stage::timing 10e6 10] $stage::sequence wave.dat]
+    regexp -line {^option numdgt=(\d+)$} $deck -> digits
+    list $digits [expr {[format %.*e [expr {$digits - 1}] 5.32000000000e-6] ne [format %.*e [expr {$digits - 1}] 5.32000001e-6]}]
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_CMIS) env(SIGNOFF_CLOAD) env(SIGNOFF_VID)
+} -result {12 1}
+
 # An identical next stage samples while this one amplifies: its period starts
 # with this one's p2, and its p1e falls 47 ns later.
 test stage-read-1 {the output is read where an identical next stage's p1e falls, before p2e starts to fall, at the normal and the long window} -body {
