@@ -588,3 +588,21 @@ The plan in doc/stage.rst (then "Planned change: the equalizer held to 20 ns") w
      - None.
 
 What held: at tt, ss_hot and ff_cold the stage read 0.051, 0.030 and 0.140% of gain error, 0.056, 0.037 and 0.151% of history and 0.026, 0.013 and 0.019% of residue with the change, and settle_error 0.058, 0.025 and 0.061%. Six mismatch samples at tt moved by less than 0.005%. At ss 1.98 V -40 C, ff 1.62 V 125 C and ss 1.98 V 125 C the figures moved by less than 0.01%. From the operating point at ss_hot, period 3 came within 0.22 mV of period 13 (1.69 mV before), and at tt and ff_cold the starts from the rails stayed within 0.048 mV. x1's common mode, vx1 and vg2 at the end of sample moved by less than 1 mV, and the vg2 tie kept its one finger.
+
+Findings of the read-out at the next stage's sample
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The stage benches read at 98 ns, after p2e opens the summing nodes, where no next stage samples.
+     - false figures
+     - Read at 97 ns, 0.1 ns phase edges, reltol 1e-4.
+     - tests/stage.test stage-read-1, stage-read-2, stage-clock-6

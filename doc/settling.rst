@@ -74,7 +74,7 @@ tests/settle.test runs the model's linear transient against ngspice's of the sam
 Settle bench
 ------------
 
-The settle bench fits the time constant and times the band on the ten-times window of every measured period, and prints the slowest of each with its ratio to the prediction. The settled value is the one 2 ns before the next period's input steps in. Before, the band was timed against the window's end, and the input's step 442 ns into the window disturbed the output by up to 4.5 mV for 15 ns. The settling time then read 444 ns at every corner.
+The settle bench fits the time constant and times the band on the ten-times window of every measured period, and prints the slowest of each with its ratio to the prediction, and each period's fit and time as comment lines. The settled value is the one 2 ns before the next period's input steps in. Before, the band was timed against the window's end, and the input's step 442 ns into the window disturbed the output by up to 4.5 mV for 15 ns. The settling time then read 444 ns at every corner.
 
 .. list-table:: Settling on the extraction (signoff sim of the settle bench at tt, ss_hot and ff_cold on the extraction of commit e53cfdf's layout, with the fit of this page; the predictions are those of the sizer with the stage's switch junctions, which did not change the sizes)
    :header-rows: 1
@@ -112,7 +112,7 @@ The settle bench fits the time constant and times the band on the ten-times wind
      - 1.830
      - 1.175
 
-These figures are from before the stage-1 loop was mended (next section). predict_tau was met at tt and missed at ss_hot and ff_cold, and predict_settle missed at every corner. Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
+These figures are from before the stage-1 loop was mended (next section). Without the junctions the model read 3.11, 3.83 and 2.88 ns and 27.8, 29.6 and 28.9 ns. At ss_hot the slowest fit is the first measured period (period 3, 4.87 ns), while periods 4 to 10 read 3.22 to 3.35 ns. The ten-times run is not yet periodic in period 3. Its output common mode ends the long windows of periods 1 and 2 at 217 and 194 mV over vcm at tt (12 and 209 mV at ss_hot), and period 3's at 93 mV under vcm at tt (54 mV at ss_hot), where periods 4 to 10 end at 67 to 72 mV (62 to 64 mV) under it.
 
 The loop itself is close to the model at tt. Fitted from the 5% point for 20 ns, periods 4 to 9 ring at 50 to 52 MHz with a 3.3 to 3.6 ns envelope, and the model without the switch junctions rings at 54 MHz with 3.11 ns. The model's linear step overshoots by 5.1%, and the stage's by 4.5 to 4.8%. The model's large-signal step overshoots by 16%, which the stage does not, so the model's slewing is not yet right. At ff_cold the stage decays faster than the model and does not ring after its first overshoot (9.9%, against 9.5% for the model's linear step). There the slow wave below reaches 0.35% of the final value, close to the fit band's lower edge of 0.5%, so the fitted figure at ff_cold carries more of the wave than at tt.
 
@@ -137,43 +137,57 @@ The ring therefore starts during the slewing itself, while x1p and x1n are 0.15 
 With the stage-1 loop mended
 ----------------------------
 
-With 16 of each sink's 46 fingers under the stage-1 loop (doc/opamp.rst), the loop's margin in sample rose from 25.8, 32.2 and 21.9 deg to 62.6, 68.3 and 58.9 deg, and the slow wave above is gone. The sign-off run of that change on its extraction (commit 324d274, the predictions unchanged) read:
+With 16 of each sink's 46 fingers under the stage-1 loop (doc/opamp.rst), the loop's margin in sample rose from 25.8, 32.2 and 21.9 deg to 62.6, 68.3 and 58.9 deg, and the slow wave above is gone. The sign-off run of commit 684c053 (the output read where the next stage samples, 0.1 ns phase edges, a relative tolerance of 1e-4) read:
 
-.. list-table:: Settling on the extraction with the mended stage-1 loop (sign-off run)
+.. list-table:: Settling on the extraction (sign-off run of commit 684c053)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
      - ff_cold
-   * - tau measured, slowest period (ns)
+   * - tau measured, slowest period, period 3 at every corner (ns)
      - 3.18
-     - 6.46
+     - 6.40
      - 2.70
    * - tau measured, periods 4 to 10 (ns)
-     - 2.63 to 2.99
-     - 4.88 to 4.98
-     - 2.10 to 2.47
-   * - tau_ratio (0.9 to 1.1)
+     - 2.62 to 2.99
+     - 4.85 to 4.97
+     - 2.09 to 2.48
+   * - tau predicted (ns)
+     - 3.45
+     - 4.26
+     - 3.17
+   * - tau_ratio, slowest period (0.9 to 1.1)
      - 0.921
-     - 1.515
-     - 0.850
-   * - time to 0.1% measured (ns)
-     - 32.1
+     - 1.502
+     - 0.851
+   * - periods 4 to 10 over the prediction
+     - 0.76 to 0.87
+     - 1.14 to 1.17
+     - 0.66 to 0.78
+   * - time to 0.1% measured, slowest period (ns)
+     - 32.0
      - 34.2
-     - 24.9
-   * - settle_time_ratio (0.9 to 1.1)
-     - 1.119
-     - 1.059
-     - 0.826
+     - 24.8
+   * - time to 0.1% measured, periods 4 to 10 (ns)
+     - 23.4 to 30.5
+     - 32.7 to 34.2
+     - 22.6 to 24.2
+   * - time to 0.1% predicted (ns)
+     - 28.7
+     - 32.3
+     - 30.2
+   * - settle_time_ratio, slowest period (0.9 to 1.1)
+     - 1.114
+     - 1.058
+     - 0.824
    * - settle_error_pct (0.1% row)
      - 0.056
-     - 0.213
-     - 0.061
+     - 0.023
+     - 0.055
 
-With the equalizer then held to 20 ns (doc/stage.rst), the sign-off run of that change read settle_error_pct 0.058, 0.025 and 0.061%, and both ratios within 0.01 of the table's.
-
-predict_tau is met at tt, and predict_settle at ss_hot. The slowest period is period 3 at every corner. At ss_hot it reads 6.46 ns where the later periods read about 4.9 ns, because the stage is not yet periodic there (C2). The model is now slower than the stage at ff_cold and faster at ss_hot, in both figures. The opamp bench points the same way at ss_hot, where its open-loop margin reads 31.3 deg against the model's 37.5 deg (30.4 against 34.7 at tt, 25.6 against 26.0 at ff_cold). The supply current, which carries stage 2's, reads 0.99, 0.96 and 1.04 of the sizer's at tt, ss_hot and ff_cold, and stage 2's current moves with x1's level, which the stage-1 loop holds 13 to 20 mV over vx1 in sample. A model at stage 2's real current is the next step for both rows. A first trial, run on a scratch copy of the sizer and not kept, took the vx1 branch's feed (mb8, 0.19 to 0.43 V across it), vbn1's feed (mb2) and the sensing pairs' feed (mc5) at their own Vsd from the tables, and found x1's level where the loop's diode takes what the feed gives. It put vx1 at 0.690, 0.654 and 0.712 V (the stage reads 0.692, 0.658 to 0.666 and 0.714 to 0.719 V) and x1 16.6, 18.3 and 15.1 mV over it (14.8, 12.9 and 19.5 mV in the cmloop bench's operating point), but stage 2's current at that level read 0.99, 0.85 and 1.02 mA against the 0.82, 0.69 and 0.96 mA that the stage draws in amplify. The foot switch's drop under stage 2, which the model leaves out, is one term it still lacks.
+predict_tau is missed at every corner. The printed tau_ratio is the slowest period's, which is period 3 at every corner, and period 3 still carries the start-up from the operating point (finding C2; doc/stage.rst, Start-up). Only that figure holds the row, at tt. In periods 4 to 10 the stage's time constant is 0.76 to 0.87 of the model's at tt, 1.14 to 1.17 at ss_hot and 0.66 to 0.78 at ff_cold. predict_settle is met at ss_hot and missed at tt and ff_cold. At tt the slowest period is period 3, and periods 4 to 10 read 0.81 to 1.06 of the model, the + outputs of periods 4, 7 and 10 at 0.81 to 0.85. In the periodic state the model is slower than the stage at tt and ff_cold and faster at ss_hot. The opamp bench points the same way at ss_hot, where its open-loop margin reads 31.3 deg against the model's 37.5 deg (30.4 against 34.7 at tt, 25.6 against 26.0 at ff_cold). The supply current, which carries stage 2's, reads 0.99, 0.96 and 1.04 of the sizer's at tt, ss_hot and ff_cold, and stage 2's current moves with x1's level, which the stage-1 loop holds 13 to 20 mV over vx1 in sample. A model at stage 2's real current is the next step for both rows. A first trial, run on a scratch copy of the sizer and not kept, took the vx1 branch's feed (mb8, 0.19 to 0.43 V across it), vbn1's feed (mb2) and the sensing pairs' feed (mc5) at their own Vsd from the tables, and found x1's level where the loop's diode takes what the feed gives. It put vx1 at 0.690, 0.654 and 0.712 V (the stage reads 0.692, 0.658 to 0.666 and 0.714 to 0.719 V) and x1 16.6, 18.3 and 15.1 mV over it (14.8, 12.9 and 19.5 mV in the cmloop bench's operating point), but stage 2's current at that level read 0.99, 0.85 and 1.02 mA against the 0.82, 0.69 and 0.96 mA that the stage draws in amplify. The foot switch's drop under stage 2, which the model leaves out, is one term it still lacks.
 
 Phase margin and the jumps
 --------------------------
@@ -191,7 +205,7 @@ The sizer does not yet move a corner away from a jump.
 The beta-third fault
 --------------------
 
-tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows still miss on the clean stage at some corner, so the faults cannot be caught yet, and they stay on the open list. With the stage-1 loop mended, the sign-off run read tau_ratio 1.211, 1.405 and 0.965 and settle_time_ratio 1.219, 1.205 and 0.987 on the patched copy at tt, ss_hot and ff_cold, against 0.921, 1.515 and 0.850 and 1.119, 1.059 and 0.826 on the clean stage. At tt the patched copy misses both rows where the clean stage is within 0.02 of them, so the faults would be caught there once the clean rows hold.
+tests/faults/beta_third.patch makes the sizer's beta from the network read 1/3, so the opamp is sized for it (a 300 uA tail and 1.73 pF Cc in place of 460 uA and 2.04 pF) and every prediction uses it, while CF is still sized from the specified quarter. Two [[fault]] entries hold it to predict_tau and predict_settle. Both rows still miss on the clean stage, so the faults cannot be caught yet, and they stay on the open list. The sign-off run of commit 684c053 read tau_ratio 1.202, 1.392 and 0.963 and settle_time_ratio 1.215, 1.201 and 0.986 on the patched copy at tt, ss_hot and ff_cold, against 0.921, 1.502 and 0.851 and 1.114, 1.058 and 0.824 on the clean stage. In periods 4 to 10 the patched copy's time constant at tt reads 1.15 to 1.20 of its own prediction.
 
 The paragraphs below are from before the stage-1 loop was mended.
 

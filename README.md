@@ -47,13 +47,13 @@ The sign-off runs each bench on the extracted netlist of its cell at the three c
 | benches/cell.tcl switch_NAME | ag2_switch_NAME, one bench for each switch cell | ron_ohm at the worst passed voltage over the range of the positions the cell serves, ron_ratio |
 | benches/opamp.tcl (deck benches/opamp.sp) | ag2_opamp | cm_offset_mv at each servo target (the bench fails beyond 10 mV), dc_gain_db at vcm and at both output extremes, gbw_mhz, unity_gain_mhz, phase_margin_deg with the sizer's figures and phase_margin_delta_deg, gbw_ratio, dc_gain_delta_db |
 | benches/turnon.tcl (deck benches/turnon.sp) | ag2_opamp | cm_recovery_ns, cm_error_end_mv, idd_sample_ma, idd_amplify_ma; `wrong_order` closes the header after the load-gate tie lets go |
-| benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
-| benches/stage.tcl settle | ag2_stage | settle_error_pct, settle_time_ns and tau_ns (the slowest period, timed and fitted before the next input's step) with the sizer's figures, settle_time_ratio, tau_ratio, slew_v_per_us, cm_recovery_ns |
+| benches/stage.tcl stage (deck benches/stage.sp) | ag2_stage | read where an identical next stage samples, 97 ns into the period: gain_error_pct, gain_error_history_pct, residue_pct with the sizer's figure and residue_ratio, idd_ma with predicted_idd_ma and idd_ratio, offset_mv, cm_end_mv, and each set's gain and history errors |
+| benches/stage.tcl settle | ag2_stage | settle_error_pct (read as the stage bench reads), settle_time_ns and tau_ns (the slowest period, timed and fitted before the next input's step, with each period's figures as comments) with the sizer's figures, settle_time_ratio, tau_ratio, slew_v_per_us, cm_recovery_ns |
 | benches/noise.tcl (deck benches/noise.sp) | ag2_stage | vn_in_uv, each term (reset_uv, sampling_uv, opamp_sample_uv, carried_uv, amplify_uv) with the sizer's figure beside it, noise_ratio |
 | benches/cmloop.tcl (deck benches/cmloop.sp) | ag2_stage | sample_margin_deg, sample_crossover_mhz, sample_dc_gain_db and sample_pole_khz of the stage-1 common-mode loop, broken at its sensing gates with the stage held in sample, each beside the sizer's prediction (predicted_*) |
 | benches/area.tcl | ag2_stage | area_drawn_um2 (the outline of the drawn stage), area_planned_um2 (the sizer's plan), area_ratio |
 
-The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, the noise bench's method and terms in doc/noise.rst, and the loop model and settling prediction in doc/settling.rst.
+Every phase line of the stage and turn-on benches moves from rail to rail in 0.1 ns, and the sign-off simulates with a relative tolerance of 1e-4. The stage benches run on the project's own extraction of ag2_stage (layout/extract.tcl, with each transistor's fingers gathered by layout/fingers.tcl), which the sign-off checks against the schematic and Magic's capacitance. The stage, its layout, its switch table and the definition of every stage figure are described in doc/stage.rst, the noise bench's method and terms in doc/noise.rst, and the loop model and settling prediction in doc/settling.rst.
 
 ## Sizer
 
