@@ -69,7 +69,7 @@ The time constant of a transient, measured or modelled, is fitted by one procedu
 
 The band's edges are set by the circuit. Below 5% the input pair is linear (12.5 mV across it with beta of a quarter), so the slewing is over. The lower edge stays above the slow differential wave of the extracted stage, which reaches 0.12 to 0.17% of the final value (see below). An earlier fit of ln(envelope) between 2% and 0.2% had one peak of the envelope in its band at most corners and jumped between peaks, and it read the model's time constant as 4.74, 2.16 and 1.67 ns where the model's poles give 3.11, 3.83 and 2.88 ns.
 
-tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (2.592 ns fitted in both, 18.95 ns to 0.1% in both). It also runs the drawn stage's schematic at tt with ag2_opamp replaced by an ideal two-pole stand-in of known gm1, Cc and second pole (tests/cases/two_pole_opamp.spice), as the settle bench's ten-times run, against the model with beta from the sized capacitors and the switch junctions that the drawn loop model counts. The stage reads 2.589 ns against the model's 2.689 ns (0.963) and 19.71 ns to 0.1% against 16.38 ns (1.20). Without the junctions the model read 2.370 ns (1.093). Adding 0.4 pF to the summing node moves the model by under 1%, and a trial with the feedback network's switch resistance did not close the time to 0.1% either (finding W5). It also fits a 3 ns decay with a 0.15% wave at 16 MHz added, the size of the extracted stage's slow wave. The fit reads 2.687 ns there, 10% fast, and that case is a listed miss of the tests.
+tests/settle.test runs the model's linear transient against ngspice's of the same circuit of controlled sources (2.592 ns fitted in both, 18.95 ns to 0.1% in both). It also runs the drawn stage's schematic at tt with ag2_opamp replaced by an ideal two-pole stand-in of known gm1, Cc and second pole (tests/cases/two_pole_opamp.spice), as the settle bench's ten-times run, against the model with beta from the sized capacitors and the switch junctions that the drawn loop model counts. With the 0.1 ns phase edges the stage reads 2.592 ns against the model's 2.689 ns (0.964) and 19.66 ns to 0.1% against 16.38 ns (1.20). Without the junctions the model read 2.370 ns (1.093). Adding 0.4 pF to the summing node moves the model by under 1%, and a trial with the feedback network's switch resistance did not close the time to 0.1% either (finding W5). It also fits a 3 ns decay with a 0.15% wave at 16 MHz added, the size of the extracted stage's slow wave. The fit reads 2.687 ns there, 10% fast, and that case is a listed miss of the tests.
 
 Settle bench
 ------------

@@ -459,7 +459,7 @@ The load on each output is an ideal capacitor of cload, connected in amplify and
 
 Both benches read the output where an identical next stage samples it. That stage samples during this one's amplify window and opens its top plates on its own p1e, 97 ns into this stage's period: 1 ns before p2 falls and 0.5 ns before p2e starts to fall. The long window of the settle bench is read 1 ns before its p2 falls in the same way.
 
-Every phase line and its complement is a source that moves linearly from rail to rail in 0.1 ns (0.08 ns from 10 to 90%), starting at the times of the port table. With this edge the gain-error rows hold at every corner and over the 40 mismatch samples at tt (next section). The gain error depends on the edge, above all on p1e's, with which the top plates of C1 and C4 let go of the summing nodes at the end of sample. signoff sim of the stage bench on the extraction, with the edge of every phase line changed in a scratch copy of commit 58dc961, read:
+Every phase line and its complement is a source that moves linearly from rail to rail in 0.1 ns (0.08 ns from 10 to 90%), starting at the times of the port table. With this edge the gain-error rows hold at every corner and over the 40 mismatch samples at tt (Rows on the extraction, above). The gain error depends on the edge, above all on p1e's, with which the top plates of C1 and C4 let go of the summing nodes at the end of sample. signoff sim of the stage bench on the extraction, with the edge of every phase line changed in a scratch copy of commit 58dc961, read:
 
 .. list-table:: Gain error against the phase-line edge (%)
    :header-rows: 1
@@ -541,7 +541,7 @@ The sign-off simulates with a relative tolerance of 1e-4 (signoff/ag2.toml). The
 Start-up
 --------
 
-Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 differ from the first run's by 0.061 mV from vdd and 0.596 mV from ground (the test allows 1 mV), so the stage reaches its periodic state within the two lead-in periods at tt.
+Every transient bench starts from the DC operating point, where the summing nodes float and stage 1 can rail. tests/startup.test runs six periods of the stage bench on the extraction at tt three times: from the operating point, and with the outputs, the stage-1 outputs and the summing nodes set to vdd or to ground by .ic. The outputs at the end of periods 3 to 6 must differ from the first run's by less than 1 mV, and do (figures below), so the stage reaches its periodic state within the two lead-in periods at tt.
 
 The same three runs at the other corners, outside CI with the sign-off's headers, before the stage-1 loop was mended:
 
@@ -561,7 +561,7 @@ The same three runs at the other corners, outside CI with the sign-off's headers
      - 0.023 mV
      - 0.271 mV
 
-At ss_hot the stage still carried its start into periods 3 to 6. With 16 of 46 sink fingers under the stage-1 loop and the equalizer held to 20 ns, tests/startup.test reads 0.048 and 0.014 mV at tt, and at ss_hot 3.505 mV from vdd and 0.788 mV from ground (a listed miss of the tests), while from the operating point period 3 now reads within 0.21 mV of period 13. The start from vdd is what remains of C2: vx1 follows the same slow path from either start. The crossings have not been run from the rails.
+At ss_hot the stage still carried its start into periods 3 to 6. With 16 of 46 sink fingers under the stage-1 loop, the equalizer held to 20 ns and 0.1 ns phase edges, tests/startup.test reads 0.041 and 0.036 mV at tt, and at ss_hot 3.480 mV from vdd and 0.776 mV from ground (a listed miss of the tests), while from the operating point period 3 now reads within 0.21 mV of period 13. The start from vdd is what remains of C2: vx1 follows the same slow path from either start. The crossings have not been run from the rails.
 
 The equalizer held to 20 ns
 ---------------------------
