@@ -413,6 +413,8 @@ The stage rows are judged on the gathered extraction. The sign-off run of commit
 
 Over the 40 mismatch samples at tt the gain error reads 0.040% to 0.070% (mean 0.051%, worst sample 30) and the history up to 0.081%. Of the stage's rows in this table only the supply current misses, at ff_cold.
 
+No row asks for mismatch samples at the other corners. signoff sim of the stage bench with 40 samples at each, outside the sign-off on the same build, read a gain error of 0.003% to 0.256% at ss_hot, 2 samples over 0.1% (worst sample 34), with the history over 0.1% in 12 samples (up to 0.757%) and the residue up to 0.522%. At ff_cold it read 0.042% to 0.058%, with the history up to 0.065%.
+
 Figures elsewhere on this page that name an earlier run were read at the end of the amplify window, 1 ns later, with 0.2 ns phase edges and the default tolerance of 1e-3.
 
 At ss_hot the residue read 0.170% in the sign-off run of commit 324d274, with 16 of each folding sink's 46 fingers under the stage-1 loop and the equalizer still opening at 8 ns. It had two parts. A copy of that run's stage deck with the inputs of periods 1 to 10 repeated in periods 11 to 20 reads, over periods 13 to 20, a gain error of 0.035%, a history of 0.118% and a residue of 0.084%, against 0.035%, 0.161% and 0.170% over periods 3 to 10. Periods 4 to 9 repeat in periods 14 to 19 within 0.15 mV, and period 3 differs from period 13 by 1.5 mV. So about half of that residue was the start-up (C2), because the history compares period 3 with period 7. In the same deck at ss_hot vx1 falls from 0.776 V in period 2 to 0.703 V in period 3 and 0.660 V in period 10, still moving 1 mV a period, and vg2 follows it through the vb2 replica. The first period pumps vx1 up, because the summing nodes start at 0 V in the operating point, x1p is driven to the supply, and the CF plates carry x1's level to vx1. The other half was a memory that the later periods kept: an output after a + output reads 1.6 mV higher than after a - output, in both sets and for both signs.
