@@ -18,16 +18,19 @@ namespace eval stage {
 # period less 0.01 T at each end. The window may be stretched, which stretches
 # the period by the same time.
 # The output is read where an identical next stage samples it: that stage's
-# sample phase is this one's amplify window, and its p1e falls 0.01 T before
-# the window ends, 0.005 T before p2e lets go of the summing nodes here.
+# sample phase is this one's amplify window, so its p1e falls as long before
+# the window ends as p1e falls before p1 here, 0.005 T before p2e lets go of
+# the summing nodes.
 proc stage::timing {fs stretch} {
     set base [expr {1.0 / $fs}]
     set window [expr {0.48 * $base * $stretch}]
     set p2_start [expr {0.5 * $base}]
+    set p1_end [expr {0.48 * $base}]
+    set p1e_end [expr {0.47 * $base}]
     return [dict create base $base window $window p2e_window [expr {$window - 0.005 * $base}] \
-        p1_end [expr {0.48 * $base}] p1e_end [expr {0.47 * $base}] peq_end [expr {0.2 * $base}] \
+        p1_end $p1_end p1e_end $p1e_end peq_end [expr {0.2 * $base}] \
         p2_start $p2_start guard [expr {0.01 * $base}] top_early [expr {0.015 * $base}] period [expr {$p2_start + $window + 0.02 * $base}] \
-        read [expr {$window - 0.01 * $base}]]
+        read [expr {$window - ($p1_end - $p1e_end)}]]
 }
 
 proc stage::pulse {name node vdd start width period {inverted 0}} {
@@ -230,11 +233,13 @@ proc stage::settle_bench {run sizes fs vid} {
     set slew 0.0
     set recovery 0.0
     set transients {}
+    set times {}
     foreach sample $measured {
         set k [dict get $sample period]
         set transient [decay $reference $long $k]
         lappend transients $transient
-        set settle [expr {max($settle, [settle_model::settle_time $transient [lindex $transient end 1] 1e-3])}]
+        lappend times [settle_model::settle_time $transient [lindex $transient end 1] 1e-3]
+        set settle [expr {max($settle, [lindex $times end])}]
         lassign [amplify $normal $k] start stop
         set slew [expr {max($slew, [slew $rows 1 [expr {$start + $slew_delay}] $stop])}]
         set recovery [expr {max($recovery, [recovery $rows 2 $start $stop 0.01])}]
@@ -250,11 +255,11 @@ proc stage::settle_bench {run sizes fs vid} {
     # that cannot be fitted fails the bench. Each period's figures are printed
     # as a comment, since the first measured period still carries the start.
     set tau 0.0
-    foreach transient $transients sample $measured {
+    foreach transient $transients sample $measured time $times {
         set fitted [settle_model::fit_tau $transient [lindex $transient end 1]]
         set tau [expr {max($tau, $fitted)}]
         puts [format "# period %d: tau %.3f ns, within 0.1%% after %.2f ns" [dict get $sample period] \
-            [expr {$fitted * 1e9}] [expr {[settle_model::settle_time $transient [lindex $transient end 1] 1e-3] * 1e9}]]
+            [expr {$fitted * 1e9}] [expr {$time * 1e9}]]
     }
     set predicted_tau [expected $run settle_tau_ns]
     set predicted_settle [expected $run settle_time_ns]
