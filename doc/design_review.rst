@@ -606,3 +606,8 @@ Findings of the read-out at the next stage's sample
      - false figures
      - Read at 97 ns, 0.1 ns phase edges, reltol 1e-4.
      - tests/stage.test stage-read-1, stage-read-2, stage-clock-6
+   * - P2
+     - Failures at tt over mismatch were laid on the phase edge; they hang on source impedance and the load's switch.
+     - misleading
+     - Benches names the ideal sources and load the rows hold with.
+     - no bench

@@ -457,11 +457,15 @@ Benches
 
 Both benches run ten periods of 100 ns. Set 1 is active in odd periods and set 2 in even ones. Periods 1 and 2 are lead-in, and periods 3 to 10 are measured. The inputs of periods 1 to 10 have the signs - + + + - - + - - +, so from period 3 on each set sees +vid and -vid after a previous output of each sign. Each input steps in 40 ns before its period starts, while no input switch is closed.
 
-The load on each output is an ideal capacitor of cload, connected in amplify and held at vcm for the rest of the period, as the next stage's reset would leave it. The mismatch is a capacitor of cmis times C across the labelled plate nets of C1 in each set.
+The load on each output is an ideal capacitor of cload, connected in amplify and held at vcm for the rest of the period by ideal switches, as the next stage's reset would leave it. The mismatch is a capacitor of cmis times C across the labelled plate nets of C1 in each set.
 
 Both benches read the output where an identical next stage samples it. That stage samples during this one's amplify window and opens its top plates on its own p1e, 97 ns into this stage's period: 1 ns before p2 falls and 0.5 ns before p2e starts to fall. The long window of the settle bench is read 1 ns before its p2 falls in the same way.
 
-Every phase line and its complement is a source that moves linearly from rail to rail in 0.1 ns (0.08 ns from 10 to 90%), starting at the times of the port table. With this edge the gain-error rows hold at every corner and over the 40 mismatch samples at tt (Rows on the extraction, above). The gain error depends on the edge, above all on p1e's, with which the top plates of C1 and C4 let go of the summing nodes at the end of sample. signoff sim of the stage bench on the extraction, with the edge of every phase line changed in a scratch copy of commit 58dc961, read:
+Every phase line and its complement is a source that moves linearly from rail to rail in 0.1 ns (0.08 ns from 10 to 90%), starting at the times of the port table. vinp, vinn, vcm and vcmx are ideal voltage sources and ibias is an ideal 20 uA sink. With these sources, the ideally switched load above and this edge, the gain-error rows hold at every corner and over the 40 mismatch samples at tt (Rows on the extraction, above).
+
+They do not hold over mismatch at tt with ordinary sources or a real load in their place. Each of these changes, made alone and with the 0.1 ns edges, fails the gain error in some mismatch samples at tt: 10 ohm in series with vcm and with vcmx, 50 ohm in series with vinp and with vinn, or each load connected through the next stage's input gate (ag2_switch_tg_input on p2, held at vcm through ag2_switch_tg_bottom_reset). These failures were seen in mismatch draws other than the sign-off's 40. The benches have no case with these sources or this load, so the sign-off does not show them. A stage whose vcm and vcmx come from a reference buffer, whose inputs come from a previous stage or a 50 ohm source, or whose load is a real next stage, therefore misses the gain-error row in some mismatch samples at tt.
+
+The gain error depends on the edge, above all on p1e's, with which the top plates of C1 and C4 let go of the summing nodes at the end of sample. signoff sim of the stage bench on the extraction, with the edge of every phase line changed in a scratch copy of commit 58dc961, read:
 
 .. list-table:: Gain error against the phase-line edge (%)
    :header-rows: 1
@@ -497,7 +501,7 @@ Every phase line and its complement is a source that moves linearly from rail to
      - 0.095
      - 0.136
 
-Slower edges fail the gain error at ff_cold. With p1e's edge alone at 0.5 ns and the others at 0.2 ns, a copy of the ff_cold deck read 0.231%. Sharper edges raise the gain error at tt, but in these runs no sample at tt failed at any edge down to 0.05 ns. With each phase line driven by an inverter of kit devices, the inputs through 50 ohm and other mismatch draws, 3 of 40 samples at tt have been seen to fail with a 0.07 ns fall on the p2e lines (up to 0.114%), in runs outside the project's benches that these benches do not reproduce.
+Slower edges fail the gain error at ff_cold. With p1e's edge alone at 0.5 ns and the others at 0.2 ns, a copy of the ff_cold deck read 0.231%. Sharper edges raise the gain error at tt, but in these runs, with the benches' ideal sources and load, no sample at tt failed at any edge down to 0.05 ns.
 
 At ff_cold the gain error also depends on what drives the inputs at p1e's edge. Copies of the ff_cold deck (reltol 1e-4, not kept) read 0.050% from the bench's ideal sources and 0.035% through 50 ohm with 0.1 ns edges. With 0.2 ns edges they read 0.126% from the ideal sources, 0.116% through 1 ohm, 0.113% through 50 ohm with 10 pF on each input and 0.046% through 50 ohm alone.
 
